@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reading and hand
+calculation only. A second reading of the plan added C1 to C4. Each finding
+below names the failing case, the fix that the design carries, and the row or
+run that covers it. Rows are those of ``signoff/galia.toml`` and the locked
+limits it includes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 32 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - The triode feedback PMOS saturates at a few uA when its gate cannot go
+       below VSS, so the threshold current and every one fall into the diode
+       NMOS and the levels drop by 0.3 V to 0.4 V at ss_cold.
+     - Each feedback set has an rppd in parallel that bounds R_F. The PMOS has
+       a long channel in its own n-well tied to IN. Only the FAST rppd has a
+       series switch, a long NMOS at the OUT end.
+     - levels bench at every corner, fast_20u and slow_4u
+   * - R2
+     - serious
+     - An inverter of 1.3 mA loads IN with about 0.4 pF and gives 170 MHz to
+       310 MHz against 350 MHz.
+     - The inverter is sized for R_F (C_F + C_T/(1+A)) below 65 fF at
+       7 kOhm, about 0.5 mA.
+     - tia_loop prints bw_mhz at every corner (tia_pm rows)
+   * - R3
+     - serious
+     - After a 200 uA one the output recovers on the saturated PMOS's current
+       in 0.8 UI to 1.7 UI, so a lone zero is lost.
+     - The rppd carries the recovery current, and the diode NMOS's length sets
+       the excursion.
+     - fast_200u, fast_200u_mismatch
+   * - R4
+     - serious
+     - With GATE clamped to VSS each inverter's NMOS holds the whole supply and
+       leaks 2 uA to 4 uA at ff_hot.
+     - A minimum-length footer under each inverter, off in power-down. The
+       clamp now pulls GATE to VDD (C1).
+     - pd_current
+   * - R5
+     - serious
+     - Without R1's fix the TIA levels fall below the gate-source voltage of
+       PA1's pair at ss_cold.
+     - With R1's fix the levels stay near the trip point. PA1 keeps an NMOS
+       pair with a long channel.
+     - levels bench (PA1 tail node), fast_20u and slow_4u at ss_cold
+   * - R6
+     - serious
+     - The replica input carries much less capacitance than the TIA input,
+       so the replica loop has about 32 degrees at ss_cold.
+     - RIN is loaded with a 217 fF cap_cmim in galia_rcf.
+     - replica_pm
+   * - R7
+     - serious
+     - Phase margin is not monotonic in the DC input, and the locked rows test
+       only 0 and 200 uA.
+     - The project's own row tia_pm_sweep covers 0, 2, 4, 10, 20, 50, 100 and
+       200 uA in both ranges.
+     - tia_pm_sweep
+   * - R8
+     - serious
+     - A loop gain that never reaches 0 dB makes a crossover measure fail and
+       voids a stable loop's run.
+     - The loop gain is computed in ``tools/loopgain.tcl`` from Tian's two
+       runs. With no crossing it prints pm_deg = 180 and the DC loop gain.
+     - tests/loopgain.test.tcl, including a loop below 0 dB
+   * - R9
+     - serious
+     - Two PRBS7 periods per run would take CI past 120 minutes on 2 cores.
+     - One PRBS7 period after the wake-up window, the time step tied to the UI,
+       and the CPU time of one run per range measured.
+     - CPU times in the README
+   * - R10
+     - minor
+     - An rppd bias resistor leaves IREP PTAT, about -29 % to +31 % over
+       corners.
+     - The beta multiplier's resistor is rsil.
+     - bias_start prints irep_ua at every corner
+   * - R11
+     - minor
+     - A fixed 10 uA noise input saturates the chain when IREP is low.
+     - The noise bench finds the input current that puts the TIA output on the
+       reference and runs .noise there.
+     - fast_noise, slow_noise, tests/noise.test.tcl
+   * - R12
+     - minor
+     - In power-down the replica filter charges to VDD, so DOUT reads ones for
+       a while after release.
+     - Wake-up is simulated from the power-down state.
+     - wakeup_fast, wakeup_slow
+   * - C1
+     - serious
+     - With GATE clamped to VSS, IN is at VSS too, so the feedback PMOS's drain
+       at OUT (near VDD) forward-biases its well, which is tied to IN, and the
+       SLOW rppd draws about 28 uA in each TIA.
+     - In power-down GATE and RGATE are pulled to VDD. OUT follows through the
+       SLOW rppd, no junction is forward-biased, and the footer alone cuts the
+       inverter path.
+     - pd_current
+   * - C2
+     - serious
+     - No row runs the whole receiver with the extracted core, so bit errors
+       from a drawn core would go unseen.
+     - A project row of prbs.errors, FAST, 20 uA p-p, every corner, with the
+       extracted galia_core, comes with the layout.
+     - not covered yet, listed in signoff/pending
+   * - C3
+     - serious
+     - A PRBS7 pattern that starts with seven ones hides a receiver stuck at one
+       until 370 ns, so a late wake-up passes.
+     - Alternating bits run from PD release to 400 ns, then one PRBS7 period.
+       wake_ns is the start of the first correct zero after the last wrong
+       bit, and every bit after 300 ns counts as an error when wrong.
+     - wakeup_fast, wakeup_slow, tests/bitcheck.test.tcl (stuck-at-one cases)
+   * - C4
+     - serious
+     - Loop benches that feed galia_core from ideal sources hide how VGF and VGS
+       move over corners and their source impedance.
+     - The loop benches run the whole receiver with the loop opened at the
+       inverter input, so galia_bias, galia_vgen and galia_ctrl drive every
+       bias and range port.
+     - tia_pm, tia_pm_sweep, replica_pm

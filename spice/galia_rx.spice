@@ -1,0 +1,36 @@
+* GALIA receiver
+
+* whole receiver with both TIA loops open, for the loop benches
+.subckt galia_rx_open IN GATE RIN RGATE DOUT RANGE PD VDD VSS
+
+* control and bias
+xctrl PD RANGE pd_b fast fast_b slow slow_b dout_en VDD VSS galia_ctrl
+xbias PD pd_b fast fast_b ibvg RIN ibpa1 ibpa2 ibbuf VDD VSS galia_bias
+xvgen ibvg vgf vgs pd_b VDD VSS galia_vgen
+
+* signal path
+xcore IN GATE RGATE RIN outp1 outn1 vgf vgs ibpa1 fast fast_b slow slow_b PD pd_b VDD VSS galia_core
+xpa2 outp1 outn1 outp2 outn2 ibpa2 fast fast_b VDD VSS galia_pa
+xbuf outp2 outn2 DOUT dout_en ibbuf VDD VSS galia_buf
+
+* estimated wire loads, about 0.1 fF per um of route
+xwrin RIN VSS cparasitic c=15f
+xwvgf vgf VSS cparasitic c=10f
+xwvgs vgs VSS cparasitic c=10f
+xwbias1 ibpa1 VSS cparasitic c=10f
+xwbias2 ibpa2 VSS cparasitic c=10f
+xwbias3 ibbuf VSS cparasitic c=10f
+xwpa1p outp1 VSS cparasitic c=8f
+xwpa1n outn1 VSS cparasitic c=8f
+xwpa2p outp2 VSS cparasitic c=8f
+xwpa2n outn2 VSS cparasitic c=8f
+xwfast fast VSS cparasitic c=15f
+xwslow slow VSS cparasitic c=15f
+xwpdb pd_b VSS cparasitic c=20f
+
+.ends galia_rx_open
+
+* receiver with the loops closed
+.subckt galia_rx IN DOUT RANGE PD VDD VSS
+xopen IN IN rin rin DOUT RANGE PD VDD VSS galia_rx_open
+.ends galia_rx
