@@ -1,0 +1,52 @@
+Design failures
+===============
+
+Each note gives what failed in simulation, its cause and the fix that the
+design now carries. Figures are schematic simulations unless marked estimate.
+
+Bias
+----
+
+Core without cascodes
+   IREP moved 4.5 % between 1.08 V and 1.32 V and spread from -22 % to +26 %
+   over corners. MN2's drain followed VDD, so drain-induced barrier lowering
+   in the 1 um pair shifted its gate-source difference. MC1 and MC2 now hold
+   MN2's drain at NB's voltage.
+
+Every output on the core gate line
+   Settling took 192 ns at tt with a 60 uA overshoot on IREP, because the
+   5 uA core diode drove about 90 um of gate. A separate 20 uA distribution
+   line now drives every output but IREP.
+
+Distribution mirror in weak inversion
+   IBPA came out 16 % high because the two 5u/2u devices sat at different
+   drain voltages. They are now 1u/4u and 4u/4u, in strong inversion.
+
+Minimum-length range switches
+   At ss_cold the gate line PB sits near 0.49 V and the switches barely
+   conducted, so IBPA took about 150 ns to settle. They are now 2u/1u, which
+   has the lower threshold in this kit.
+
+Start-up kick to ground
+   Pulling PB to VSS at release overshot and left a slow tail. The kick now
+   flows from PB into NB and weakens as NB rises, and ss_cold settles in 54 ns
+   instead of 72 ns.
+
+Start-up pull-up current
+   A single 0.15u/10u pull-up drew about 0.4 uA once started. A
+   diode-connected device in series brings it to 7 nA to 96 nA.
+
+Start-up on a slow supply ramp
+   At ss_cold the pull-up alone started the core only 0.5 us before the end of
+   a 10 us ramp. A 96 fF capacitor from X to VDD now fires the kick at about
+   0.6 V of supply.
+
+Power-down leakage
+   The bias leaked 482 nA at ff_hot, mostly through MC2 (0.5 um long, and so
+   of low threshold) and through the start-up sense device with the whole
+   supply across it. NC is now pulled low in power-down, MC1 and MC2 have
+   minimum length and MS4 sits on a PD_B switch, for 71 nA.
+
+Net name that matched a port
+   A prototype node named pd merged with the port PD, since ngspice ignores
+   case. Internal nets now never share a name with a port.
