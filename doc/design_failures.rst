@@ -50,3 +50,39 @@ Power-down leakage
 Net name that matched a port
    A prototype node named pd merged with the port PD, since ngspice ignores
    case. Internal nets now never share a name with a port.
+
+TIA and replica
+---------------
+
+Pole from the diode-gate switch
+   The FAST diode NMOS's gate is fed from IN through a weak switch, whose RC
+   put a pole-zero pair near the loop crossover. With PA1 as the load the
+   margin fell to 44 to 48 degrees at 100 uA and 49 to 50 degrees at 200 uA.
+   A 10 fF cap_cmim from the diode gate to IN restored at least 57 degrees, at
+   the cost of recovery after 200 uA at ss_cold (0.35 UI to 0.45 UI).
+
+Wide FAST series switch
+   A 24 um to 40 um switch cut the ss_cold bandwidth to 337 MHz to 362 MHz,
+   because its channel capacitance at the rppd end adds a pole in the
+   feedback. The switch is now 12 um with a shorter rppd, for 376 MHz.
+
+Triode PMOS carrying too much of the feedback
+   With the PMOS carrying about a third of the feedback conductance the
+   transfer expanded, from 6.6 kOhm at 0 uA to 8.2 kOhm at 20 uA (FAST) and
+   from 38 kOhm to 50 kOhm (SLOW, ss_cold), because the PMOS saturates once
+   its drain-source voltage reaches its overdrive of 0.1 V to 0.16 V. The
+   rppd now carries about 90 % and the PMOS only trims.
+
+One clamp diode for both sets
+   A 16u/0.5 diode made SLOW compress from 4 uA at ff_hot, where its
+   threshold is about 0.2 V. The SLOW diode is now 8u/0.3, of higher
+   threshold.
+
+Narrow footer
+   A 30 um footer dropped 22 mV at ff_hot. It is now 48 um, for 14 mV and
+   0.10 uA of leakage in power-down.
+
+Stronger diode-gate switch
+   A stronger switch, or the gate tied straight to IN, made recovery worse
+   (0.5 UI to 0.55 UI at ss_cold). The lagging gate keeps the clamp conducting
+   while IN discharges, so the switch stays weak.

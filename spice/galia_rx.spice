@@ -1,5 +1,7 @@
 * GALIA receiver
 
+.include spice/galia_core.spice
+
 * whole receiver with both TIA loops open, for the loop benches
 .subckt galia_rx_open IN GATE RIN RGATE DOUT RANGE PD VDD VSS
 

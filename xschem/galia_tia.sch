@@ -1,0 +1,149 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Inverter TIA with switched feedback sets} 0 -360 0 0 0.4 0.4 {}
+C {iopin.sym} 0 -280 0 0 {name=p1 lab=IN}
+C {ipin.sym} 0 -250 0 0 {name=p2 lab=GATE}
+C {opin.sym} 0 -220 0 0 {name=p3 lab=OUT}
+C {ipin.sym} 0 -190 0 0 {name=p4 lab=VGF}
+C {ipin.sym} 0 -160 0 0 {name=p5 lab=VGS}
+C {ipin.sym} 0 -130 0 0 {name=p6 lab=FAST}
+C {ipin.sym} 0 -100 0 0 {name=p7 lab=FAST_B}
+C {ipin.sym} 0 -70 0 0 {name=p8 lab=SLOW}
+C {ipin.sym} 0 -40 0 0 {name=p9 lab=SLOW_B}
+C {ipin.sym} 0 -10 0 0 {name=p10 lab=PD}
+C {ipin.sym} 0 20 0 0 {name=p11 lab=PD_B}
+C {iopin.sym} 0 50 0 0 {name=p12 lab=VDD}
+C {iopin.sym} 0 80 0 0 {name=p13 lab=VSS}
+T {inverter, footer and power-down clamp} 200 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -240 0 0 {name=M1 l=0.2u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -210 0 1 {name=l1 lab=OUT}
+C {lab_pin.sym} 180 -240 0 0 {name=l2 lab=GATE}
+C {lab_pin.sym} 220 -270 0 1 {name=l3 lab=VDD}
+C {lab_pin.sym} 220 -240 0 1 {name=l4 lab=VDD}
+T {L 0.2 um puts the trip point above mid-supply, width for about 0.36 mA at tt} 240 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -120 0 0 {name=M2 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -150 0 1 {name=l5 lab=OUT}
+C {lab_pin.sym} 180 -120 0 0 {name=l6 lab=GATE}
+C {lab_pin.sym} 220 -90 0 1 {name=l7 lab=FOOT}
+C {lab_pin.sym} 220 -120 0 1 {name=l8 lab=VSS}
+T {short channel for gm, width held to the bandwidth budget} 240 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M3 l=0.13u w=48u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 1 {name=l9 lab=FOOT}
+C {lab_pin.sym} 180 0 0 0 {name=l10 lab=PD_B}
+C {lab_pin.sym} 220 30 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 220 0 0 1 {name=l12 lab=VSS}
+T {footer, under 15 mV drop at ff_hot and about 0.1 uA off-leakage} 240 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 120 0 0 {name=M4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 150 0 1 {name=l13 lab=GATE}
+C {lab_pin.sym} 180 120 0 0 {name=l14 lab=PD_B}
+C {lab_pin.sym} 220 90 0 1 {name=l15 lab=VDD}
+C {lab_pin.sym} 220 120 0 1 {name=l16 lab=VDD}
+T {pulls GATE to VDD in power-down, small to spare IN capacitance} 240 110 0 0 0.2 0.2 {}
+T {SLOW feedback set, its rppd stays connected in both ranges} 900 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 -240 0 0 {name=R1 w=0.5e-6 l=81.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 -270 0 0 {name=l17 lab=IN}
+C {lab_pin.sym} 900 -210 0 0 {name=l18 lab=OUT}
+T {SLOW resistor, about 42 kOhm, carries the SLOW transfer to 6 uA} 930 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -120 0 0 {name=M5 l=2u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -90 0 1 {name=l19 lab=OUT}
+C {lab_pin.sym} 880 -120 0 0 {name=l20 lab=GS}
+C {lab_pin.sym} 920 -150 0 1 {name=l21 lab=IN}
+C {lab_pin.sym} 920 -120 0 1 {name=l22 lab=IN}
+T {triode trim to 35 kOhm, long channel for a low threshold, own n-well on IN} 940 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 1 {name=l23 lab=GS}
+C {lab_pin.sym} 880 0 0 0 {name=l24 lab=SLOW}
+C {lab_pin.sym} 920 30 0 1 {name=l25 lab=VGS}
+C {lab_pin.sym} 920 0 0 1 {name=l26 lab=VSS}
+T {passes VGS, which sits near VSS} 940 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 120 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 150 0 1 {name=l27 lab=GS}
+C {lab_pin.sym} 880 120 0 0 {name=l28 lab=SLOW}
+C {lab_pin.sym} 920 90 0 1 {name=l29 lab=VDD}
+C {lab_pin.sym} 920 120 0 1 {name=l30 lab=VDD}
+T {holds the SLOW PMOS gate at VDD outside SLOW} 940 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 240 0 0 {name=M8 l=0.3u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 210 0 1 {name=l31 lab=IN}
+C {lab_pin.sym} 880 240 0 0 {name=l32 lab=DS}
+C {lab_pin.sym} 920 270 0 1 {name=l33 lab=OUT}
+C {lab_pin.sym} 920 240 0 1 {name=l34 lab=VSS}
+T {SLOW clamp diode, L 0.3 um for a higher threshold so SLOW stays linear at ff_hot} 940 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 360 0 0 {name=M9 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 330 0 1 {name=l35 lab=DS}
+C {lab_pin.sym} 880 360 0 0 {name=l36 lab=SLOW}
+C {lab_pin.sym} 920 390 0 1 {name=l37 lab=IN}
+C {lab_pin.sym} 920 360 0 1 {name=l38 lab=VSS}
+T {gate switch, kept weak because its lag holds the clamp on while IN recovers} 940 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 480 0 0 {name=M10 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 510 0 1 {name=l39 lab=DS}
+C {lab_pin.sym} 880 480 0 0 {name=l40 lab=SLOW_B}
+C {lab_pin.sym} 920 450 0 1 {name=l41 lab=IN}
+C {lab_pin.sym} 920 480 0 1 {name=l42 lab=VDD}
+T {gate switch, PMOS half, conducts at ss_cold} 940 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=M11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 570 0 1 {name=l43 lab=DS}
+C {lab_pin.sym} 880 600 0 0 {name=l44 lab=SLOW_B}
+C {lab_pin.sym} 920 630 0 1 {name=l45 lab=VSS}
+C {lab_pin.sym} 920 600 0 1 {name=l46 lab=VSS}
+T {grounds the SLOW diode gate outside SLOW} 940 590 0 0 0.2 0.2 {}
+T {FAST feedback set} 1700 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1700 -240 0 0 {name=R2 w=0.5e-6 l=17e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 -270 0 0 {name=l47 lab=IN}
+C {lab_pin.sym} 1700 -210 0 0 {name=l48 lab=XF}
+T {FAST resistor, about 8.9 kOhm, carries the transfer and the recovery current} 1730 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -120 0 0 {name=M12 l=0.3u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 -150 0 1 {name=l49 lab=XF}
+C {lab_pin.sym} 1680 -120 0 0 {name=l50 lab=FAST}
+C {lab_pin.sym} 1720 -90 0 1 {name=l51 lab=OUT}
+C {lab_pin.sym} 1720 -120 0 1 {name=l52 lab=VSS}
+T {series switch at the OUT end, L 0.3 um for a low threshold, narrow because its channel adds a pole to the FAST feedback} 1740 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=M13 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 30 0 1 {name=l53 lab=OUT}
+C {lab_pin.sym} 1680 0 0 0 {name=l54 lab=GF}
+C {lab_pin.sym} 1720 -30 0 1 {name=l55 lab=IN}
+C {lab_pin.sym} 1720 0 0 1 {name=l56 lab=IN}
+T {triode trim to 7 kOhm, matched to the VGF diode, own n-well on IN} 1740 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 120 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 90 0 1 {name=l57 lab=GF}
+C {lab_pin.sym} 1680 120 0 0 {name=l58 lab=FAST}
+C {lab_pin.sym} 1720 150 0 1 {name=l59 lab=VGF}
+C {lab_pin.sym} 1720 120 0 1 {name=l60 lab=VSS}
+T {passes VGF, which sits near VSS} 1740 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 240 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 270 0 1 {name=l61 lab=GF}
+C {lab_pin.sym} 1680 240 0 0 {name=l62 lab=FAST}
+C {lab_pin.sym} 1720 210 0 1 {name=l63 lab=VDD}
+C {lab_pin.sym} 1720 240 0 1 {name=l64 lab=VDD}
+T {holds the FAST PMOS gate at VDD outside FAST} 1740 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 360 0 0 {name=M16 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 330 0 1 {name=l65 lab=IN}
+C {lab_pin.sym} 1680 360 0 0 {name=l66 lab=DF}
+C {lab_pin.sym} 1720 390 0 1 {name=l67 lab=OUT}
+C {lab_pin.sym} 1720 360 0 1 {name=l68 lab=VSS}
+T {FAST clamp diode, L 0.5 um lowers its threshold and shortens the recovery after 200 uA} 1740 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 480 0 0 {name=M17 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 450 0 1 {name=l69 lab=DF}
+C {lab_pin.sym} 1680 480 0 0 {name=l70 lab=FAST}
+C {lab_pin.sym} 1720 510 0 1 {name=l71 lab=IN}
+C {lab_pin.sym} 1720 480 0 1 {name=l72 lab=VSS}
+T {gate switch, kept weak because its lag holds the clamp on while IN recovers} 1740 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 600 0 0 {name=M18 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 630 0 1 {name=l73 lab=DF}
+C {lab_pin.sym} 1680 600 0 0 {name=l74 lab=FAST_B}
+C {lab_pin.sym} 1720 570 0 1 {name=l75 lab=IN}
+C {lab_pin.sym} 1720 600 0 1 {name=l76 lab=VDD}
+T {gate switch, PMOS half, conducts at ss_cold} 1740 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 720 0 0 {name=M19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 690 0 1 {name=l77 lab=DF}
+C {lab_pin.sym} 1680 720 0 0 {name=l78 lab=FAST_B}
+C {lab_pin.sym} 1720 750 0 1 {name=l79 lab=VSS}
+C {lab_pin.sym} 1720 720 0 1 {name=l80 lab=VSS}
+T {grounds the FAST diode gate outside FAST} 1740 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1700 840 0 0 {name=C1 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1700 810 0 0 {name=l81 lab=DF}
+C {lab_pin.sym} 1700 870 0 0 {name=l82 lab=IN}
+T {about 10 fF, lets the FAST diode gate follow IN above the switch pole for phase margin at 50 uA to 200 uA} 1730 830 0 0 0.2 0.2 {}
