@@ -86,3 +86,35 @@ Stronger diode-gate switch
    A stronger switch, or the gate tied straight to IN, made recovery worse
    (0.5 UI to 0.55 UI at ss_cold). The lagging gate keeps the clamp conducting
    while IN discharges, so the switch stays weak.
+
+Post-amplifier and buffer
+-------------------------
+
+Chain bandwidth of 270 MHz
+   The Miller multiple of the pair's gate-drain overlap, about 10 fF times one
+   plus the stage gain, loaded PA1 at PA2's input. Cross-coupled 18 fF
+   cap_cmim from each input to the opposite output cancel it and double the
+   chain bandwidth.
+
+Overcompensation
+   A 24 fF cross-coupling capacitor peaked at ss_cold and gave a negative
+   differential input conductance. 18 fF leaves at most 2.5 % overshoot.
+
+Gain at ff_hot
+   With 0.38 V across the loads PA1 plus PA2 gave only 12.5 at ff_hot. The
+   loads now drop about 0.42 V (2.95 kOhm), for at least 15.4.
+
+Power-down leakage of the post-amplifiers and buffer
+   Together they leaked 2 uA at ff_hot, because long-channel tails leak more
+   in this kit and the buffer's NMOS mirror copied the tail leakage into the
+   output clamp. Stacked PA tails, a minimum-length buffer tail and PMOS clamps
+   on the buffer's mirror diodes bring it to 277 nA.
+
+Buffer footer on EN
+   A footer switched by EN left a floating common-source node, and with EN low
+   while data toggled ngspice stopped with a time step too small at 84 ns. The
+   footer was removed in favour of a short tail.
+
+Buffer pulse-width distortion
+   With a 1:1 NMOS mirror the buffer's output was 42 ps narrow at tt, because
+   the falling edge passes one more mirror. M10 is now 1.12 times M9.
