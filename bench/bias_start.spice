@@ -35,7 +35,14 @@ xlbuf buf_load buf_load vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 vrelease release_ns 0 {t_release*1e9}
 
 .options method=gear reltol=1e-4
+
+* start a supply ramp from every node at 0 V, as the chip does, since the
+* operating point at zero supply does not converge at ss_cold
+.if (ramp_us > 0)
+.tran 0.5n {t_release + 1u} uic
+.else
 .tran 0.5n {t_release + 1u}
+.endif
 
 .control
 run
