@@ -21,7 +21,7 @@ xrx in dout range pd vdd 0 galia_rx
 xload doutload dout vbench 0 sg13g2_buf_1
 cload dout 0 20f
 
-.options method=gear reltol=1e-4
+.options method=gear
 .csparam ui_ns={ui_ns}
 .csparam release_ns={release_ns}
 .csparam stop_ns={stop_ns}

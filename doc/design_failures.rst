@@ -118,3 +118,19 @@ Buffer footer on EN
 Buffer pulse-width distortion
    With a 1:1 NMOS mirror the buffer's output was 42 ps narrow at tt, because
    the falling edge passes one more mirror. M10 is now 1.12 times M9.
+
+Benches
+-------
+
+Operating point at ss, -40 C and 1.32 V
+   With reltol at 1e-4 the whole receiver's operating point failed at this
+   crossing (gmin and source stepping and the transient fallback all gave
+   up, at a node of the bench's kit buffer). The PRBS bench now keeps gear
+   integration at the default reltol, which converges there and gives the same
+   figures at tt, and the crossing is kept as the row fast_20u_ss_cold_high.
+
+Supply ramp from zero at ss_cold
+   The operating point of the bias bench at zero supply did not converge at
+   ss_cold and ngspice fell back to a transient operating point. The ramp case
+   now starts from every node at 0 V (uic), which is the chip's own state
+   before the supply rises.

@@ -4,7 +4,6 @@ source [file join $root tools bitcheck.tcl]
 
 # Write a synthetic record of the fast range and simulate it
 proc make_record {folder args} {
-    global cases
     set options [dict merge {flip -1 invert 0 stuck_ns 0 ref 0.48} $args]
     file mkdir $folder
     set plan [prbs7::plan fast]
@@ -47,11 +46,7 @@ proc make_record {folder args} {
     puts $channel "vout out 0 pwl(0 0.55 $out)"
     puts $channel "vref ref 0 [dict get $options ref]"
     close $channel
-    file copy -force [file join $cases bitcheck_record.spice] [file join $folder record.spice]
-    set here [pwd]
-    cd $folder
-    exec ngspice -b record.spice > ngspice.log 2>@1
-    cd $here
+    simulate_case bitcheck_record.spice $folder record.spice
     return [file join $folder record.raw]
 }
 

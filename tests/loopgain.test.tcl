@@ -17,17 +17,13 @@ proc expected_margin {a0 p1 p2} {
 
 # Simulate the two-pole case and run the step on it
 proc simulate_loop {name a0 p1 p2} {
-    global cases scratch
+    global scratch
     set folder [file join $scratch loopgain $name]
     file mkdir $folder
     set channel [open [file join $folder loop_params.spice] w]
     puts $channel ".param a0=$a0 p1=$p1 p2=$p2"
     close $channel
-    file copy -force [file join $cases loop_two_pole.spice] [file join $folder loop.spice]
-    set here [pwd]
-    cd $folder
-    exec ngspice -b loop.spice > ngspice.log 2>@1
-    cd $here
+    simulate_case loop_two_pole.spice $folder loop.spice
     return [loopgain::figures [file join $folder tian_v.raw] [file join $folder tian_i.raw]]
 }
 

@@ -34,9 +34,17 @@ proc fails {name script pattern} {
     result $name [expr {$code == 1 && [string match -nocase $pattern $message]}] "(got code $code: $message)"
 }
 
-# Run a command and return its output, raising on a non-zero exit
-proc run_command {args} {
-    return [exec {*}$args 2>@1]
+# Copy a case deck into a folder and simulate it there
+proc simulate_case {case folder deck} {
+    global cases
+    file copy -force [file join $cases $case] [file join $folder $deck]
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $deck > ngspice.log 2>@1} message]
+    cd $here
+    if {$status} {
+        error "ngspice failed on $case: $message"
+    }
 }
 
 foreach file [lsort [glob -directory [file join $root tests] *.test.tcl]] {

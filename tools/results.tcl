@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # README results table from a sign-off run
 
+package require json
+
 set root [file dirname [file dirname [file normalize [info script]]]]
 set run [expr {$argc > 0 ? [lindex $argv 0] : [file join $root build signoff galia]}]
 set readme [file join $root README.md]
@@ -20,21 +22,53 @@ set channel [open $table]
 set rows [split [string trim [read $channel]] \n]
 close $channel
 set channel [open $report]
-set text [read $channel]
+set report [json::json2dict [read $channel]]
 close $channel
-if {![regexp {"verdict"\s*:\s*"([^"]+)"} $text -> verdict]} {
-    puts stderr "results: $report has no verdict"
+if {![dict exists $report verdict] || ![dict exists $report checks spec items]} {
+    puts stderr "results: $report has no verdict or no spec items"
+    exit 1
+}
+set verdict [dict get $report verdict]
+
+# Take the row names in table order: the included limits first, then the configuration's own
+proc spec_names {path} {
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set names {}
+    set included {}
+    set inSpec 0
+    foreach line $lines {
+        if {[regexp {^\s*include\s*=\s*"([^"]+)"} $line -> file]} {
+            lappend included $file
+        } elseif {[regexp {^\s*\[\[(\w+)\]\]} $line -> table]} {
+            set inSpec [expr {$table eq "spec"}]
+        } elseif {$inSpec && [regexp {^\s*name\s*=\s*"([^"]+)"} $line -> name]} {
+            lappend names $name
+            set inSpec 0
+        }
+    }
+    set result {}
+    foreach file $included {
+        set result [concat $result [spec_names [file join $::root $file]]]
+    }
+    return [concat $result $names]
+}
+set names [spec_names [file join $root signoff galia.toml]]
+if {[llength $names] != [llength $rows] - 2} {
+    puts stderr "results: [llength $names] spec rows in the configuration against [expr {[llength $rows] - 2}] table rows"
     exit 1
 }
 
 # Name the run by commit and date
 set commit [exec git -C $root rev-parse --short HEAD]
 set dirty [expr {[exec git -C $root status --porcelain --untracked-files=no] eq "" ? "" : " with uncommitted changes"}]
-set date [clock format [file mtime $report] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+set date [clock format [file mtime [file join $run report.json]] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
 
-# Mark the noise rows as estimates from .noise
-set lines {}
-foreach row $rows {
+# Name each row, and mark the noise rows as estimates from .noise
+set lines [list "| Name [lindex $rows 0]" "|---[lindex $rows 1]"]
+foreach row [lrange $rows 2 end] name $names {
+    set row "| `$name` $row"
     if {[string match "*input-referred noise*" $row]} {
         set row [regsub {met on the schematic} $row {met on the schematic, estimate from .noise}]
         set row [regsub {missed on the schematic} $row {missed on the schematic, estimate from .noise}]

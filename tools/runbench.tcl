@@ -4,7 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 # Read options
-set options [dict create -bench prbs -corner tt -temp 27 -vdd 1.2 -folder "" -param {}]
+set options [dict create -bench prbs -corner tt -temp 27 -vdd 1.2 -passives "" -folder "" -param {}]
 foreach {key value} $argv {
     if {![dict exists $options $key]} {
         puts stderr "runbench: unknown option '$key'"
@@ -18,7 +18,10 @@ foreach {key value} $argv {
 }
 set bench [dict get $options -bench]
 set corner [dict get $options -corner]
-set passives [dict get {tt typ ss wcs ff bcs sf typ fs typ} $corner]
+set passives [dict get $options -passives]
+if {$passives eq ""} {
+    set passives [dict get {tt typ ss wcs ff bcs sf typ fs typ} $corner]
+}
 set deck [file join $root bench $bench.spice]
 if {![file exists $deck]} {
     puts stderr "runbench: no bench $deck"
@@ -43,7 +46,7 @@ close $channel
 
 # Write the deck: corner, parameters, leaf netlists, then the bench body
 set models $kit/libs.tech/ngspice/models
-set lines [list "* $bench at $corner, [dict get $options -temp] C, [dict get $options -vdd] V"]
+set lines [list "* $bench at $corner, $passives passives, [dict get $options -temp] C, [dict get $options -vdd] V"]
 lappend lines ".lib $models/cornerMOSlv.lib mos_$corner"
 lappend lines ".lib $models/cornerRES.lib res_$passives"
 lappend lines ".lib $models/cornerCAP.lib cap_$passives"

@@ -18,7 +18,7 @@ C {iopin.sym} 0 30 0 0 {name=p10 lab=VSS}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 200 -240 0 0 {name=x1 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 160 -240 0 0 {name=l1 lab=PD}
 C {lab_pin.sym} 240 -240 0 1 {name=l2 lab=PD_B}
-T {drives footers, clamps and the bias} 260 -250 0 0 0.2 0.2 {}
+T {drive 1, about 0.2 pF of footer and switch gates settles in a few ns of the 300 ns wake-up} 260 -250 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 200 -160 0 0 {name=x2 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 160 -160 0 0 {name=l3 lab=RANGE}
 C {lab_pin.sym} 240 -160 0 1 {name=l4 lab=RANGE_B}
@@ -26,7 +26,7 @@ C {sg13g2_stdcells/sg13g2_nor2_1.sym} 420 -120 0 0 {name=x3 VDD=VDD VSS=VSS pref
 C {lab_pin.sym} 360 -140 0 0 {name=l5 lab=RANGE_B}
 C {lab_pin.sym} 360 -100 0 0 {name=l6 lab=PD}
 C {lab_pin.sym} 480 -120 0 1 {name=l7 lab=FAST}
-T {FAST only while powered up} 440 -160 0 0 0.2 0.2 {}
+T {FAST only while powered up, drive 1 for a few switch gates} 440 -160 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 640 -120 0 0 {name=x4 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 600 -120 0 0 {name=l8 lab=FAST}
 C {lab_pin.sym} 680 -120 0 1 {name=l9 lab=FAST_B}
@@ -34,11 +34,11 @@ C {sg13g2_stdcells/sg13g2_nor2_1.sym} 420 0 0 0 {name=x5 VDD=VDD VSS=VSS prefix=
 C {lab_pin.sym} 360 -20 0 0 {name=l10 lab=RANGE}
 C {lab_pin.sym} 360 20 0 0 {name=l11 lab=PD}
 C {lab_pin.sym} 480 0 0 1 {name=l12 lab=SLOW}
-T {SLOW only while powered up} 440 -40 0 0 0.2 0.2 {}
+T {SLOW only while powered up, drive 1 for a few switch gates} 440 -40 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 640 0 0 0 {name=x6 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 600 0 0 0 {name=l13 lab=SLOW}
 C {lab_pin.sym} 680 0 0 1 {name=l14 lab=SLOW_B}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 200 80 0 0 {name=x7 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 160 80 0 0 {name=l15 lab=PD}
 C {lab_pin.sym} 240 80 0 1 {name=l16 lab=DOUT_EN}
-T {own inverter so the output gate loads no bias line} 260 70 0 0 0.2 0.2 {}
+T {own inverter so the output gate loads no bias line, drive 1} 260 70 0 0 0.2 0.2 {}
