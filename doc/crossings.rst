@@ -149,6 +149,7 @@ The bias runs use ``bench/bias_start.spice`` with PD released (ramp_us 0).
      - 8.22 uA
 
 Every case receives without error and keeps at least 54 degrees of phase
-margin, and IREP stays within 18 % of 10 uA. The first run of ss_cold_high failed to find its operating point with
-reltol at 1e-4. The PRBS bench now keeps the default reltol, and the case is
-kept as the row ``fast_20u_ss_cold_high``.
+margin, and IREP stays within 18 % of 10 uA. The first run of ss_cold_high
+failed to find its operating point with reltol at 1e-4. The PRBS bench now
+keeps the default reltol, and the case is kept as the row
+``fast_20u_ss_cold_high``.

@@ -107,7 +107,18 @@ The bit checker makes its own PRBS7 from the all-ones seed, finds the eye centre
 
 The planted fault `tests/faults/irep_on_tia_input.patch` wires the threshold current to the TIA input instead of the replica input, and rx_typical must fail with it.
 
-CPU time of one whole-receiver PRBS run (make sim, one ngspice thread, this machine): FAST 72 s at tt and 64 s at ss_cold, SLOW 38 s at tt and 42 s at ss_cold.
+CPU time of one whole-receiver PRBS run, bit check included (`make sim`, one ngspice thread, on the 8-core development machine): FAST 31 s at tt and 31 s at ss_cold, SLOW 21 s at tt and 21 s at ss_cold. The sign-off run makes about 90 such runs, most of them for the three mismatch rows of 20 samples each.
+
+`doc/crossings.rst` records one run of the receiver, the TIA loop and the bias outside CI at crossings of the ranges that the corners do not pair (slow and cold at 1.32 V, fast and hot at 1.08 V, passives against transistors, and the kit's sf and fs corners).
+
+### Known weaknesses
+
+These figures meet every row but fall short of the plan's aims. They are on `signoff/pending` under keys of the project's own.
+
+- After a 200 uA one in FAST, the TIA output returns to the threshold in 0.45 UI at ss_cold, against an aim of 0.35 UI. fast_200u has no error at any corner or mismatch sample, but DOUT's eye is only 0.48 UI wide there (0.58 UI to 0.65 UI at the other corners). A faster recovery cost phase margin at 100 uA to 200 uA.
+- PA1's tail node sits at 58 mV to 105 mV at ss_cold, against the plan's 0.1 V, so the tail device leaves saturation when both inputs are low and PA1's current falls. PA1 plus PA2 still gain at least 15.
+- The FAST transimpedance is 6.8 kOhm at tt, against 7 kOhm, kept low for bandwidth at ss_cold (376 MHz there).
+- The TIA inverter runs from 51 uA at ss_cold to 1.02 mA at ff_hot, since nothing but its own trip point sets its current.
 
 ## Files
 
