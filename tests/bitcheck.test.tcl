@@ -98,6 +98,11 @@ set channel [open $cut wb]
 puts -nonewline $channel [string range $bytes 0 [expr {[string length $bytes] / 2}]]
 close $channel
 fails "truncated raw file fails" {bitcheck::check $cut fast 1.2 tia_out tia_ref} "*truncated*"
+set garbled [file join $scratch bitcheck garbled.raw]
+set channel [open $garbled wb]
+puts -nonewline $channel [regsub {No\. Points: *\d+} $bytes {No. Points: many}]
+close $channel
+fails "garbled raw header fails" {bitcheck::check $garbled fast 1.2 tia_out tia_ref} "*no variable or point count*"
 fails "missing raw file fails" {bitcheck::check [file join $scratch bitcheck none.raw] fast 1.2 tia_out tia_ref} "*does not exist*"
 set code [catch {exec tclsh [file join $root tools bitcheck.tcl] -raw $cut -range fast -vdd 1.2 2>@1} message]
 result "checker exits non-zero on a truncated file" [expr {$code == 1 && [string match "*truncated*" $message]}] "($message)"

@@ -138,6 +138,8 @@ Benches are plain ngspice decks in `bench/`. Each instantiates the whole receive
 
 The bit checker makes its own PRBS7 from the all-ones seed, finds the eye centre from DOUT's crossings and the latency from the pattern, and never inverts the polarity. wake_ns is the start of the first correct zero after the last wrong bit, so a receiver stuck at one during wake-up cannot pass on the pattern's opening ones. eye_height_mv is twice the smaller margin between the reference and the TIA output's inner eye edges, at the best sampling phase, so it shows threshold placement as well as opening. The loop step reports a loop that never reaches 0 dB as 180 degrees with its DC loop gain, and says so.
 
+The kit's rppd makes its thermal noise in .noise: an 8.77 kOhm rppd gave 12.06 nV per root hertz at 27 C, as 4kTR does, so the feedback resistors are counted in the noise figures.
+
 The planted fault `tests/faults/irep_on_tia_input.patch` wires the threshold current to the TIA input instead of the replica input, and rx_typical must fail with it.
 
 CPU time of one whole-receiver PRBS run, bit check included (`make sim`, one ngspice thread, on the 8-core development machine): FAST 31 s at tt and 31 s at ss_cold, SLOW 21 s at tt and 21 s at ss_cold. The sign-off run makes about 90 such runs, most of them for the three mismatch rows of 20 samples each. The whole of `.ci/run` on a fresh clone took 413 s of wall time and 47 CPU-minutes on that machine (commit 7565b1c), so on 2 cores it should take about 25 minutes.
