@@ -3,10 +3,9 @@
 * SIG carries the signal photocurrent in uA as a voltage.
 * Current leaves the anode A, so it flows into the receiver input.
 .subckt galia_photodiode K A SIG
-bsig kj aj i=1e-6*v(SIG)
-idark kj aj dc 1n
-cj kj aj 217f
-rshunt kj aj 1g
-rseries aj A 50
-rk K kj 1m
+bsig K junction i=1e-6*v(SIG)
+idark K junction dc 1n
+cjunction K junction 217f
+rshunt K junction 1g
+rseries junction A 50
 .ends galia_photodiode
