@@ -17,7 +17,7 @@ CELLS := galia_tia galia_rcf galia_vgen galia_pa galia_buf galia_bias galia_ctrl
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists stimulus sim noise test signoff layout extract model-fit model-check datasheet clean
+.PHONY: all netlists stimulus sim noise test layout extract model-fit model-check datasheet clean
 
 all: netlists
 
@@ -46,13 +46,6 @@ noise: netlists
 # product code tests
 test:
 	tclsh tests/run.tcl
-
-# every sign-off configuration, whole
-signoff: netlists
-	@for config in signoff/*.toml; do \
-		case $$config in *.limits.toml) continue ;; esac; \
-		echo "signoff run $$config"; signoff run $$config || exit 1; \
-	done
 
 layout extract model-fit model-check datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

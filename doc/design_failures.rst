@@ -134,3 +134,13 @@ Supply ramp from zero at ss_cold
    ss_cold and ngspice fell back to a transient operating point. The ramp case
    now starts from every node at 0 V (uic), which is the chip's own state
    before the supply rises.
+
+Power-down bench without a range
+   The power-down deck takes RANGE from the parameter fast, which its row does
+   not set, so ngspice stopped on an undefined parameter. The deck now sets
+   FAST itself.
+
+Receiver netlist without its core
+   galia_rx instantiated galia_core without including it, so every bench but
+   the level bench stopped on an unknown subcircuit. galia_rx now includes
+   galia_core, and the level bench no longer does.

@@ -31,13 +31,14 @@ limits it includes.
        310 MHz against 350 MHz.
      - The inverter is sized for R_F (C_F + C_T/(1+A)) below 65 fF at
        7 kOhm, about 0.5 mA.
-     - tia_loop prints bw_mhz at every corner (tia_pm rows)
+     - tia_bw_fast and tia_bw_slow, from the loop bench at every corner
    * - R3
      - serious
      - After a 200 uA one the output recovers on the saturated PMOS's current
        in 0.8 UI to 1.7 UI, so a lone zero is lost.
      - The rppd carries the recovery current, and the diode NMOS's length sets
-       the excursion.
+       the excursion. Recovery is 0.45 UI at ss_cold against the aim of
+       0.35 UI, so it stays on the pending list as tia_recovery.
      - fast_200u, fast_200u_mismatch
    * - R4
      - serious
@@ -51,7 +52,8 @@ limits it includes.
      - Without R1's fix the TIA levels fall below the gate-source voltage of
        PA1's pair at ss_cold.
      - With R1's fix the levels stay near the trip point. PA1 keeps an NMOS
-       pair with a long channel.
+       pair with a long channel. Its tail node is still 55 mV to 103 mV at
+       ss_cold, so it stays on the pending list as pa1_tail_headroom.
      - levels bench (PA1 tail node), fast_20u and slow_4u at ss_cold
    * - R6
      - serious

@@ -70,10 +70,9 @@ You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, xsch
 | `make sim` | runs the whole receiver on PRBS7 and prints errors, wake-up time, eye width and height, and supply power. `RANGE=fast` or `slow`, `CORNER=tt`, `ss` or `ff`, `TEMP` and `VDD` choose the case (FAST at the typical corner by default), `IPP` the peak-to-peak current |
 | `make noise RANGE=slow` | integrates the input-referred noise current from .noise, to 350 MHz (FAST) or 70 MHz (SLOW) |
 | `make test` | runs the tests of the bit checker, the noise integrator and the loop-gain step |
-| `make signoff` | runs `signoff run` on every configuration in `signoff/` |
 | `make stimulus` | rewrites the PRBS7 stimulus in `spice/` from `tools/prbs.tcl` |
 
-Runs go to `build/`. `make sim` and `make noise` build the leaf netlists first. CI runs `.ci/run`, which builds every netlist from source, checks the generated stimulus, runs `make test` and then `signoff run signoff/galia.toml`, and prints `signoff/pending`.
+Runs go to `build/`. `make sim` and `make noise` build the leaf netlists first. After `make netlists`, `signoff run signoff/galia.toml` judges every row. CI runs `.ci/run`, which builds every netlist from source, checks the generated stimulus, runs `make test` and then `signoff run signoff/galia.toml`, and prints `signoff/pending`.
 
 ## Design
 
