@@ -250,3 +250,13 @@ Gate overlap of the extracted core
    With pre_layout=1 kept, as D1 asks, the FAST bandwidth at ss_cold fell from
    339 MHz to 292 MHz and SLOW to 68 MHz, which the circuit was then mended
    for (the entry above on the extracted core).
+
+Planted layout fault too small
+   The first planted slip drew OUT beside IN over the feedback diode row for
+   about 11 um. It added 2.1 fF of IN-to-OUT coupling and moved the FAST
+   bandwidth at ss_cold only from 367.7 MHz to 360.8 MHz, so tia_bw_fast did
+   not catch it. Each femtofarad of that coupling costs about 3.3 MHz there,
+   so a caught slip needs about 6 fF, which only a run of some 25 um at
+   minimum space gives. The fault now draws the TIA's output line on metal3
+   beside the GATE track along the inverter rows (9.9 fF in all, 345.9 MHz,
+   extracted).

@@ -170,9 +170,9 @@ limits it includes.
      - out, rout, ref and xpa1_tail are labelled on metal in the top cell as
        labels that are not ports. The planted layout fault passes DRC and LVS
        and aims at a bandwidth row.
-     - the layout fault of ``signoff/galia.toml``, which tia_bw_fast does not
-       catch (367.7 MHz to 360.8 MHz at ss_cold), so it stands on
-       signoff/pending
+     - the layout fault of ``signoff/galia.toml``, which draws the TIA's
+       output line beside its GATE track and moves tia_bw_fast at ss_cold
+       from 367.7 MHz to 345.9 MHz (extracted, ``signoff sim`` of tia_loop)
    * - D5
      - serious
      - Icarus cannot load the Verilog-A model and the model has no range or
