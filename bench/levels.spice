@@ -26,7 +26,7 @@ let tia_in = v(in)
 let tia_out = v(xrx.xopen.xcore.out)
 let replica_out = v(xrx.xopen.xcore.rout)
 let reference = v(xrx.xopen.xcore.ref)
-let tail = v(xrx.xopen.xcore.xpa1_tail)
+let tail = v(xrx.xopen.xcore.pa1_tail)
 
 * levels at 0, the threshold, twice the threshold and 200 uA
 let in_0u_mv = tia_in[0] * 1000

@@ -210,10 +210,11 @@ Receiver netlist without its core
    galia_core, and the level bench no longer does.
 
 Level bench on the schematic core
-   The level bench probes PA1's tail by its extracted name, xpa1_tail, so a
-   run of galia.toml on the schematic core gives no value for the threshold
-   rows. That run is kept out of CI, and the README shows extracted figures
-   only.
+   The level bench probed PA1's tail by its extracted name, xpa1_tail, so a
+   run of galia.toml on the schematic core gave no value for the threshold
+   rows. galia_pa now brings its tail out on a TAIL port, and galia_core
+   names PA1's pa1_tail, which is one name in the schematic and in the
+   extracted core.
 
 Layout
 ------

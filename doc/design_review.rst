@@ -167,7 +167,7 @@ limits it includes.
      - Under a layout fault signoff names only the nets labelled in the top
        cell, so benches that probe inner core nets would give void runs, and a
        spacing error or an open is already one of signoff's own faults.
-     - out, rout, ref and xpa1_tail are labelled on metal in the top cell as
+     - out, rout, ref and pa1_tail are labelled on metal in the top cell as
        labels that are not ports. The planted layout fault passes DRC and LVS
        and aims at a bandwidth row.
      - the layout fault of ``signoff/galia.toml``, which draws the TIA's

@@ -1100,7 +1100,7 @@ proc core {} {
     lassign $pa(ibn) layer x y
     pin IBPA1 metal3 $pa_x [expr {$band + $y - 0.1}] [expr {$pa_x + 0.2}] [expr {$band + $y + 0.1}]
     lassign $pa(tail) x y
-    tag xpa1_tail metal4 [expr {$pa_x + $x - 0.1}] [expr {$band + $y - 0.1}] [expr {$pa_x + $x + 0.1}] [expr {$band + $y + 0.1}]
+    tag pa1_tail metal4 [expr {$pa_x + $x - 0.1}] [expr {$band + $y - 0.1}] [expr {$pa_x + $x + 0.1}] [expr {$band + $y + 0.1}]
 
     # replica filter: replica output in, reference out, replica input cap
     lassign $rcf(a) layer x y

@@ -10,6 +10,6 @@ xrep RIN RGATE rout VGF VGS FAST FAST_B SLOW SLOW_B PD_B VDD VSS galia_tia
 xrcf rout ref RIN VSS galia_rcf
 
 * first post-amplifier, reference on the positive input so OUTP rises for light
-xpa1 ref out OUTP OUTN IBPA1 FAST_B VDD VSS galia_pa
+xpa1 ref out OUTP OUTN IBPA1 FAST_B VDD VSS pa1_tail galia_pa
 
 .ends galia_core

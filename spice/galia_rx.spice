@@ -12,7 +12,7 @@ xvgen ibvg vgf vgs pd_b VDD VSS galia_vgen
 
 * signal path
 xcore IN GATE RGATE RIN outp1 outn1 vgf vgs ibpa1 fast fast_b slow slow_b pd_b VDD VSS galia_core
-xpa2 outp1 outn1 outp2 outn2 ibpa2 fast_b VDD VSS galia_pa
+xpa2 outp1 outn1 outp2 outn2 ibpa2 fast_b VDD VSS pa2_tail galia_pa
 xbuf outp2 outn2 DOUT dout_en ibbuf VDD VSS galia_buf
 
 * estimated wire loads, about 0.1 fF per um of route

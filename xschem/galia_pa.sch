@@ -12,6 +12,7 @@ C {ipin.sym} -400 -600 0 0 {name=p5 lab=IBN}
 C {ipin.sym} -400 -520 0 0 {name=p7 lab=FAST_B}
 C {iopin.sym} -400 -480 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -400 -440 0 0 {name=p9 lab=VSS}
+C {opin.sym} -400 -400 0 0 {name=p10 lab=TAIL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M3 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l1 lab=IBN}
 C {lab_pin.sym} -20 400 0 0 {name=l2 lab=IBN}

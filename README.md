@@ -97,7 +97,7 @@ You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, xsch
 | `make extract` | has signoff match the drawn core against its netlist and extract its capacitance (`build/magic/`), then writes the netlist that both configurations simulate (`build/extracted/galia_core_overlap.spice`) |
 | `make layout-plot` | redraws `doc/galia_core_layout.png` from the GDS |
 
-Runs go to `build/`. `make sim` and `make noise` build the leaf netlists first. After `make netlists layout extract`, `signoff run signoff/galia.toml` judges every row of the whole receiver on the extracted core, `signoff run signoff/galia_core.toml` judges the drawn core alone (DRC, LVS, extraction and its phase margin). `signoff run -D core_layout= -D core_netlist= --only spec signoff/galia.toml` runs the same rows on the schematic core, apart from the threshold rows, whose level bench probes PA1's tail by its extracted name. `tclsh tools/results.tcl` rewrites the results tables above from the runs in `build/signoff/`. CI runs `.ci/run`, which builds every netlist from source, draws and extracts the core, checks the generated stimulus, runs `make test`, runs signoff on both configurations, and prints `signoff/pending`. The schematic-core run is not in CI: the level bench probes PA1's tail by its extracted name (xpa1_tail), so on the schematic core the two threshold rows give no value.
+Runs go to `build/`. `make sim` and `make noise` build the leaf netlists first. After `make netlists layout extract`, `signoff run signoff/galia.toml` judges every row of the whole receiver on the extracted core, `signoff run signoff/galia_core.toml` judges the drawn core alone (DRC, LVS, extraction and its phase margin). `signoff run -D core_layout= -D core_netlist= --only spec signoff/galia.toml` runs the same rows on the schematic core. `tclsh tools/results.tcl` rewrites the results tables above from the runs in `build/signoff/`. CI runs `.ci/run`, which builds every netlist from source, draws and extracts the core, checks the generated stimulus, runs `make test`, runs signoff on both configurations, and prints `signoff/pending`. The schematic-core run is not in CI, to keep CI within 30 minutes on 8 cores; its column of the results comes from the run that the table names.
 
 ## Design
 
@@ -108,7 +108,7 @@ Leaf cells are xschem schematics in `xschem/`, each device with the reason for i
 | galia_tia | inverter with a PD footer, FAST and SLOW feedback sets, set switches, PD clamp of GATE to VDD | IN GATE OUT VGF VGS FAST FAST_B SLOW SLOW_B PD_B VDD VSS |
 | galia_rcf | replica filter (rppd, cap_cmim, about 10 ns) and the 217 fF cap_cmim that loads the replica input | A Y RIN VSS |
 | galia_vgen | VGF and VGS generator, a quarter-size inverter replica with diode PMOS units of the feedback devices | IBVG VGF VGS PD_B VDD VSS |
-| galia_pa | resistively loaded NMOS pair, tail mirrored from IBN, SLOW load switched in | INP INN OUTP OUTN IBN FAST_B VDD VSS |
+| galia_pa | resistively loaded NMOS pair, tail mirrored from IBN, SLOW load switched in | INP INN OUTP OUTN IBN FAST_B VDD VSS TAIL |
 | galia_buf | differential to single-ended stage, NAND with EN, inverter | INP INN DOUT EN IBN VDD VSS |
 | galia_bias | beta multiplier on rsil with start-up and PD, range-switched PMOS outputs | PD PD_B FAST FAST_B IBVG IREP IBPA1 IBPA2 IBBUF VDD VSS |
 | galia_ctrl | decode of RANGE and PD in kit standard cells | PD RANGE PD_B FAST FAST_B SLOW SLOW_B DOUT_EN VDD VSS |
@@ -121,7 +121,7 @@ Four changes from the cell table of the architecture:
 - The VGF and VGS generator is its own leaf cell, galia_vgen, fed by IBVG from galia_bias. It replicates the TIA inverter and the feedback PMOS, so it is designed and sized with the TIA.
 - galia_core has no IREP port. The threshold current enters at RIN, which is already a port, and galia_rx_open joins IREP to RIN, so one net never carries two port names.
 - In power-down GATE and RGATE are pulled to VDD, not VSS. OUT then follows IN to VDD through the SLOW rppd, no well of a feedback PMOS is forward-biased, and the footer alone cuts the inverter's path.
-- galia_tia has no PD port and galia_pa no FAST port, since nothing inside used them, so galia_core has 16 ports. The TIA's power-down devices take PD_B, and the post-amplifier's load switches take FAST_B.
+- galia_tia has no PD port and galia_pa no FAST port, since nothing inside used them, so galia_core has 16 ports. The TIA's power-down devices take PD_B, and the post-amplifier's load switches take FAST_B. galia_pa brings its tail node out on TAIL, which only the level bench reads.
 
 The control decode is FAST = RANGE and not PD, SLOW = not RANGE and not PD, PD_B = DOUT_EN = not PD, so both feedback sets are off in power-down apart from the SLOW rppd.
 
@@ -150,7 +150,7 @@ The picture comes from `make layout-plot` (KLayout's Python module draws the GDS
 | PA1 | input pair, tail mirror and diode, load rppd, load switches, cross caps | pair common-centroid (dummy, A, B, B, A, dummy), loads interleaved |
 | Replica filter | its rppd under the 296 fF cap, and the 217 fF replica input cap | no IN or OUT wire over them |
 
-Each inverter column joins its NMOS and PMOS drains with a metal4 riser, and the risers of one inverter meet on a metal5 line, so OUT runs beside no other signal. The drains of the inverter and of the diode NMOS carry metal1 only, with one via where they leave, which halves their strip-to-strip coupling. Every port is labelled on metal in the top cell, and so are the probed inner nets out, rout, ref and xpa1_tail, as labels that are not ports.
+Each inverter column joins its NMOS and PMOS drains with a metal4 riser, and the risers of one inverter meet on a metal5 line, so OUT runs beside no other signal. The drains of the inverter and of the diode NMOS carry metal1 only, with one via where they leave, which halves their strip-to-strip coupling. Every port is labelled on metal in the top cell, and so are the probed inner nets out, rout, ref and pa1_tail, as labels that are not ports.
 
 Two things about the kit's flow are handled in the script and in `make extract`:
 
