@@ -14,6 +14,19 @@ proc prbs7::bits {count} {
     return $bits
 }
 
+# Return count bits of PRBS15 (x^15 + x^14 + 1) from the all-ones seed, for
+# the model's long patterns.
+proc prbs7::bits15 {count} {
+    set state 0x7fff
+    set bits {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend bits [expr {($state >> 14) & 1}]
+        set feedback [expr {(($state >> 14) ^ ($state >> 13)) & 1}]
+        set state [expr {(($state << 1) | $feedback) & 0x7fff}]
+    }
+    return $bits
+}
+
 # Return the stimulus plan of a range as a dict. Times are in ns from PD
 # release. Alternating bits run from release to well past the wake-up window,
 # so a receiver stuck at either level during wake-up shows as errors, and one
