@@ -1,0 +1,58 @@
+#!/usr/bin/env tclsh
+# TIA operating points for the hand noise model
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools limits.tcl]
+
+set folder [file join $root build datasheet operating]
+if {[llength $argv] == 2 && [lindex $argv 0] eq "-folder"} {
+    set folder [file normalize [lindex $argv 1]]
+} elseif {[llength $argv] != 0} {
+    puts stderr "operating: use -folder FOLDER"
+    exit 2
+}
+set names {threshold_ua rf_kohm gm_us gds_us cgg_ff id_ua}
+file mkdir $folder
+
+# Run the bench at every corner of the limits, both ranges
+set lines [list "corner,range,temp,[join $names ,]"]
+foreach corner [dict get [limits::read [file join $root signoff galia.toml]] corners] {
+    foreach fast {1 0} {
+        set name [dict get $corner name]
+        set range [expr {$fast ? "fast" : "slow"}]
+        set run [file join $folder $name-$range]
+        puts "operating: $name $range"
+        if {[catch {exec tclsh [file join $root tools runbench.tcl] -bench tia_op \
+                -corner [dict get $corner process] -temp [dict get $corner temp] \
+                -vdd [dict get $corner vdd] -param fast=$fast -folder $run} output]} {
+            puts stderr "operating: $name $range failed: $output"
+            exit 1
+        }
+        set figures [dict create]
+        foreach line [split $output \n] {
+            if {[regexp {^(\w+) = (\S+)$} $line -> key value]} {
+                dict set figures $key $value
+            }
+        }
+        set row [list $name $range [dict get $corner temp]]
+        foreach key $names {
+            if {![dict exists $figures $key] || ![string is double -strict [dict get $figures $key]]} {
+                puts stderr "operating: $name $range printed no number for $key, see $run/ngspice.log"
+                exit 1
+            }
+            lappend row [dict get $figures $key]
+        }
+        lappend lines [join $row ,]
+    }
+}
+
+# Name the run by the commit it was made at
+set commit [exec git -C $root rev-parse --short HEAD]
+set dirty [expr {[exec git -C $root status --porcelain --untracked-files=no] eq "" ? "" : " with uncommitted changes"}]
+set channel [open [file join $folder figures.csv] w]
+puts $channel [join $lines \n]
+close $channel
+set channel [open [file join $folder run_name] w]
+puts $channel "tools/operating.tcl at commit $commit$dirty"
+close $channel
+puts "operating: [expr {[llength $lines] - 1}] operating points in [file join $folder figures.csv]"
