@@ -1,0 +1,547 @@
+#!/usr/bin/env tclsh
+# GALIA datasheet generator
+
+package require sha256
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools limits.tcl]
+source [file join $root tools handnoise.tcl]
+source [file join $root tools wiring.tcl]
+
+namespace eval datasheet {
+    variable q 7.04
+    variable gamma 1.0
+    variable photodiode_ff 217.0
+    variable well_ff 12.0
+    variable dark_a 1e-9
+    variable bitrates {fast 500e6 slow 100e6}
+    variable bands {fast 350e6 slow 70e6}
+    variable minimum_ua {fast 20 slow 4}
+}
+
+# Format a figure with four significant digits
+proc datasheet::number {value} {
+    set text [format %.4g $value]
+    if {[string match *e* $text]} {
+        return $text
+    }
+    if {[string first . $text] >= 0} {
+        set text [string trimright [string trimright $text 0] .]
+    }
+    return [expr {$text eq "-0" ? "0" : $text}]
+}
+
+# Read values.csv into a list of dicts, refusing any line it cannot place
+proc datasheet::values {path specs corners} {
+    if {![file exists $path]} {
+        error "$path does not exist"
+    }
+    set channel [open $path]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path: unexpected header '[lindex $lines 0]'"
+    }
+    set known [dict create]
+    foreach spec $specs {
+        dict set known [dict get $spec name] $spec
+    }
+    set result {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            error "$path line $number: unparsed line '$line'"
+        }
+        lassign $fields row where value unit netlist
+        if {![dict exists $known $row]} {
+            error "$path line $number: row '$row' is not in the configuration"
+        }
+        if {![string is double -strict $value]} {
+            error "$path line $number: value '$value' of $row is not a number"
+        }
+        set words [split $where " "]
+        set corner [lindex $words 0]
+        if {$corner ni $corners} {
+            error "$path line $number: corner '$corner' of $row is not in the configuration"
+        }
+        set parameters [dict create]
+        set sample ""
+        for {set index 1} {$index < [llength $words]} {incr index} {
+            set word [lindex $words $index]
+            if {$word eq "sample"} {
+                incr index
+                set sample [lindex $words $index]
+                if {![string is integer -strict $sample]} {
+                    error "$path line $number: unparsed sample in '$where'"
+                }
+            } elseif {[regexp {^(\w+)=(\S+)$} $word -> key parameter]} {
+                dict set parameters $key $parameter
+            } else {
+                error "$path line $number: unparsed point '$where'"
+            }
+        }
+
+        # signoff sim with --at can print a row at a point outside its own
+        # at-table, so a range that the row never holds is refused here
+        set range ""
+        if {[dict exists $parameters fast]} {
+            set fast [dict get $parameters fast]
+            set allowed [limits::at_values [dict get $known $row] fast]
+            if {[llength $allowed] > 0} {
+                set found 0
+                foreach candidate $allowed {
+                    if {[string is double -strict $candidate] && $candidate == $fast} {
+                        set found 1
+                    }
+                }
+                if {!$found} {
+                    error "$path line $number: $row at fast=$fast, outside its own at-table"
+                }
+            }
+            set range [expr {$fast != 0 ? "FAST" : "SLOW"}]
+        }
+        lappend result [dict create row $row corner $corner range $range sample $sample \
+            parameters $parameters value $value unit $unit]
+    }
+    return $result
+}
+
+# Tell the extracted core from the schematic one by the cells that each bench was given
+proc datasheet::core {folder} {
+    set files [glob -nocomplain -directory [file join $folder spec] */*/cells.spice]
+    if {[llength $files] == 0} {
+        error "$folder holds no bench run with its cells.spice"
+    }
+    set kinds {}
+    foreach path $files {
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        if {[regexp -line {^\* galia_core, extracted} $text]} {
+            lappend kinds extracted
+        } elseif {[regexp -line {^\.subckt galia_core } $text]} {
+            lappend kinds schematic
+        }
+    }
+    set kinds [lsort -unique $kinds]
+    if {[llength $kinds] == 0} {
+        error "no bench run in $folder holds galia_core"
+    }
+    if {[llength $kinds] != 1} {
+        error "$folder mixes the extracted and the schematic core"
+    }
+    return [lindex $kinds 0]
+}
+
+# Name a run: given, left in the folder as run_name, or from its report and
+# the commit whose files it read
+proc datasheet::run_name {folder given} {
+    if {$given ne ""} {
+        return $given
+    }
+    if {[file exists [file join $folder run_name]]} {
+        set channel [open [file join $folder run_name]]
+        set name [string trim [read $channel]]
+        close $channel
+        if {$name ne ""} {
+            return $name
+        }
+    }
+    set report [file join $folder report.json]
+    if {![file exists $report]} {
+        return "`signoff sim` in [datasheet::relative $folder], not a sign-off run"
+    }
+    set channel [open $report]
+    set text [read $channel]
+    close $channel
+    # Compare only the committed sources, because generated netlists carry
+    # the path of the checkout that wrote them
+    set tracked [split [exec git -C $::root ls-files] \n]
+    set changed 0
+    set count 0
+    if {[regexp {"inputs"\s*:\s*\{([^\}]*)\}} $text -> inputs]} {
+        foreach {-> file hash} [regexp -all -inline {"([^"]+)"\s*:\s*"([0-9a-f]+)"} $inputs] {
+            if {$file ni $tracked && [string match build/* $file]} {
+                continue
+            }
+            incr count
+            set path [file join $::root $file]
+            if {![file exists $path] || [sha2::sha256 -hex -filename $path] ne $hash} {
+                incr changed
+            }
+        }
+    }
+    set commit [exec git -C $::root rev-parse --short HEAD]
+    set date [clock format [file mtime $report] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+    if {$count == 0} {
+        return "`signoff run` in [datasheet::relative $folder] of $date, whose report lists no source input"
+    }
+    if {$changed == 0} {
+        return "`signoff run` in [datasheet::relative $folder] of $date, whose $count source inputs match commit $commit"
+    }
+    return "`signoff run` in [datasheet::relative $folder] of $date, $changed of whose $count source inputs differ from commit $commit"
+}
+
+proc datasheet::relative {path} {
+    set path [file normalize $path]
+    if {[string first $::root/ $path] == 0} {
+        return [string range $path [string length $::root/] end]
+    }
+    return $path
+}
+
+# Read a run's verdict, if it has a report
+proc datasheet::verdict {folder} {
+    set report [file join $folder report.json]
+    if {![file exists $report]} {
+        return ""
+    }
+    set channel [open $report]
+    set text [read $channel]
+    close $channel
+    if {![regexp {"verdict"\s*:\s*"(\w+)"} $text -> verdict]} {
+        error "$report has no verdict"
+    }
+    return $verdict
+}
+
+proc datasheet::limit_text {spec} {
+    set parts {}
+    if {[dict exists $spec min] && [dict exists $spec max]} {
+        set text "[dict get $spec min] to [dict get $spec max]"
+    } elseif {[dict exists $spec min]} {
+        set text "at least [dict get $spec min]"
+    } elseif {[dict exists $spec max]} {
+        set text "at most [dict get $spec max]"
+    } else {
+        set text "none"
+    }
+    if {[dict exists $spec stretch] && [dict get $spec stretch] eq "true"} {
+        append text " (stretch)"
+    }
+    return $text
+}
+
+# Which table a row belongs to, by the bench of its figure
+proc datasheet::kind {spec} {
+    set bench [lindex [split [dict get $spec figure] .] 0]
+    if {[string match model* $bench]} {
+        return model
+    }
+    if {[string match ctrl* $bench]} {
+        return logic
+    }
+    return circuit
+}
+
+# Rows of one table: min, typical and max by range for every row of a kind
+proc datasheet::table {specs values kind source pending} {
+    set lines [list "| Row | Range | Min | Typical (tt) | Max | Unit | Limit | Figure |" \
+        "|---|---|---|---|---|---|---|---|"]
+    foreach spec $specs {
+        if {[datasheet::kind $spec] ne $kind} {
+            continue
+        }
+        set name [dict get $spec name]
+        set unit [expr {[dict exists $spec unit] ? [dict get $spec unit] : ""}]
+        set mine [lsearch -all -inline -index 1 -exact [lmap value $values {list $value [dict get $value row]}] $name]
+        if {[llength $mine] == 0} {
+            set key "galia:spec:$name"
+            if {![dict exists $pending $key]} {
+                error "row $name has no value in the run and no reason on signoff/pending"
+            }
+            lappend lines "| `$name` [dict get $spec about] | | not run | | | $unit | [datasheet::limit_text $spec] | [dict get $pending $key] |"
+            continue
+        }
+        set figure $source
+        if {[dict get $spec figure] eq "noise.irn_na"} {
+            set figure "estimate from .noise, $source"
+        }
+        foreach range {FAST SLOW ""} {
+            set all {}
+            set typical {}
+            foreach pair $mine {
+                set value [lindex $pair 0]
+                if {[dict get $value range] ne $range} {
+                    continue
+                }
+                lappend all [dict get $value value]
+                if {[dict get $value corner] eq "tt"} {
+                    lappend typical [dict get $value value]
+                }
+            }
+            if {[llength $all] == 0} {
+                continue
+            }
+            set all [lsort -real $all]
+            set typical [lsort -real -unique $typical]
+            if {[llength $typical] == 0} {
+                set typical_text "not at tt"
+            } elseif {[llength $typical] == 1} {
+                set typical_text [datasheet::number [lindex $typical 0]]
+            } else {
+                set typical_text "[datasheet::number [lindex $typical 0]] to [datasheet::number [lindex $typical end]]"
+            }
+            lappend lines "| `$name` [dict get $spec about] | $range | [datasheet::number [lindex $all 0]] | $typical_text | [datasheet::number [lindex $all end]] | $unit | [datasheet::limit_text $spec] | $figure |"
+        }
+    }
+    return $lines
+}
+
+# One source's results: its heading sentence and table, or why it was not run
+proc datasheet::results {which options specs corners pending} {
+    set folder [dict get $options -$which]
+    if {$folder eq "" || ![file exists [file join $folder spec values.csv]]} {
+        set reason [dict get {
+            extracted "no sign-off run of the whole receiver was found; `signoff run signoff/galia.toml` makes one in build/signoff/galia"
+            schematic "no run with the schematic core was given; it is not part of CI, to keep CI within 30 minutes on 8 cores, and `signoff run -D core_layout= -D core_netlist= --out build/signoff/galia-schematic signoff/galia.toml` makes one"
+        } $which]
+        if {$folder ne ""} {
+            set reason "[datasheet::relative $folder] holds no spec/values.csv, so $reason"
+        }
+        return [list "Not run: $reason."]
+    }
+    set core [datasheet::core $folder]
+    if {$core ne $which} {
+        error "[datasheet::relative $folder] was given as the $which run but simulated the $core core"
+    }
+    set values [datasheet::values [file join $folder spec values.csv] $specs $corners]
+    set name [datasheet::run_name $folder [dict get $options -$which-run]]
+    set verdict [datasheet::verdict $folder]
+    set heading "From $name"
+    if {$verdict ne ""} {
+        append heading " (verdict $verdict)"
+    }
+    append heading ", with the core $which and every other block a schematic."
+    return [concat [list $heading ""] [datasheet::table $specs $values circuit $which $pending]]
+}
+
+# Read the operating points that tools/operating.tcl leaves
+proc datasheet::operating {folder} {
+    set path [file join $folder figures.csv]
+    if {![file exists $path]} {
+        error "$path does not exist; make datasheet-operating makes it"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set header [split [lindex $lines 0] ,]
+    set points [dict create]
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != [llength $header]} {
+            error "$path: unparsed line '$line'"
+        }
+        set point [dict create]
+        foreach key $header field $fields {
+            if {$key ni {corner range} && ![string is double -strict $field]} {
+                error "$path: $key '$field' is not a number"
+            }
+            dict set point $key $field
+        }
+        dict set points "[dict get $point corner] [dict get $point range]" $point
+    }
+    set name ""
+    if {[file exists [file join $folder run_name]]} {
+        set channel [open [file join $folder run_name]]
+        set name [string trim [read $channel]]
+        close $channel
+    }
+    return [list $points $name]
+}
+
+# Sensitivity from .noise beside the hand model, by corner and range
+proc datasheet::noise {options specs corners pending} {
+    variable q
+    variable gamma
+    variable photodiode_ff
+    variable well_ff
+    variable dark_a
+    variable bitrates
+    variable bands
+    variable minimum_ua
+
+    lassign [datasheet::operating [dict get $options -operating]] points operating_name
+    set wiring_ff [wiring::total [wiring::load [dict get $options -netlist]] {IN GATE}]
+
+    # .noise figures of the extracted run
+    set folder [dict get $options -extracted]
+    set irn [dict create]
+    set noise_name ""
+    if {$folder ne "" && [file exists [file join $folder spec values.csv]]} {
+        set noise_name [datasheet::run_name $folder [dict get $options -extracted-run]]
+        foreach value [datasheet::values [file join $folder spec values.csv] $specs $corners] {
+            set spec [lsearch -inline -index 1 [lmap s $specs {list $s [dict get $s name]}] [dict get $value row]]
+            if {[dict get [lindex $spec 0] figure] ne "noise.irn_na"} {
+                continue
+            }
+            set key "[dict get $value corner] [string tolower [dict get $value range]]"
+            if {![dict exists $irn $key]} {
+                dict set irn $key [dict get $value value]
+            }
+        }
+    }
+
+    set inputs [list "| Corner | Range | g_m | C_gg | C_T | R_F | B | T |" "|---|---|---|---|---|---|---|---|"]
+    set compare [list "| Corner | Range | Channel | Feedback | Dark | Hand total | .noise | Ratio | Sensitivity, hand | Sensitivity, .noise | Minimum input |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|"]
+    foreach corner $corners {
+        foreach range {fast slow} {
+            if {![dict exists $points "$corner $range"]} {
+                error "no operating point at $corner $range"
+            }
+            set point [dict get $points "$corner $range"]
+            set gm [expr {[dict get $point gm_us] * 1e-6}]
+            set ct_ff [expr {$photodiode_ff + [dict get $point cgg_ff] + $wiring_ff + $well_ff}]
+            set rf [expr {[dict get $point rf_kohm] * 1e3}]
+            set bitrate [dict get $bitrates $range]
+            set kelvin [expr {[dict get $point temp] + 273.15}]
+            set terms [handnoise::terms $gm [expr {$ct_ff * 1e-15}] $rf $dark_a $bitrate $gamma $kelvin]
+            set label [string toupper $range]
+            lappend inputs [format "| %s | %s | %s mS | %s fF | %s fF | %s kOhm | %s Mb/s | %s K |" $corner $label \
+                [datasheet::number [expr {$gm * 1e3}]] [datasheet::number [dict get $point cgg_ff]] \
+                [datasheet::number $ct_ff] [datasheet::number [dict get $point rf_kohm]] \
+                [datasheet::number [expr {$bitrate / 1e6}]] [datasheet::number $kelvin]]
+            set hand_na [expr {[dict get $terms total] * 1e9}]
+            set hand_sensitivity [datasheet::number [expr {[handnoise::sensitivity [dict get $terms total] $q] * 1e6}]]
+            if {[dict exists $irn "$corner $range"]} {
+                set measured [dict get $irn "$corner $range"]
+                set measured_text [datasheet::number $measured]
+                set ratio [datasheet::number [expr {$measured / $hand_na}]]
+                set sensitivity [datasheet::number [expr {[handnoise::sensitivity [expr {$measured * 1e-9}] $q] * 1e6}]]
+            } else {
+                set measured_text "not run"
+                set ratio ""
+                set sensitivity ""
+            }
+            lappend compare [format "| %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s |" $corner $label \
+                [datasheet::number [expr {[dict get $terms channel] * 1e9}]] \
+                [datasheet::number [expr {[dict get $terms feedback] * 1e9}]] \
+                [datasheet::number [expr {[dict get $terms dark] * 1e9}]] \
+                [datasheet::number $hand_na] $measured_text $ratio $hand_sensitivity $sensitivity \
+                [dict get $minimum_ua $range]]
+        }
+    }
+    if {$noise_name eq ""} {
+        set noise_name "no run (the .noise column is not run)"
+    }
+    return [dict create inputs $inputs compare $compare operating $operating_name noise $noise_name \
+        wiring [datasheet::number $wiring_ff] netlist [datasheet::relative [dict get $options -netlist]]]
+}
+
+# Model and logic rows come from the run of the whole receiver
+proc datasheet::other {kind options specs corners pending} {
+    set folder [dict get $options -extracted]
+    if {$folder eq "" || ![file exists [file join $folder spec values.csv]]} {
+        return [list "Not run: no sign-off run of the whole receiver was found."]
+    }
+    set values [datasheet::values [file join $folder spec values.csv] $specs $corners]
+    set name [datasheet::run_name $folder [dict get $options -extracted-run]]
+    if {[lsearch -exact [lmap spec $specs {datasheet::kind $spec}] $kind] < 0} {
+        return [list "The configuration has no row of this kind yet."]
+    }
+    return [concat [list "From $name." ""] [datasheet::table $specs $values $kind $kind $pending]]
+}
+
+# Plots and their captions, as tools/datasheet_plots.tcl left them
+proc datasheet::plots {path} {
+    if {![file exists $path]} {
+        return [list "No plot has been made; `make datasheet-plots` makes them."]
+    }
+    set channel [open $path]
+    set lines {}
+    foreach line [split [read $channel] \n] {
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [split $line \t]
+        if {[llength $fields] != 3} {
+            error "$path: unparsed line '$line'"
+        }
+        lassign $fields file title caption
+        if {![file exists [file join $::root doc $file]]} {
+            error "$path names $file, which is not in doc/"
+        }
+        lappend lines "!\[$title\]($file)" "" $caption ""
+    }
+    return [lrange $lines 0 end-1]
+}
+
+proc datasheet::main {arguments} {
+    set options [dict create \
+        -extracted [file join $::root build signoff galia] -extracted-run "" \
+        -schematic [file join $::root build signoff galia-schematic] -schematic-run "" \
+        -operating [file join $::root build datasheet operating] \
+        -netlist [file join $::root build magic galia_core.spice] \
+        -plots [file join $::root doc datasheet_plots.tsv] \
+        -config [file join $::root signoff galia.toml] \
+        -pending [file join $::root signoff pending] \
+        -source [file join $::root doc datasheet.src.md] \
+        -output [file join $::root doc datasheet.md]]
+    foreach {key value} $arguments {
+        if {![dict exists $options $key]} {
+            error "unknown option '$key' (use [join [dict keys $options] {, }])"
+        }
+        dict set options $key $value
+    }
+
+    set configuration [limits::read [dict get $options -config] $::root]
+    set specs [dict get $configuration specs]
+    set corners [lmap corner [dict get $configuration corners] {dict get $corner name}]
+    set pending [limits::pending [dict get $options -pending]]
+
+    puts "datasheet: extracted run [dict get $options -extracted]"
+    set extracted [datasheet::results extracted $options $specs $corners $pending]
+    puts "datasheet: schematic run [dict get $options -schematic]"
+    set schematic [datasheet::results schematic $options $specs $corners $pending]
+    set model [datasheet::other model $options $specs $corners $pending]
+    set logic [datasheet::other logic $options $specs $corners $pending]
+    puts "datasheet: hand noise model from [dict get $options -operating]"
+    set noise [datasheet::noise $options $specs $corners $pending]
+    set plots [datasheet::plots [dict get $options -plots]]
+
+    set blocks [dict create \
+        results-extracted $extracted results-schematic $schematic results-model $model results-logic $logic \
+        noise-inputs [dict get $noise inputs] noise-compare [dict get $noise compare] plots $plots]
+    set words [dict create \
+        operating-run [dict get $noise operating] noise-run [dict get $noise noise] \
+        wiring-ff [dict get $noise wiring] wiring-netlist [dict get $noise netlist] \
+        q $datasheet::q gamma [datasheet::number $datasheet::gamma] well-ff [datasheet::number $datasheet::well_ff]]
+
+    # Fill the source's placeholders, a block on its own line or a word within one
+    set channel [open [dict get $options -source]]
+    set source [split [read $channel] \n]
+    close $channel
+    set output [list \
+        "<!-- generated by tools/datasheet.tcl from doc/datasheet.src.md; make datasheet rewrites it, so edit the source -->" ""]
+    foreach line $source {
+        if {[regexp {^@([\w-]+)@$} $line -> key]} {
+            if {![dict exists $blocks $key]} {
+                error "[dict get $options -source]: unknown block @$key@"
+            }
+            set output [concat $output [dict get $blocks $key]]
+            continue
+        }
+        foreach key [regexp -all -inline {@[\w-]+@} $line] {
+            set word [string trim $key @]
+            if {![dict exists $words $word]} {
+                error "[dict get $options -source]: unknown placeholder $key"
+            }
+            set line [string map [list $key [dict get $words $word]] $line]
+        }
+        lappend output $line
+    }
+    set channel [open [dict get $options -output] w]
+    puts -nonewline $channel [join $output \n]
+    close $channel
+    puts "datasheet: wrote [datasheet::relative [dict get $options -output]]"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {datasheet::main $argv} message]} {
+        puts stderr "datasheet: error: $message"
+        exit 1
+    }
+}
