@@ -18,7 +18,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/galia_core.spice
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists stimulus sim noise test layout extract layout-plot model-fit model-check datasheet clean
+.PHONY: all netlists stimulus sim noise test layout extract layout-plot model-fit model-check datasheet datasheet-operating datasheet-plots clean
 
 all: netlists
 
@@ -71,7 +71,24 @@ noise: netlists
 test:
 	tclsh tests/run.tcl
 
-model-fit model-check datasheet:
+# datasheet from the latest runs under build/signoff; DATASHEET_RUN names the
+# whole-receiver run, SCHEMATIC_RUN the schematic-core one
+datasheet: build/datasheet/operating/figures.csv
+	@test -f build/magic/galia_core.spice || { echo "make datasheet: no build/magic/galia_core.spice, run make extract first"; exit 1; }
+	tclsh tools/datasheet.tcl $(if $(DATASHEET_RUN),-extracted-run "$(DATASHEET_RUN)") $(if $(SCHEMATIC_RUN),-schematic-run "$(SCHEMATIC_RUN)")
+
+# TIA operating points of the hand noise model, schematic core at every corner
+datasheet-operating: build/datasheet/operating/figures.csv
+
+build/datasheet/operating/figures.csv: bench/tia_op.spice bench/inputs.inc tools/operating.tcl $(NETLISTS) spice/galia_rx.spice spice/galia_core.spice spice/photodiode.spice
+	tclsh tools/operating.tcl
+
+# the datasheet's plots, from their own runs at tt on the extracted core
+datasheet-plots: netlists
+	@test -f build/extracted/galia_core_overlap.spice || { echo "make datasheet-plots: run make layout extract first"; exit 1; }
+	tclsh tools/datasheet_plots.tcl
+
+model-fit model-check:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:
