@@ -261,3 +261,21 @@ Planted layout fault too small
    minimum space gives. The fault now draws the TIA's output line on metal3
    beside the GATE track along the inverter rows (9.9 fF in all, 345.9 MHz,
    extracted).
+
+
+Datasheet
+---------
+
+Feedback resistance lost between operating points
+   The first operating-point bench of the hand noise model printed no R_F,
+   because ngspice keeps each op in a new plot, and the drop across the
+   feedback set at the lower current was no longer visible after the second
+   op. The bench now carries the figures from one op to the next in string
+   variables.
+
+Rows judged outside their own range
+   `signoff sim` with --at fast=1 also judges the SLOW rows at fast=1, so
+   values.csv then holds threshold_slow at 9.76 uA, labelled as that row, and
+   the command exits 1. The datasheet generator refuses a row printed at a
+   range outside its own at-table, and the plot script judges its runs by
+   the files that they leave rather than by signoff's exit status.

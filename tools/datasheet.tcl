@@ -108,7 +108,7 @@ proc datasheet::values {path specs corners} {
     return $result
 }
 
-# Tell the extracted core from the schematic one by the cells that each bench was given
+# Tell the extracted core from the schematic one by the cells each bench was given
 proc datasheet::core {folder} {
     set files [glob -nocomplain -directory [file join $folder spec] */*/cells.spice]
     if {[llength $files] == 0} {
@@ -224,7 +224,7 @@ proc datasheet::limit_text {spec} {
     return $text
 }
 
-# Which table a row belongs to, by the bench of its figure
+# Sort a row into a table by the bench of its figure
 proc datasheet::kind {spec} {
     set bench [lindex [split [dict get $spec figure] .] 0]
     if {[string match model* $bench]} {
@@ -236,7 +236,7 @@ proc datasheet::kind {spec} {
     return circuit
 }
 
-# Rows of one table: min, typical and max by range for every row of a kind
+# Write one table: min, typical and max by range for every row of a kind
 proc datasheet::table {specs values kind source pending} {
     set lines [list "| Row | Range | Min | Typical (tt) | Max | Unit | Limit | Figure |" \
         "|---|---|---|---|---|---|---|---|"]
@@ -290,7 +290,7 @@ proc datasheet::table {specs values kind source pending} {
     return $lines
 }
 
-# One source's results: its heading sentence and table, or why it was not run
+# Write one source's results with its run, or why it was not run
 proc datasheet::results {which options specs corners pending} {
     set folder [dict get $options -$which]
     if {$folder eq "" || ![file exists [file join $folder spec values.csv]]} {
@@ -352,7 +352,7 @@ proc datasheet::operating {folder} {
     return [list $points $name]
 }
 
-# Sensitivity from .noise beside the hand model, by corner and range
+# Compare the sensitivity from .noise with the hand model, by corner and range
 proc datasheet::noise {options specs corners pending} {
     variable q
     variable gamma
@@ -431,7 +431,7 @@ proc datasheet::noise {options specs corners pending} {
         wiring [datasheet::number $wiring_ff] netlist [datasheet::relative [dict get $options -netlist]]]
 }
 
-# Model and logic rows come from the run of the whole receiver
+# Write the model or logic rows from the run of the whole receiver
 proc datasheet::other {kind options specs corners pending} {
     set folder [dict get $options -extracted]
     if {$folder eq "" || ![file exists [file join $folder spec values.csv]]} {
@@ -445,7 +445,7 @@ proc datasheet::other {kind options specs corners pending} {
     return [concat [list "From $name." ""] [datasheet::table $specs $values $kind $kind $pending]]
 }
 
-# Plots and their captions, as tools/datasheet_plots.tcl left them
+# Place the plots with the captions that tools/datasheet_plots.tcl left
 proc datasheet::plots {path} {
     if {![file exists $path]} {
         return [list "No plot has been made; `make datasheet-plots` makes them."]

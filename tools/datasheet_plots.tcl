@@ -37,7 +37,16 @@ proc simulate {name bench arguments} {
         cd $root
         catch {exec {*}$command > [file join $folder $name.log] 2>@1}
         cd $here
+        set channel [open [file join $out commit] w]
+        puts $channel $::commit
+        close $channel
     }
+    if {![file exists [file join $out commit]]} {
+        error "$out has no record of its commit; rerun it"
+    }
+    set channel [open [file join $out commit]]
+    set ::made [string trim [read $channel]]
+    close $channel
     return [file join $out spec $bench]
 }
 
@@ -187,11 +196,12 @@ set xlabel "time (UI of 2 ns)"
 set ylabel "TIA output (mV)"
 set xrange [0:2]
 set grid
+set bmargin 5
 set key below horizontal
 plot 'eye.dat' with lines lc rgb '#1f4e99' lw 0.6 title "TIA output", \
      %.2f with lines lc rgb '#c0392b' dt 2 lw 1.5 title "reference, mean"
 } $reference_mv]
-set eye_caption "FAST eye of the TIA output against the replica reference at 20 uA p-p, folded over the PRBS7 period that follows the wake-up window. `signoff sim` of the prbs bench at tt, 1.2 V, 27 C, at commit $commit, $core core, the other blocks schematics."
+set eye_caption "FAST eye of the TIA output against the replica reference at 20 uA p-p, folded over the PRBS7 period that follows the wake-up window. `signoff sim` of the prbs bench at tt, 1.2 V, 27 C, at commit $made, $core core, the other blocks schematics."
 
 # Wake-up from PD release
 set stop [expr {$release + max(60.0, 2.0 * $wake + 20.0)}]
@@ -223,7 +233,7 @@ plot 'wakeup.dat' using 1:2 with lines lc rgb '#1f4e99' lw 1 title "output", \
      'wakeup.dat' using 1:3 with lines lc rgb '#c0392b' lw 1.2 title "reference"
 unset multiplot
 } $stop $release $release [expr {$release + $wake}] [expr {$release + $wake}] $release [expr {$release + $wake}]]
-set wake_caption "FAST wake-up at 20 uA p-p from PD release (grey) to the start of the bits that stay correct (red, wake_ns = [format %g $wake] ns against the specification's 300 ns). The reference starts from VDD, where power-down leaves it. Same run as the eye: `signoff sim` of the prbs bench at tt, commit $commit, $core core."
+set wake_caption "FAST wake-up at 20 uA p-p from PD release (grey) to the start of the bits that stay correct (red, wake_ns = [format %g $wake] ns against the specification's 300 ns). The reference starts from VDD, where power-down leaves it. Same run as the eye: `signoff sim` of the prbs bench at tt, commit $made, $core core."
 
 # TIA loop gain and phase, both ranges
 set runs [simulate loop tia_loop {--samples 0 --at fast=1,0 --at idc=0}]
@@ -275,7 +285,7 @@ plot 'loop_1.dat' using 1:3 with lines lc rgb '#1f4e99' lw 1.2, \
      -180 with lines lc rgb '#555555' dt 3
 unset multiplot
 }
-set loop_caption "TIA loop gain T from Tian's probe between IN and GATE at zero DC input: phase margin [dict get $margins 1 pm_deg] degrees at [format %.0f [dict get $margins 1 ugf_mhz]] MHz in FAST and [dict get $margins 0 pm_deg] degrees at [format %.0f [dict get $margins 0 ugf_mhz]] MHz in SLOW. `signoff sim` of the tia_loop bench at tt, commit $commit, $core core."
+set loop_caption "TIA loop gain T from Tian's probe between IN and GATE at zero DC input: phase margin [dict get $margins 1 pm_deg] degrees at [format %.0f [dict get $margins 1 ugf_mhz]] MHz in FAST and [dict get $margins 0 pm_deg] degrees at [format %.0f [dict get $margins 0 ugf_mhz]] MHz in SLOW. `signoff sim` of the tia_loop bench at tt, commit $made, $core core."
 
 # Input-referred noise density, both ranges
 set runs [simulate noise noise {--samples 0 --at fast=1,0}]
@@ -303,7 +313,7 @@ set key top left
 plot 'noise_1.dat' with lines lc rgb '#1f4e99' lw 1.2 title "FAST", \
      'noise_0.dat' with lines lc rgb '#27864a' lw 1.2 title "SLOW"
 }
-set noise_caption "Input-referred noise current density at the threshold current, from .noise to PA2's output (an estimate, because ngspice devices are silent in transient). Integrated to 350 MHz (FAST) and 70 MHz (SLOW), dotted, it gives [dict get $totals 1] nA and [dict get $totals 0] nA rms. `signoff sim` of the noise bench at tt, commit $commit, $core core."
+set noise_caption "Input-referred noise current density at the threshold current, from .noise to PA2's output (an estimate, because ngspice devices are silent in transient). Integrated to 350 MHz (FAST) and 70 MHz (SLOW), dotted, it gives [dict get $totals 1] nA and [dict get $totals 0] nA rms. `signoff sim` of the noise bench at tt, commit $made, $core core."
 
 # Threshold current over the mismatch samples
 set runs [simulate threshold levels [list --samples [dict get $options -samples] --at fast=1,0]]
@@ -343,7 +353,7 @@ unset multiplot
 lassign [dict get $summary 1] nominal low high
 set threshold_caption "Input current at which the TIA output crosses the reference, over [dict get $options -samples] mismatch samples (fixed seeds 1 to [dict get $options -samples]), with the nominal 10 uA and 2 uA (grey) and the project's limits of plus or minus 20 % (red). FAST: [format %.3g $nominal] uA without mismatch, [format %.3g $low] to [format %.3g $high] uA over the samples."
 lassign [dict get $summary 0] nominal low high
-append threshold_caption " SLOW: [format %.3g $nominal] uA, [format %.3g $low] to [format %.3g $high] uA. `signoff sim` of the levels bench at tt with --samples [dict get $options -samples], commit $commit, $core core."
+append threshold_caption " SLOW: [format %.3g $nominal] uA, [format %.3g $low] to [format %.3g $high] uA. `signoff sim` of the levels bench at tt with --samples [dict get $options -samples], commit $made, $core core."
 
 # Write the captions that make datasheet reads
 set channel [open [file join $doc datasheet_plots.tsv] w]

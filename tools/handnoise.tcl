@@ -36,7 +36,7 @@ proc handnoise::terms {gm ct rf idark bitrate gamma kelvin} {
         dark [expr {sqrt($dark)}] total [expr {sqrt($channel + $feedback + $dark)}]]
 }
 
-# Peak-to-peak sensitivity of NRZ with equal noise on both levels
+# Return the peak-to-peak sensitivity of NRZ with equal noise on both levels
 proc handnoise::sensitivity {rms q} {
     if {![string is double -strict $rms] || $rms <= 0} {
         error "rms noise must be a positive number, got '$rms'"

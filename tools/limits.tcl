@@ -46,7 +46,7 @@ proc limits::read {path {root ""}} {
         dict set entry $key $value
     }
 
-    # Included rows come first, as signoff prints them
+    # Put the included rows first, as signoff prints them
     set merged [dict create corners {} specs {}]
     foreach file $included {
         set inner [limits::read [file join $root $file] $root]

@@ -83,6 +83,10 @@ Wiring capacitance of Magic's extraction (`magic/galia_core.spice`), each net's 
 
 <!-- end of results -->
 
+## Datasheet
+
+The user guide with pins, operating conditions, the results of each source (extracted, schematic, model) and the sensitivity is `doc/datasheet.md`. `make datasheet` rewrites it from `doc/datasheet.src.md` and the latest runs in `build/signoff/` (the whole receiver in `build/signoff/galia`, the schematic core in `build/signoff/galia-schematic` if you made one). Name the run that it reads with `DATASHEET_RUN="CI run of commit X"`, or the generator names it from the run's report. It also runs the TIA's operating point at every corner for the hand noise model (`make datasheet-operating`, a few seconds each). `make datasheet-plots` makes the plots in `doc/` from their own runs at tt on the extracted core and needs gnuplot (Debian package gnuplot-nox). CI runs neither.
+
 ## Using it
 
 You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Magic, netgen, KLayout, Tcl 8.6 and GNU make. The project also needs `signoff`, the sign-off command installed on the design machines. It judges every row of the specification at every corner. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
@@ -91,11 +95,13 @@ You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, xsch
 |---|---|
 | `make sim` | runs the whole receiver on PRBS7 and prints errors, wake-up time, eye width and height, and supply power. `RANGE=fast` or `slow`, `CORNER=tt`, `ss` or `ff`, `TEMP` and `VDD` choose the case (FAST at the typical corner by default), `IPP` the peak-to-peak current |
 | `make noise RANGE=slow` | integrates the input-referred noise current from .noise, to 350 MHz (FAST) or 70 MHz (SLOW) |
-| `make test` | runs the tests of the bit checker, the noise integrator and the loop-gain step |
+| `make test` | runs the tests of the bit checker, the noise integrator, the loop-gain step, the hand noise model and the datasheet generator |
 | `make stimulus` | rewrites the PRBS7 stimulus in `spice/` from `tools/prbs.tcl` |
 | `make layout` | draws the core in Magic from `layout/galia_core.tcl` into `build/layout/` |
 | `make extract` | has signoff match the drawn core against its netlist and extract its capacitance (`build/magic/`), then writes the netlist that both configurations simulate (`build/extracted/galia_core_overlap.spice`) |
 | `make layout-plot` | redraws `doc/galia_core_layout.png` from the GDS |
+| `make datasheet` | rewrites `doc/datasheet.md` from the runs in `build/signoff/` |
+| `make datasheet-plots` | reruns the datasheet's plots at tt and rewrites them in `doc/` |
 
 Runs go to `build/`. `make sim` and `make noise` build the leaf netlists first. After `make netlists layout extract`, `signoff run signoff/galia.toml` judges every row of the whole receiver on the extracted core, `signoff run signoff/galia_core.toml` judges the drawn core alone (DRC, LVS, extraction and its phase margin). `signoff run -D core_layout= -D core_netlist= --only spec signoff/galia.toml` runs the same rows on the schematic core. `tclsh tools/results.tcl` rewrites the results tables above from the runs in `build/signoff/`. CI runs `.ci/run`, which builds every netlist from source, draws and extracts the core, checks the generated stimulus, runs `make test`, runs signoff on both configurations, and prints `signoff/pending`. The schematic-core run is not in CI, to keep CI within 30 minutes on 8 cores; its column of the results comes from the run that the table names.
 
@@ -212,7 +218,7 @@ These figures meet every row but fall short of the plan's aims. They are on `sig
 | spice/ | galia_core, galia_rx, the photodiode model, the generated PRBS7 stimulus |
 | bench/ | ngspice decks |
 | layout/ | the Magic script of the core |
-| tools/ | bit checker, noise integrator, loop-gain step, PRBS7 generator, bench runner, gate-overlap step, wiring measurement, results tables, layout picture |
+| tools/ | bit checker, noise integrator, loop-gain step, PRBS7 generator, bench runner, gate-overlap step, wiring measurement, results tables, layout picture, datasheet generator, hand noise model, datasheet plots |
 | signoff/ | the sign-off configurations of the receiver and of the drawn core, the copied locked limits, the pending list |
 | tests/ | product code tests, own inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review, design failures, crossings, the layout picture |
+| doc/ | datasheet and its source and plots, design review, design failures, crossings, the layout picture |
