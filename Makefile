@@ -13,12 +13,17 @@ IPP ?= $(if $(filter fast,$(RANGE)),20e-6,4e-6)
 BAND := $(if $(filter fast,$(RANGE)),350e6,70e6)
 RUN := build/sim/$(RANGE)-$(CORNER)-$(TEMP)C-$(VDD)V
 
-CELLS := galia_tia galia_rcf galia_vgen galia_pa galia_buf galia_bias galia_ctrl
-NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/galia_core.spice
+CELLS := galia_tia galia_rcf galia_vgen galia_pa galia_buf galia_bias
+NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/galia_core.spice build/ctrl/galia_ctrl.spice
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists stimulus sim noise test layout extract layout-plot model-fit model-check datasheet clean
+# the control logic: its RTL through the stock ORFS flow, and the routed netlist
+export FLOW_HOME ?= /opt/orfs/flow
+FLOW_FINAL := build/flow/results/ihp-sg13g2/galia_ctrl/base/6_final.v
+FLOW_SOURCES := rtl/galia_ctrl.sv $(wildcard flow/*)
+
+.PHONY: all netlists ctrl stimulus sim noise test layout extract layout-plot model-fit model-check datasheet clean
 
 all: netlists
 
@@ -29,6 +34,21 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) -o build/xschem $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+# the control logic through the stock ORFS flow into build/flow, from scratch,
+# printing its violations and worst slacks; then the routed netlist as SPICE
+ctrl:
+	rm -rf build/flow
+	tclsh flow/run.tcl build/flow
+	tclsh tools/ctrl_spice.tcl $(FLOW_FINAL) build/ctrl/galia_ctrl.spice
+
+$(FLOW_FINAL): $(FLOW_SOURCES)
+	rm -rf build/flow
+	tclsh flow/run.tcl build/flow
+
+# the routed control logic as SPICE of the kit's cells, which galia_rx instances
+build/ctrl/galia_ctrl.spice: $(FLOW_FINAL) tools/ctrl_spice.tcl
+	tclsh tools/ctrl_spice.tcl $< $@
 
 # the core's own netlist with its leaf cells, for the layout match
 build/xschem/galia_core.spice: spice/galia_core.spice build/xschem/galia_tia.spice build/xschem/galia_rcf.spice build/xschem/galia_pa.spice

@@ -58,6 +58,8 @@ lappend lines ".include sg13g2_stdcell.spice"
 foreach netlist [lsort [glob -directory [file join $root build xschem] *.spice]] {
     lappend lines ".include $netlist"
 }
+# the control logic as routed (make ctrl)
+lappend lines ".include [file join $root build ctrl galia_ctrl.spice]"
 set channel [open $deck]
 set body [lrange [split [read $channel] \n] 1 end]
 close $channel

@@ -1,0 +1,16 @@
+# galia_ctrl is combinational. A virtual clock of 2 ns stands for the digital
+# core that drives RANGE and PD; input and output delays of 20% each leave
+# 1.2 ns for every path from an input to an output.
+current_design galia_ctrl
+
+set clk_period 2.0
+set io_delay [expr {$clk_period * 0.2}]
+create_clock -name vclk -period $clk_period
+
+set_input_delay $io_delay -clock vclk [all_inputs]
+set_output_delay $io_delay -clock vclk [all_outputs]
+
+# Driven by a small buffer of the digital core; each output drives at most
+# about 0.2 pF of footer and switch gates in the receiver
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
+set_load 0.2 [all_outputs]

@@ -85,13 +85,14 @@ Wiring capacitance of Magic's extraction (`magic/galia_core.spice`), each net's 
 
 ## Using it
 
-You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Magic, netgen, KLayout, Tcl 8.6 and GNU make. The project also needs `signoff`, the sign-off command installed on the design machines. It judges every row of the specification at every corner. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
+You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts under `FLOW_HOME` (default `/opt/orfs/flow`), Tcl 8.6 and GNU make. The project also needs `signoff`, the sign-off command installed on the design machines. It judges every row of the specification at every corner. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
 
 | Command | Does |
 |---|---|
 | `make sim` | runs the whole receiver on PRBS7 and prints errors, wake-up time, eye width and height, and supply power. `RANGE=fast` or `slow`, `CORNER=tt`, `ss` or `ff`, `TEMP` and `VDD` choose the case (FAST at the typical corner by default), `IPP` the peak-to-peak current |
 | `make noise RANGE=slow` | integrates the input-referred noise current from .noise, to 350 MHz (FAST) or 70 MHz (SLOW) |
-| `make test` | runs the tests of the bit checker, the noise integrator and the loop-gain step |
+| `make test` | runs the tests of the bit checker, the noise integrator, the loop-gain step and the routed-netlist converter |
+| `make ctrl` | runs the control logic through the stock ORFS flow into `build/flow/` and prints its violations and worst slacks, then writes the routed netlist as SPICE (`build/ctrl/galia_ctrl.spice`) |
 | `make stimulus` | rewrites the PRBS7 stimulus in `spice/` from `tools/prbs.tcl` |
 | `make layout` | draws the core in Magic from `layout/galia_core.tcl` into `build/layout/` |
 | `make extract` | has signoff match the drawn core against its netlist and extract its capacitance (`build/magic/`), then writes the netlist that both configurations simulate (`build/extracted/galia_core_overlap.spice`) |
@@ -101,7 +102,7 @@ Runs go to `build/`. `make sim` and `make noise` build the leaf netlists first. 
 
 ## Design
 
-Leaf cells are xschem schematics in `xschem/`, each device with the reason for its size beside it. `galia_core` and `galia_rx` are SPICE in `spice/`.
+Leaf cells are xschem schematics in `xschem/`, each device with the reason for its size beside it, except galia_ctrl, which is the routed netlist of `rtl/galia_ctrl.sv` (see Control logic). `galia_core` and `galia_rx` are SPICE in `spice/`.
 
 | Cell | Contents | Ports |
 |---|---|---|
@@ -111,7 +112,7 @@ Leaf cells are xschem schematics in `xschem/`, each device with the reason for i
 | galia_pa | resistively loaded NMOS pair, tail mirrored from IBN, SLOW load switched in | INP INN OUTP OUTN IBN FAST_B VDD VSS TAIL |
 | galia_buf | differential to single-ended stage, NAND with EN, inverter | INP INN DOUT EN IBN VDD VSS |
 | galia_bias | beta multiplier on rsil with start-up and PD, range-switched PMOS outputs | PD PD_B FAST FAST_B IBVG IREP IBPA1 IBPA2 IBBUF VDD VSS |
-| galia_ctrl | decode of RANGE and PD in kit standard cells | PD RANGE PD_B FAST FAST_B SLOW SLOW_B DOUT_EN VDD VSS |
+| galia_ctrl | decode of RANGE and PD, `rtl/galia_ctrl.sv` routed by the stock ORFS flow (13 kit cells) | PD RANGE PD_B FAST FAST_B SLOW SLOW_B DOUT_EN VDD VSS |
 | galia_core | TIA, replica TIA, galia_rcf, PA1, drawn in `layout/galia_core.tcl` | IN GATE RGATE RIN OUTP OUTN VGF VGS IBPA1 FAST FAST_B SLOW SLOW_B PD_B VDD VSS |
 | galia_rx_open | the whole receiver with both TIA loops open, for the loop benches | IN GATE RIN RGATE DOUT RANGE PD VDD VSS |
 | galia_rx | galia_rx_open with IN joined to GATE and RIN to RGATE | IN DOUT RANGE PD VDD VSS |
@@ -171,6 +172,33 @@ The limit is 2 uA at ff_hot. The table shares it out by block, from block benche
 
 A minimum-length NMOS leaks 2.3 nA to 3.7 nA per um at ff_hot with 1.32 V across it in this kit, and a 1 um long one about 23 nA per um, so the long devices are the leaky ones.
 
+## Control logic
+
+`rtl/galia_ctrl.sv` is the decode of RANGE and PD: FAST = RANGE and not PD, SLOW = not RANGE and not PD, PD_B = DOUT_EN = not PD, and FAST_B and SLOW_B their complements. It is combinational, so both feedback sets are off in power-down and no output depends on RANGE while PD is asserted.
+
+`make ctrl` runs it through the stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2) with the configuration in `flow/`, into `build/flow/`, and `flow/run.tcl` prints the figures. The SDC puts a virtual clock of 2 ns on the paths, with 0.4 ns of input and of output delay, a kit sg13g2_buf_1 driving each input and 0.2 pF on each output (about the footer and switch gates on PD_B, the heaviest). The flow repairs both Liberty corners (CORNERS = slow fast), lays tracks on the cells' grid, and fills with fill cells alone. The stock power ring needs a core of about 100 um, so the die is 140 um square for 13 cells: synthesis gives six, and the flow adds an input buffer on each input and an sg13g2_buf_8 on each output for the 0.2 pF. `tools/ctrl_spice.tcl` then writes the routed netlist (`6_final.v`) as SPICE of the kit's cells in `build/ctrl/galia_ctrl.spice`, with the pin order of the kit's `sg13g2_stdcell.spice`. That file, not a hand copy, is the galia_ctrl that galia_rx instances in both configurations, and `make netlists` builds it.
+
+Two command benches of `signoff/galia.toml` judge it at tt alone (no_corners):
+
+| Bench | Does | Prints |
+|---|---|---|
+| ctrl_sim (`tools/ctrl_sim.tcl`) | the reset test `bench/galia_ctrl_reset_tb.sv` in Icarus: PD held asserted from time 0 while RANGE starts undriven, then goes unknown, 0, 1, unknown and undriven again. It runs on the RTL and on the galia_ctrl that the receiver simulates (from `$SIGNOFF_NETLIST`, turned back into Verilog over the kit's cell models). The bench around the receiver model comes later as a second step of the same script | unknown_outputs, powerdown_errors |
+| ctrl_flow (`flow/run.tcl`) | the whole flow in the run's own folder, then checks that the receiver's galia_ctrl is the netlist it routed | violations, density_violations, setup_slack_ns, hold_slack_ns |
+
+violations adds the detailed router's DRC violations, the nets that break the antenna rule after routing, and the markers of the KLayout DRC of the final GDS (`make drc`, the platform's sg13g2_minimal deck). The same deck's chip-level density and coverage rules (global, or any 800 um square) give 12 markers on this mostly empty die, where the flow's fill reaches about 20% of metal against a 35% minimum; they judge a chip after its fill, so they are printed apart as density_violations and listed on `signoff/pending` (ctrl_density). The slacks are the worst over the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each timed alone in OpenROAD on `6_final.odb` with the flow's extracted `6_final.spef` and a derate of 0.95 early and 1.05 late.
+
+From `make ctrl` (and `signoff sim signoff/galia.toml ctrl_flow`, the same figures) at commit COMMIT:
+
+| Figure | Value | Row |
+|---|---|---|
+| violations | 0 (router 0, antenna 0, KLayout 0) | ctrl_routed, at most 0 |
+| density_violations | 12 | pending |
+| setup_slack_ns | 0.490 (slow; fast 0.903) | ctrl_setup_slack, at least 0 |
+| hold_slack_ns | 1.006 (fast; slow 1.293) | ctrl_hold_slack, at least 0 |
+| unknown_outputs | 0 (RTL 0, routed netlist 0) | ctrl_reset, at most 0 |
+
+The routed netlist leaks more than the schematic's seven minimum cells: in power-down at ff_hot the block alone draws 0.263 uA against their 0.020 uA (ngspice operating point), 0.22 uA of it in the six output sg13g2_buf_8, and the whole receiver's power-down current went from 0.758 uA to 1.001 uA (limit 2 uA).
+
 ## Verification
 
 Benches are plain ngspice decks in `bench/`. Each instantiates the whole receiver, with the photodiode model of `spice/photodiode.spice` (signal current, 1 nA dark current, 217 fF, 1 GOhm, 50 Ohm), control inputs through kit buffers, and DOUT loaded by a kit sg13g2_buf_1 and 20 fF.
@@ -209,10 +237,12 @@ These figures meet every row but fall short of the plan's aims. They are on `sig
 | Folder | Holds |
 |---|---|
 | xschem/ | leaf cells and xschemrc |
+| rtl/ | galia_ctrl in SystemVerilog |
+| flow/ | the stock ORFS configuration of galia_ctrl for ihp-sg13g2 and `run.tcl`, which runs it and prints its figures |
 | spice/ | galia_core, galia_rx, the photodiode model, the generated PRBS7 stimulus |
 | bench/ | ngspice decks |
 | layout/ | the Magic script of the core |
-| tools/ | bit checker, noise integrator, loop-gain step, PRBS7 generator, bench runner, gate-overlap step, wiring measurement, results tables, layout picture |
+| tools/ | bit checker, noise integrator, loop-gain step, PRBS7 generator, bench runner, gate-overlap step, wiring measurement, results tables, layout picture, routed-netlist converter (`ctrl_spice.tcl`), control-logic benches (`ctrl_sim.tcl`) |
 | signoff/ | the sign-off configurations of the receiver and of the drawn core, the copied locked limits, the pending list |
 | tests/ | product code tests, own inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | design review, design failures, crossings, the layout picture |
