@@ -187,7 +187,7 @@ Two command benches of `signoff/galia.toml` judge it at tt alone (no_corners):
 
 violations adds the detailed router's DRC violations, the nets that break the antenna rule after routing, and the markers of the KLayout DRC of the final GDS (`make drc`, the platform's sg13g2_minimal deck). The same deck's chip-level density and coverage rules (global, or any 800 um square) give 12 markers on this mostly empty die, where the flow's fill reaches about 20% of metal against a 35% minimum; they judge a chip after its fill, so they are printed apart as density_violations and listed on `signoff/pending` (ctrl_density). The slacks are the worst over the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each timed alone in OpenROAD on `6_final.odb` with the flow's extracted `6_final.spef` and a derate of 0.95 early and 1.05 late.
 
-From `make ctrl` (and `signoff sim signoff/galia.toml ctrl_flow`, the same figures) at commit COMMIT:
+From `make ctrl` and `signoff sim signoff/galia.toml ctrl_sim ctrl_flow` (the same flow figures) at commit add41c0:
 
 | Figure | Value | Row |
 |---|---|---|
@@ -197,7 +197,7 @@ From `make ctrl` (and `signoff sim signoff/galia.toml ctrl_flow`, the same figur
 | hold_slack_ns | 1.006 (fast; slow 1.293) | ctrl_hold_slack, at least 0 |
 | unknown_outputs | 0 (RTL 0, routed netlist 0) | ctrl_reset, at most 0 |
 
-The routed netlist leaks more than the schematic's seven minimum cells: in power-down at ff_hot the block alone draws 0.263 uA against their 0.020 uA (ngspice operating point), 0.22 uA of it in the six output sg13g2_buf_8, and the whole receiver's power-down current went from 0.758 uA to 1.001 uA (limit 2 uA).
+The routed netlist leaks more than the schematic's seven minimum cells: in power-down at ff_hot the block alone draws 0.263 uA against their 0.020 uA (ngspice operating point), 0.22 uA of it in the six output sg13g2_buf_8, and the whole receiver's power-down current went from 0.758 uA to 1.001 uA (limit 2 uA). The receiver works on the routed netlist in single runs at add41c0 (`signoff sim`, extracted core): powerdown at ff_hot 1.001 uA; prbs at tt, FAST, 20 uA p-p, 0 errors, wake_ns 18, eye 0.987 UI and 130.7 mV, 1.927 mW; bias_start at ss_hot (ramp_us 0) 77.3 ns against 77.1 ns before.
 
 ## Verification
 
