@@ -18,7 +18,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/galia_core.spice
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists stimulus sim noise test layout extract layout-plot model-fit model-check datasheet clean
+.PHONY: all netlists stimulus sim noise test layout extract layout-plot model model-fit model-check datasheet clean
 
 all: netlists
 
@@ -67,11 +67,25 @@ noise: netlists
 	tclsh tools/runbench.tcl -bench noise -corner $(CORNER) -temp $(TEMP) -vdd $(VDD) -param fast=$(FAST) -folder $(RUN)/noise
 	tclsh tools/noise.tcl -raw $(RUN)/noise/noise.raw -band $(BAND)
 
-# product code tests
-test:
+# product code tests, the model's among them
+test: model
 	tclsh tests/run.tcl
 
-model-fit model-check datasheet:
+# compile the receiver model for ngspice
+model: build/model/galia_rx.osdi
+
+build/model/galia_rx.osdi: model/galia_rx.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# fit the model at one corner and keep its parameters under build/model
+model-fit: model extract
+	signoff sim signoff/galia.toml model_fit --corner $(CORNER)
+	@set -- build/signoff/galia.sim.model_fit/spec/model_fit/$(CORNER)_*/galia_rx_params.spice; \
+	[ $$# -eq 1 ] && [ -f "$$1" ] || { echo "model-fit: the run at $(CORNER) left no parameter file"; exit 1; }; \
+	cp "$$1" build/model/galia_rx_$(CORNER).spice && echo "model-fit: wrote build/model/galia_rx_$(CORNER).spice"
+
+model-check datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -1,0 +1,89 @@
+// GALIA receiver signal path
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module galia_rx(in, fast, en, outp, outn, vdd, vss);
+    inout in, fast, en, outp, outn, vdd, vss;
+    electrical in, fast, en, outp, outn, vdd, vss;
+    electrical tia, tia_rate, pa1, pa2;
+
+    // FAST parameter set
+    parameter real zt_fast = 6.7e3 from (0:inf);
+    parameter real fn_fast = 450e6 from (0:inf);
+    parameter real q_fast = 0.8 from (0:inf);
+    parameter real vt_fast = 0.4 from (0:inf);
+    parameter real ith_fast = 10e-6;
+    parameter real a1_fast = 3.5 from (0:inf);
+    parameter real fp1_fast = 1e9 from (0:inf);
+    parameter real vp1_fast = 0.2 from (0:inf);
+    parameter real a2_fast = 3.5 from (0:inf);
+    parameter real fp2_fast = 1e9 from (0:inf);
+    parameter real vp2_fast = 0.2 from (0:inf);
+    parameter real vcm_fast = 0.8;
+
+    // SLOW parameter set
+    parameter real zt_slow = 35e3 from (0:inf);
+    parameter real fn_slow = 90e6 from (0:inf);
+    parameter real q_slow = 0.8 from (0:inf);
+    parameter real vt_slow = 0.4 from (0:inf);
+    parameter real ith_slow = 2e-6;
+    parameter real a1_slow = 3.5 from (0:inf);
+    parameter real fp1_slow = 300e6 from (0:inf);
+    parameter real vp1_slow = 0.2 from (0:inf);
+    parameter real a2_slow = 3.5 from (0:inf);
+    parameter real fp2_slow = 300e6 from (0:inf);
+    parameter real vp2_slow = 0.2 from (0:inf);
+    parameter real vcm_slow = 0.8;
+
+    // input sense resistance and logic input transition width
+    parameter real rin = 100 from (0:inf);
+    parameter real vlogic = 0.02 from (0:inf);
+
+    real select, enable, supply, current;
+    real zt, wn, q, vt, ith, a1, wp1, vp1, a2, wp2, vp2, vcm;
+    real tia_out, pa1_out, pa2_out, differential;
+
+    analog begin
+        // range and enable, smooth in their inputs because the model has no events
+        supply = V(vdd, vss);
+        select = 0.5 * (1 + tanh((V(fast, vss) - supply / 2) / vlogic));
+        enable = 0.5 * (1 + tanh((V(en, vss) - supply / 2) / vlogic));
+
+        // blend the two parameter sets
+        zt = select * zt_fast + (1 - select) * zt_slow;
+        wn = `M_TWO_PI * (select * fn_fast + (1 - select) * fn_slow);
+        q = select * q_fast + (1 - select) * q_slow;
+        vt = select * vt_fast + (1 - select) * vt_slow;
+        ith = select * ith_fast + (1 - select) * ith_slow;
+        a1 = select * a1_fast + (1 - select) * a1_slow;
+        wp1 = `M_TWO_PI * (select * fp1_fast + (1 - select) * fp1_slow);
+        vp1 = select * vp1_fast + (1 - select) * vp1_slow;
+        a2 = select * a2_fast + (1 - select) * a2_slow;
+        wp2 = `M_TWO_PI * (select * fp2_fast + (1 - select) * fp2_slow);
+        vp2 = select * vp2_fast + (1 - select) * vp2_slow;
+        vcm = select * vcm_fast + (1 - select) * vcm_slow;
+
+        // photocurrent sensed in rin, IN held near VSS
+        I(in, vss) <+ V(in, vss) / rin;
+        current = V(in, vss) / rin;
+
+        // TIA with photodiode, Z_T / (1 - (f/f_n)^2 + j f/(f_n Q))
+        I(tia) <+ V(tia) + V(tia_rate) / q + ddt(V(tia_rate)) / wn - zt * current;
+        I(tia_rate) <+ V(tia_rate) - ddt(V(tia)) / wn;
+
+        // TIA limiter around the threshold
+        tia_out = vt * tanh((V(tia) - zt * ith) / vt);
+
+        // PA1 and PA2, each a gain, a pole and a limiter
+        I(pa1) <+ V(pa1) - a1 * tia_out + ddt(V(pa1)) / wp1;
+        pa1_out = vp1 * tanh(V(pa1) / vp1);
+        I(pa2) <+ V(pa2) - a2 * pa1_out + ddt(V(pa2)) / wp2;
+        pa2_out = vp2 * tanh(V(pa2) / vp2);
+
+        // EN low drives the output to its negative limit
+        differential = enable * pa2_out - (1 - enable) * vp2;
+        V(outp, vss) <+ vcm + differential / 2;
+        V(outn, vss) <+ vcm - differential / 2;
+    end
+endmodule

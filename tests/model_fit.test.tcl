@@ -1,0 +1,87 @@
+# Model fit tests
+
+source [file join $root tools model_fit.tcl]
+set folder [file join $scratch model_fit]
+file mkdir $folder
+
+# Fit a second-order section of Q = 0.8 and one pole, both from ngspice
+simulate_case model_fit_sections.spice $folder sections.spice
+lassign [modelfit::ac [file join $folder sections.raw] section] frequencies section
+set figures [fit::second_order $frequencies $section 800e6]
+puts "  second order: $figures"
+near "section Q recovered within 2%" [dict get $figures q] 0.784 0.816
+near "section f_n recovered" [expr {[dict get $figures fn] / 1e6}] 498.26 508.33
+near "section Z_T recovered" [expr {[dict get $figures zt] / 1e3}] 6.99 7.01
+lassign [modelfit::ac [file join $folder sections.raw] pole] frequencies pole
+set figures [fit::one_pole $frequencies $pole 1.5e9]
+puts "  one pole: $figures"
+near "pole gain recovered" [dict get $figures gain] 3.99 4.01
+near "pole frequency recovered" [expr {[dict get $figures fp] / 1e6}] 990 1010
+
+# Fit the limit of a tanh transfer
+set inputs {}
+set outputs {}
+for {set step -100} {$step <= 100} {incr step} {
+    lappend inputs [expr {$step * 2e-3}]
+    lappend outputs [expr {0.25 * tanh(3.5 * $step * 2e-3 / 0.25)}]
+}
+set figures [fit::limit $inputs $outputs 3.5]
+near "tanh limit recovered" [dict get $figures limit] 0.2499 0.2501
+
+# Refuse garbled or unfit input
+fails "garbled response fails" {
+    lassign [modelfit::ac [file join $cases model_fit_garbled.ac] section] frequencies section
+    fit::second_order $frequencies $section 1e9
+} "*does not fit a second-order section*"
+fails "one pole refuses a second-order section" {fit::one_pole $frequencies $section 1e9 0.01} "*does not fit one pole*"
+fails "garbled DC transfer fails" {fit::limit {0 1 2} {0 x 2} 1.0} "*no number*"
+fails "falling frequencies fail" {fit::second_order {1e6 1e5 1e7} {{1 0} {1 0} {1 0}} 1e9} "*does not rise*"
+set code [catch {exec env -u SIGNOFF_HEADER tclsh [file join $root tools model_fit.tcl] 2>@1} message]
+result "fit exits non-zero outside signoff without options" [expr {$code == 1 && [string match "*no value for*" $message]}] "($message)"
+
+# Run the compiled model with round parameters
+set osdi [file join $root build model galia_rx.osdi]
+result "compiled model present (make model)" [file exists $osdi]
+set channel [open [file join $folder .spiceinit] w]
+puts $channel "set num_threads=1\nosdi $osdi"
+close $channel
+simulate_case model_rx.spice $folder model_rx.spice
+
+# FAST: 1 kOhm, gain 2 and 2, Q = 0.8 at 100 MHz
+lassign [modelfit::ac [file join $folder model_fast.raw] response] frequencies response
+set figures [fit::second_order $frequencies $response 150e6]
+puts "  model FAST: $figures"
+near "model FAST Q" [dict get $figures q] 0.799 0.801
+near "model FAST f_n, less the PA poles' phase at 100 GHz" [expr {[dict get $figures fn] / 1e6}] 99.7 100.3
+near "model FAST gain" [dict get $figures zt] 3999 4001
+
+# SLOW: 10 kOhm, Q = 0.6 at 20 MHz
+lassign [modelfit::ac [file join $folder model_slow.raw] response] frequencies response
+set figures [fit::second_order $frequencies $response 30e6]
+puts "  model SLOW: $figures"
+near "model SLOW Q" [dict get $figures q] 0.599 0.601
+near "model SLOW gain" [dict get $figures zt] 9999 10001
+
+# DC transfer: threshold at 5 uA, limits of every stage
+set plot [raw::plot [raw::read [file join $folder model_dc.raw]] "DC*" model_dc.raw]
+set currents [raw::vector $plot i-sweep model_dc.raw]
+set levels [raw::vector $plot response model_dc.raw]
+set index 0
+foreach current $currents {
+    if {abs($current - 5e-6) < 1e-9} {
+        break
+    }
+    incr index
+}
+near "model output zero at the threshold, to ngspice's voltage tolerance" [expr {abs([lindex $levels $index])}] 0 1e-5
+set expected [expr {0.3 * tanh(2 * 0.5 * tanh(2 * 0.5 * tanh(1e3 * (1e-3 - 5e-6) / 0.5) / 0.5) / 0.3)}]
+near "model output at 1 mA" [lindex $levels end] [expr {$expected - 1e-6}] [expr {$expected + 1e-6}]
+
+# EN low holds the output at its negative limit
+set log [open [file join $folder ngspice.log]]
+set text [read $log]
+close $log
+regexp -line {^disabled = (\S+)} $text -> disabled
+regexp -line {^level = (\S+)} $text -> level
+near "EN low output at -V_P" [expr {[info exists disabled] ? $disabled : "none"}] -0.3001 -0.2999
+near "output common mode" [expr {[info exists level] ? $level : "none"}] 0.5999 0.6001
