@@ -216,6 +216,38 @@ Level bench on the schematic core
    names PA1's pa1_tail, which is one name in the schematic and in the
    extracted core.
 
+Model
+-----
+
+Post-amplifier pole fitted in magnitude and phase
+   The first fit put one pole on each post-amplifier in magnitude and phase
+   up to 1.5 times each stage's own -3 dB frequency. PA1's phase carries
+   higher poles as well, so its pole came out at 584 MHz at tt where its
+   magnitude alone gives 714 MHz, and the model's FAST bandwidth was 5.2 %
+   below the receiver's (model_fit at tt, extracted core). The poles are now
+   fitted to magnitude only, up to the TIA's -3 dB frequency, and the error
+   is -0.04 %.
+
+Reference run at the threshold in the wrong unit
+   The whole-receiver AC run took the threshold in amperes, while its
+   photodiode source reads microamperes, so it ran at 10 pA. PA1 then sat
+   65 mV off balance, PA2 limited, the receiver's gain came out 5.6 times
+   below the model's and bw_error_pct read -13.4 %. The run now converts the
+   threshold to microamperes.
+
+TIA limiter refused at ff_hot
+   The fit refuses a tanh limiter whose rms error exceeds a share of the
+   largest output. At ff_hot the SLOW TIA's DC transfer missed 10 % by
+   reaching 11.7 %, because its diode compresses logarithmically above about
+   10 uA. The TIA's limiter is now held to 20 % and the post-amplifiers'
+   stay at 10 %.
+
+Gmin stepping read as a failure
+   At ff_hot the operating point of the TIA bench converged by source
+   stepping after dynamic and true gmin stepping had failed, and the fit
+   stopped on the word "failed" in ngspice's warning. A run now fails on an
+   error, an aborted simulation, a too small time step or a failed measure.
+
 Layout
 ------
 

@@ -154,7 +154,10 @@ limits it includes.
        which two real poles cannot give, so a model matched at the TIA's
        -3 dB point is 6 % to 13 % low on the bandwidth to PA2.
      - The model's TIA stage is a second-order section with f_n and Q.
-     - comes with the model, not built yet (signoff/pending)
+     - tests/model_fit.test.tcl (a section of Q = 0.8 simulated in ngspice is
+       recovered within 2 %); model_bw at ss_cold, the corner with the least
+       phase margin, where Q is 0.85 and bw_error_pct is -2.8 % (extracted
+       core, ``signoff sim`` of model_fit)
    * - D3
      - serious
      - A circuit fault moves the fitted model and the whole-receiver AC run

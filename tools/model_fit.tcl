@@ -266,11 +266,9 @@ proc modelfit::fit_range {folder range options} {
     set pa1 [raw::vector $plot pa1_out tia_dc.raw]
     set inputs {}
     set outputs {}
-    set pa1Inputs {}
     foreach microamps $sweep level $out ref $reference {
         lappend inputs [expr {$microamps * 1e-6 - $threshold}]
         lappend outputs [expr {$ref - $level}]
-        lappend pa1Inputs [expr {$ref - $level}]
     }
     # The SLOW TIA compresses logarithmically above about 10 uA, which a tanh
     # follows only to about 12% of the excursion at ff_hot, so this limiter
@@ -285,7 +283,7 @@ proc modelfit::fit_range {folder range options} {
         lappend transfer [fit::ratio $y $u]
     }
     set pole1 [fit::one_pole $frequencies $transfer $band]
-    set limit1 [fit::limit $pa1Inputs $pa1 [dict get $pole1 gain] 0.1]
+    set limit1 [fit::limit $outputs $pa1 [dict get $pole1 gain] 0.1]
 
     # PA2 on its own, loaded by the buffer
     set pa2Levels [modelfit::pa2_bench $folder $range $options $levels]
@@ -335,6 +333,7 @@ proc modelfit::run {options} {
         if {![file exists [dict get $options $key]]} {
             error "no file [dict get $options $key] for $key"
         }
+        dict set options $key [file normalize [dict get $options $key]]
     }
     set sets [dict create]
     foreach range $ranges {
