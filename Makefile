@@ -23,7 +23,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 FLOW_FINAL := build/flow/results/ihp-sg13g2/galia_ctrl/base/6_final.v
 FLOW_SOURCES := rtl/galia_ctrl.sv $(wildcard flow/*)
 
-.PHONY: all netlists ctrl stimulus sim noise test layout extract layout-plot model-fit model-check datasheet datasheet-operating datasheet-plots clean
+.PHONY: all netlists ctrl stimulus sim noise test layout extract layout-plot model model-fit model-check datasheet datasheet-operating datasheet-plots clean
 
 all: netlists
 
@@ -87,8 +87,8 @@ noise: netlists
 	tclsh tools/runbench.tcl -bench noise -corner $(CORNER) -temp $(TEMP) -vdd $(VDD) -param fast=$(FAST) -folder $(RUN)/noise
 	tclsh tools/noise.tcl -raw $(RUN)/noise/noise.raw -band $(BAND)
 
-# product code tests
-test:
+# product code tests, the model's among them
+test: model
 	tclsh tests/run.tcl
 
 # datasheet from the latest runs under build/signoff; DATASHEET_RUN names the
@@ -108,7 +108,21 @@ datasheet-plots: netlists
 	@test -f build/extracted/galia_core_overlap.spice || { echo "make datasheet-plots: run make layout extract first"; exit 1; }
 	tclsh tools/datasheet_plots.tcl
 
-model-fit model-check:
+# compile the receiver model for ngspice
+model: build/model/galia_rx.osdi
+
+build/model/galia_rx.osdi: model/galia_rx.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# fit the model at one corner and keep its parameters under build/model
+model-fit: model extract
+	signoff sim signoff/galia.toml model_fit --corner $(CORNER)
+	@set -- build/signoff/galia.sim.model_fit/spec/model_fit/$(CORNER)_*/galia_rx_params.spice; \
+	[ $$# -eq 1 ] && [ -f "$$1" ] || { echo "model-fit: the run at $(CORNER) left no parameter file"; exit 1; }; \
+	cp "$$1" build/model/galia_rx_$(CORNER).spice && echo "model-fit: wrote build/model/galia_rx_$(CORNER).spice"
+
+model-check:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:
