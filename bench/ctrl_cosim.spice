@@ -13,7 +13,7 @@ adecode [pd_logic range_logic] [fast_logic fast_b_logic slow_logic slow_b_logic 
 adrive [fast_logic en_logic] [fast en] to_analog
 
 * receiver model, sliced as the buffer does
-nrx in fast en outp outn vdd 0 galia_rx_model
+nrx in fast en outp outn vdd 0 galia_rx_fit
 .model slicer adc_bridge(in_low=0 in_high=0)
 aslicer [%vd(outp outn)] [dout_logic] slicer
 adout [dout_logic] [dout] to_analog

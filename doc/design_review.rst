@@ -182,4 +182,5 @@ limits it includes.
        enable input, so a bench in Icarus would check only a truth table.
      - The control bench runs in ngspice with the logic in Icarus through
        d_cosim around a model with FAST and enable inputs.
-     - comes with the control logic, not built yet (signoff/pending)
+     - ctrl_bench (ctrl_sim.failures, the d_cosim step of tools/ctrl_sim.tcl)
+       and the planted logic fault, which fails it on DOUT

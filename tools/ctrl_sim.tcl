@@ -1,18 +1,9 @@
 #!/usr/bin/env tclsh
-# Benches of the control logic, run in steps; each prints its figures as
-# "name = number". A step that can't run stops the script with a non-zero exit.
-#
-#   1. reset test (Icarus): bench/galia_ctrl_reset_tb.sv on rtl/galia_ctrl.sv,
-#      and on galia_ctrl as the receiver simulates it (the routed netlist in
-#      $SIGNOFF_NETLIST, outside signoff build/ctrl/galia_ctrl.spice) over the
-#      kit's cell models: unknown_outputs, powerdown_errors
-#   2. (to come) the ngspice bench with d_cosim around the receiver model:
-#      failures
-#
-# Usage: tclsh tools/ctrl_sim.tcl   (works in $SIGNOFF_DIR, else build/ctrl/sim)
+# Control logic benches
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools ctrl_spice.tcl]
+source [file join $root tools ctrl_bench.tcl]
 set work [file normalize [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "$root/build/ctrl/sim"}]]
 set netlist [expr {[info exists env(SIGNOFF_NETLIST)] ? $env(SIGNOFF_NETLIST) : "$root/build/ctrl/galia_ctrl.spice"}]
 set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
@@ -70,8 +61,57 @@ proc reset_test {} {
     puts "powerdown_errors = $wrong"
 }
 
-# Step 2, the bench with d_cosim around the receiver model (ctrl_bench), comes
-# here as a proc of its own that prints failures; add it to this list
-foreach step {reset_test} {
+# Step 2: the RTL in Icarus through d_cosim, around the receiver model with
+# its parameters fitted at this corner, through every RANGE and PD transition
+proc around_model {} {
+    global root work netlist env
+    set folder [file join $work model]
+    file mkdir $folder
+    set header [expr {[info exists env(SIGNOFF_HEADER)] ? $env(SIGNOFF_HEADER) : ""}]
+    if {$header eq "" || ![file exists $header]} {
+        fail "no SIGNOFF_HEADER for the model fit (run under signoff)"
+    }
+    set vdd [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : 1.2}]
+    set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "tt"}]
+
+    # fit the model from the block benches
+    set parameters [file join $folder model_params.spice]
+    if {[catch {exec tclsh [file join $root tools model_fit.tcl] -header $header -netlist $netlist \
+            -dir [file join $folder fit] -corner $corner -vdd $vdd -range fast -out $parameters -compare 0 2>@1} output]} {
+        fail "model fit: $output"
+    }
+
+    # compile the logic, write the stimulus and the start-up file
+    set binary [file join $folder galia_ctrl_cosim.vvp]
+    if {[catch {exec iverilog -g2012 -Wall -o $binary [file join $root bench galia_ctrl_cosim.sv] \
+            [file join $root rtl galia_ctrl.sv] 2>@1} message]} {
+        fail "iverilog on the d_cosim wrapper: $message"
+    }
+    ctrl_bench::stimulus [file join $folder ctrl_stimulus.spice] $vdd
+    set osdi [file join $root build model galia_rx.osdi]
+    if {![file exists $osdi]} {
+        fail "no compiled model $osdi (make model)"
+    }
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nosdi $osdi"
+    close $channel
+    file copy -force [file join $root bench ctrl_cosim.spice] [file join $folder ctrl_cosim.spice]
+
+    # run and judge
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b ctrl_cosim.spice > ctrl_cosim.log 2>@1} message]
+    cd $here
+    if {$status} {
+        fail "ngspice on the control bench: $message (see $folder/ctrl_cosim.log)"
+    }
+    if {[catch {ctrl_bench::check [file join $folder ctrl.raw] $vdd} figures]} {
+        fail "control bench record: $figures"
+    }
+    puts "failures = [dict get $figures failures]"
+    puts "checks = [dict get $figures checks]"
+}
+
+foreach step {reset_test around_model} {
     $step
 }

@@ -180,30 +180,33 @@ A minimum-length NMOS leaks 2.3 nA to 3.7 nA per um at ff_hot with 1.32 V across
 
 ## Control logic
 
-`rtl/galia_ctrl.sv` is the decode of RANGE and PD: FAST = RANGE and not PD, SLOW = not RANGE and not PD, PD_B = DOUT_EN = not PD, and FAST_B and SLOW_B their complements. It is combinational, so both feedback sets are off in power-down and no output depends on RANGE while PD is asserted.
+`rtl/galia_ctrl.sv` is the decode of RANGE and PD: FAST = RANGE and not PD, SLOW = not RANGE and not PD, PD_B = not PD, FAST_B and SLOW_B the complements, and DOUT_EN = FAST or SLOW, which is not PD. It is combinational, so both feedback sets are off in power-down and no output depends on RANGE while PD is asserted.
 
 `make ctrl` runs it through the stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2) with the configuration in `flow/`, into `build/flow/`, and `flow/run.tcl` prints the figures. The SDC puts a virtual clock of 2 ns on the paths, with 0.4 ns of input and of output delay, a kit sg13g2_buf_1 driving each input and 0.2 pF on each output (about the footer and switch gates on PD_B, the heaviest). The flow repairs both Liberty corners (CORNERS = slow fast), lays tracks on the cells' grid, and fills with fill cells alone. The stock power ring needs a core of about 100 um, so the die is 140 um square for 13 cells: synthesis gives six, and the flow adds an input buffer on each input and an sg13g2_buf_8 on each output for the 0.2 pF. `tools/ctrl_spice.tcl` then writes the routed netlist (`6_final.v`) as SPICE of the kit's cells in `build/ctrl/galia_ctrl.spice`, with the pin order of the kit's `sg13g2_stdcell.spice`. That file, not a hand copy, is the galia_ctrl that galia_rx instances in both configurations, and `make netlists` builds it.
 
-Two command benches of `signoff/galia.toml` judge it at tt alone (no_corners):
+Two command benches of `signoff/galia.toml` judge it at tt alone (no_corners). The second step of ctrl_sim is the self-checking bench of the plan: the RTL runs in Icarus inside ngspice through d_cosim (`bench/galia_ctrl_cosim.sv` gives it one input and one output vector, with the default bridges of 1 ns), around the Verilog-A receiver model with its parameters fitted from the block benches at tt (`tools/model_fit.tcl`). `tools/ctrl_bench.tcl` writes the stimulus, PRBS7 at the selected range's rate and swing (FAST 20 uA p-p at 500 Mb/s, SLOW 4 uA p-p at 100 Mb/s), restarted at each step, and judges DOUT, sliced from the model's output. Its steps take every transition of PD and RANGE once with the other input at each level. A check after PD rises or RANGE moves under it fails if DOUT rises above VDD/2 from 10 ns on, and a check after PD falls or RANGE moves with the receiver on fails on any wrong bit from 300 ns on, the delay found by the checker.
 
 | Bench | Does | Prints |
 |---|---|---|
-| ctrl_sim (`tools/ctrl_sim.tcl`) | the reset test `bench/galia_ctrl_reset_tb.sv` in Icarus: PD held asserted from time 0 while RANGE starts undriven, then goes unknown, 0, 1, unknown and undriven again. It runs on the RTL and on the galia_ctrl that the receiver simulates (from `$SIGNOFF_NETLIST`, turned back into Verilog over the kit's cell models). The bench around the receiver model comes later as a second step of the same script | unknown_outputs, powerdown_errors |
+| ctrl_sim (`tools/ctrl_sim.tcl`) | the reset test `bench/galia_ctrl_reset_tb.sv` in Icarus: PD held asserted from time 0 while RANGE starts undriven, then goes unknown, 0, 1, unknown and undriven again. It runs on the RTL and on the galia_ctrl that the receiver simulates (from `$SIGNOFF_NETLIST`, turned back into Verilog over the kit's cell models). Then the bench around the receiver model (`bench/ctrl_cosim.spice`), 11 checks | unknown_outputs, powerdown_errors, failures, checks |
 | ctrl_flow (`flow/run.tcl`) | the whole flow in the run's own folder, then checks that the receiver's galia_ctrl is the netlist it routed | violations, density_violations, setup_slack_ns, hold_slack_ns |
 
 violations adds the detailed router's DRC violations, the nets that break the antenna rule after routing, and the markers of the KLayout DRC of the final GDS (`make drc`, the platform's sg13g2_minimal deck). The same deck's chip-level density and coverage rules (global, or any 800 um square) give 12 markers on this mostly empty die, where the flow's fill reaches about 20% of metal against a 35% minimum; they judge a chip after its fill, so they are printed apart as density_violations and listed on `signoff/pending` (ctrl_density). The slacks are the worst over the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each timed alone in OpenROAD on `6_final.odb` with the flow's extracted `6_final.spef` and a derate of 0.95 early and 1.05 late.
 
-From `make ctrl` and `signoff sim signoff/galia.toml ctrl_sim ctrl_flow` (the same flow figures) at commit add41c0:
+From `make ctrl` (flow figures) and `signoff sim signoff/galia.toml ctrl_sim` (bench figures), run on the sources of the commit that adds the bench around the model:
 
 | Figure | Value | Row |
 |---|---|---|
 | violations | 0 (router 0, antenna 0, KLayout 0) | ctrl_routed, at most 0 |
 | density_violations | 12 | pending |
-| setup_slack_ns | 0.490 (slow; fast 0.903) | ctrl_setup_slack, at least 0 |
-| hold_slack_ns | 1.006 (fast; slow 1.293) | ctrl_hold_slack, at least 0 |
+| setup_slack_ns | 0.476 (worst of slow and fast) | ctrl_setup_slack, at least 0 |
+| hold_slack_ns | 1.019 (worst of slow and fast) | ctrl_hold_slack, at least 0 |
 | unknown_outputs | 0 (RTL 0, routed netlist 0) | ctrl_reset, at most 0 |
+| failures | 0 of 11 checks | ctrl_bench, at most 0 |
 
 The routed netlist leaks more than the schematic's seven minimum cells: in power-down at ff_hot the block alone draws 0.263 uA against their 0.020 uA (ngspice operating point), 0.22 uA of it in the six output sg13g2_buf_8, and the whole receiver's power-down current went from 0.758 uA to 1.001 uA (limit 2 uA). The receiver works on the routed netlist in single runs at add41c0 (`signoff sim`, extracted core): powerdown at ff_hot 1.001 uA; prbs at tt, FAST, 20 uA p-p, 0 errors, wake_ns 18, eye 0.987 UI and 130.7 mV, 1.927 mW; bias_start at ss_hot (ramp_us 0) 77.3 ns against 77.1 ns before.
+
+The planted logic fault, `tests/faults/dout_enable_slip.patch`, takes SLOW_B where SLOW was meant in the output enable, so DOUT_EN becomes PD or RANGE. ctrl_bench fails on DOUT with it: 8 of the 11 checks fail, DOUT reaches 1.2 V in power-down with RANGE high and gives 51 wrong bits of 95 in SLOW (`signoff sim signoff/galia.toml ctrl_sim` on the patched RTL).
 
 ## Verification
 
