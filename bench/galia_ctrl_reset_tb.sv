@@ -1,9 +1,7 @@
-// Reset test of galia_ctrl: PD held asserted from time 0 while RANGE starts
-// undriven, then goes unknown, 0 and 1. In power-down every output must be
-// known at once and at its power-down level (FAST = SLOW = PD_B = DOUT_EN = 0,
-// FAST_B = SLOW_B = 1), whatever RANGE does.
-// Prints "unknown_outputs = N" (outputs that were x or z, summed over the
-// steps) and "powerdown_errors = N" (known outputs at the wrong level).
+// galia_ctrl reset test
+
+// Outputs that are x or z count as unknown, known ones at the wrong
+// power-down level as errors; RANGE starts undriven.
 `timescale 1ns / 1ps
 
 module galia_ctrl_reset_tb;

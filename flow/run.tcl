@@ -1,20 +1,8 @@
 #!/usr/bin/env tclsh
-# Runs the stock ORFS flow of galia_ctrl into a work folder and prints its
-# figures as "name = number":
-#   violations      the detailed router's DRC violations (reports/5_route_drc.rpt),
-#                   plus the nets that break the antenna rule (check_antennas after
-#                   routing, logs/5_2_route.log), plus the markers of the KLayout DRC
-#                   of the final GDS (make drc, reports/6_drc.lyrdb) outside the
-#                   deck's chip-level density and coverage rules
-#   density_violations  those density and coverage markers, apart: they judge a
-#                   whole chip (global, or any 800 um square) after its fill, not
-#                   a 140 um block that the chip's fill will surround
-#   setup_slack_ns  the worst setup slack, and
-#   hold_slack_ns   the worst hold slack, over the slow and fast Liberty corners,
-#                   each timed alone on 6_final.odb with the flow's RC extraction
-#                   (6_final.spef) and a 5% derate (early 0.95, late 1.05)
-# Usage: tclsh flow/run.tcl [WORK]   (default build/flow; ORFS's folders go there)
-# Any step that can't run stops the script with a non-zero exit.
+# Control logic through the stock ORFS flow
+
+# The density and coverage rules of the KLayout deck judge a whole chip after
+# its fill, so their markers are printed apart as density_violations.
 
 set flow [file dirname [file normalize [info script]]]
 set work [file normalize [expr {$argc ? [lindex $argv 0] : "build/flow"}]]

@@ -1,20 +1,5 @@
 #!/usr/bin/env tclsh
-# The routed control block between its gate-level Verilog and SPICE.
-#
-#   tclsh tools/ctrl_spice.tcl ROUTED.v OUT.spice
-#       writes ORFS's routed netlist (6_final.v) as one SPICE subcircuit that
-#       instances the kit's standard cells with the pin order of the kit's own
-#       SPICE (sg13g2_stdcell.spice), ports in the order that galia_rx uses.
-#   tclsh tools/ctrl_spice.tcl -check ROUTED.v NETLIST.spice
-#       fails unless the subcircuit galia_ctrl in NETLIST.spice is the one
-#       that ROUTED.v gives (comments aside).
-#
-# ctrl_spice::to_verilog goes back: it reads a subcircuit of kit cells out of a
-# SPICE file and writes it as Verilog over the kit's cell models, so the reset
-# test can run on the very netlist that the receiver simulates.
-#
-# Any cell the kit's SPICE lacks, any cell pin left open, any port that nothing
-# drives or reads and any line that is not understood is an error.
+# Routed control netlist to SPICE
 
 namespace eval ctrl_spice {
     variable kit_spice [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] \
@@ -22,9 +7,9 @@ namespace eval ctrl_spice {
     # galia_ctrl's ports as galia_rx instances it
     variable ports {PD RANGE PD_B FAST FAST_B SLOW SLOW_B DOUT_EN}
     variable supplies {VDD VSS}
-    # Cells that have no SPICE subcircuit and are dropped, each with its reason.
-    # Today every cell of the kit's LEF has one (fill cells are empty
-    # subcircuits), and 6_final.v leaves physical-only cells out, so none.
+    # Cells without a SPICE subcircuit, dropped with a reason each. None today:
+    # fill cells are empty subcircuits, and 6_final.v leaves physical-only
+    # cells out.
     variable dropped {}
 }
 
