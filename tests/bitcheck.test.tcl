@@ -58,6 +58,8 @@ near "known pattern gives no error" [dict get $figures errors] 0 0
 near "eye width of a clean record" [dict get $figures eye_width_ui] 0.98 1.0
 near "eye height at a centred threshold" [dict get $figures eye_height_mv] 139 141
 near "latency found" [dict get $figures latency_ui] 1.8 1.9
+near "recovery after a one at mid-edge" [dict get $figures recovery_ui] 0.49 0.51
+near "onset of a one at mid-edge" [dict get $figures onset_ui] 0.49 0.51
 
 # Check a single flipped bit in the PRBS part
 set record [make_record [file join $scratch bitcheck flipped] flip 210]
@@ -75,6 +77,8 @@ near "inverted polarity counts as errors" [dict get $figures errors] 60 1000
 set record [make_record [file join $scratch bitcheck offset] ref 0.50]
 set figures [bitcheck::check $record fast 1.2 tia_out tia_ref]
 near "eye height with the threshold 20 mV high" [dict get $figures eye_height_mv] 99 101
+near "recovery later with the threshold high" [dict get $figures recovery_ui] 0.52 0.54
+near "onset earlier with the threshold high" [dict get $figures onset_ui] 0.46 0.48
 
 # Check wake-up of an output stuck at one (zeros 151 to 157 are lost when it sticks to 320 ns)
 set record [make_record [file join $scratch bitcheck stuck250] stuck_ns 250]

@@ -177,9 +177,35 @@ proc bitcheck::check {path range vdd outName refName} {
         }
     }
 
+    # Time the TIA output's crossings of the reference after each edge of the light
+    set recovery 0.0
+    set onset 0.0
+    set difference {}
+    foreach t $times o $out r $ref {
+        lappend difference [expr {$o - $r}]
+    }
+    for {set index 0} {$index < $count - 1} {incr index} {
+        set edge [expr {$release + ($index + 1) * $ui}]
+        set bit [lindex $sent $index]
+        if {$edge - $ui < $start || $bit == [lindex $sent [expr {$index + 1}]]} {
+            continue
+        }
+        set crossing [lindex [bitcheck::crossings $times $difference 0.0 $edge] 0]
+        if {$crossing eq ""} {
+            error "TIA output never crosses the reference after the edge at [format %.1f $edge] ns"
+        }
+        set delay [expr {($crossing - $edge) / $ui}]
+        if {$bit} {
+            set recovery [expr {max($recovery, $delay)}]
+        } else {
+            set onset [expr {max($onset, $delay)}]
+        }
+    }
+
     return [dict create errors $fewest wake_ns [format %.2f $wake] \
         eye_width_ui [format %.3f $eyeWidth] eye_height_mv [format %.2f [expr {$height * 1000.0}]] \
-        latency_ui [format %.2f [expr {$best + $centre}]]]
+        latency_ui [format %.2f [expr {$best + $centre}]] \
+        recovery_ui [format %.3f $recovery] onset_ui [format %.3f $onset]]
 }
 
 # Command line
