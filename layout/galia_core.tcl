@@ -600,8 +600,8 @@ proc resistor_array {x0 y0} {
     set pitch 1.2
     set strips {
         dummy 17.0 VSS VSS
-        tf 16.5 IN_t XF_t
-        rf 16.5 IN_r XF_r
+        tf 17.6 IN_t XF_t
+        rf 17.6 IN_r XF_r
         ts1 16.3 IN_t ta
         rs1 16.3 IN_r ra
         ts2 16.3 tb ta

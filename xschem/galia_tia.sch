@@ -90,10 +90,10 @@ C {lab_pin.sym} 920 630 0 1 {name=l45 lab=VSS}
 C {lab_pin.sym} 920 600 0 1 {name=l46 lab=VSS}
 T {grounds the SLOW diode gate outside SLOW} 940 590 0 0 0.2 0.2 {}
 T {FAST feedback set} 1700 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1700 -240 0 0 {name=R2 w=0.5e-6 l=16.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1700 -240 0 0 {name=R2 w=0.5e-6 l=17.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 -270 0 0 {name=l47 lab=IN}
 C {lab_pin.sym} 1700 -210 0 0 {name=l48 lab=XF}
-T {FAST resistor, about 8.6 kOhm, carries the transfer and the recovery current} 1730 -250 0 0 0.2 0.2 {}
+T {FAST resistor, about 9.2 kOhm, carries the transfer and the recovery current} 1730 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -120 0 0 {name=M12 l=0.3u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 -150 0 1 {name=l49 lab=XF}
 C {lab_pin.sym} 1680 -120 0 0 {name=l50 lab=FAST}
