@@ -295,6 +295,118 @@ Planted layout fault too small
    extracted).
 
 
+Pending items and their attempts
+--------------------------------
+
+A figure that falls short of the plan's aim stays on the pending list with
+its best value. Each entry lists the attempts recorded for it, in order. The
+runs are on the extracted core (pre_layout=1) and use one bench at one
+corner, as `signoff sim signoff/galia.toml BENCH --corner CORNER --samples 0
+--at ...`. Where a device was resized in the extracted netlist alone, with the
+drawn wiring kept, the figure is marked as an estimate of the redrawn core.
+
+FAST transimpedance at tt (ztia_fast_typical)
+   The FAST rppd sets most of R_F, and its length trades the transimpedance
+   at tt against tia_bw_fast at ss_cold. Before this attempt the rppd was
+   16.5 um, for 6.70 kOhm at tt and 369.6 MHz at ss_cold (tia_loop, idc 0).
+
+   1. Lengths of 17.5 um, 17.6 um, 17.7 um and 18 um in both TIAs, as an
+      estimate, gave 7.00, 7.03, 7.06 and 7.15 kOhm at tt and 360.9 MHz,
+      360.1 MHz and 359.2 MHz at ss_cold for the first three. The 17.6 um
+      strip is now drawn in the resistor array, DRC and LVS are clean, and
+      the extracted core gives 7.03 kOhm at tt and at least 360.1 MHz at
+      ss_cold from 0 to 20 uA (at idc 0). The item is met and has left the
+      pending list.
+
+   With 17.6 um the other rows that the rppd reaches give, at their tightest
+   corners: tia_bw_fast 367.9 MHz at ss_hot; phase margin at least
+   58.25 degrees at ss_cold (FAST, 2 uA) and 63.5 degrees at ff_hot (FAST,
+   100 uA); tia_bw_slow 83.8 MHz at ss_cold and 82.4 MHz at ss_hot (2 uA);
+   replica_loop 71.9 degrees at ss_cold and 85.5 degrees at ff_hot (FAST);
+   thresholds 8.224 uA to 11.71 uA (FAST) and 1.641 uA to 2.336 uA (SLOW)
+   over the five corners; prbs at ss_cold, FAST, 20 uA with no error and a
+   0.903 UI eye, and at ff_hot, FAST, 200 uA with no error and a
+   0.616 UI eye.
+
+200 uA recovery (tia_recovery)
+   At 200 uA IN sits 136 mV above its level at 0 uA and OUT at 104 mV, at
+   ss_cold. When the light goes off, IN has to discharge its 217 fF, the
+   wells and the wiring through the feedback before the inverter turns
+   around, so the TIA output reaches the reference 0.59 UI after the bit
+   boundary (recovery_ui of the bit checker, prbs, ss_cold, FAST, 200 uA)
+   while a one begins 0.17 UI after it. Note that at 20 uA the same measure
+   gives 0.48 UI after a one and 0.42 UI after a zero, which is the loop's
+   own delay at ss_cold, so 0.35 UI cannot be reached by the recovery alone.
+
+   1. A stronger diode-gate switch, or the gate tied to IN, gave 0.5 UI to
+      0.55 UI at ss_cold on the schematic (entry Stronger diode-gate
+      switch). Dropped.
+   2. The narrower FAST diode (10u/0.5) without its gate cap and a 1 um PMOS
+      half of its gate switch took fast_200u from 56 errors to none, with
+      the crossing at 0.58 UI (entry FAST bandwidth and 200 uA recovery on
+      the extracted core). Adopted.
+   3. A wider diode, a stronger gate switch or a shorter rppd moved the
+      crossing by 0.03 UI at most (same entry). Dropped.
+   4. The diode's length, which lowers its threshold by the reverse
+      short-channel effect and so the excursion, as an estimate on both
+      TIAs: 0.3 um gave 0.639 UI (eye 0.479 UI), 0.8 um 0.572 UI (eye
+      0.550 UI) and 1.5 um 0.699 UI (eye 0.403 UI), against 0.586 UI (eye
+      0.534 UI) at 0.5 um. Above about 0.8 um the gate capacitance that
+      reaches C_F through DF costs more than the lower threshold gains. The
+      0.014 UI of 0.8 um needs row A of the feedback set redrawn, because
+      the four longer fingers reach the SLOW diode, so it was not adopted.
+
+   With the 17.6 um FAST rppd the crossing is 0.590 UI and DOUT's eye
+   0.542 UI wide, with no error.
+
+PA1 tail headroom (pa1_tail_headroom)
+   At ss_cold, FAST, the TIA output sits at 447 mV at the threshold and the
+   reference at 460 mV, and the pair's gate-source voltage at its current is
+   about 0.40 V, so the tail node is at 41 mV and the stacked tail mirror
+   runs in triode (levels). A tail of 0.1 V needs about 60 mV less
+   gate-source voltage at the same input levels.
+
+   1. The pair's length, 0.5 um and 1 um instead of 0.3 um, as an estimate:
+      48.3 mV and 47.9 mV at the threshold, against 43.0 mV. The reverse
+      short-channel effect gives only about 5 mV here, while the pair's gate
+      area on OUT grows 1.7 and 3.3 times. Dropped.
+   2. IBPA1 from galia_bias, outside the drawn core (MA1 10u instead of 15u
+      for 15 uA, and 5u for 10 uA): 48.3 mV and 56.6 mV at the threshold.
+      At ss_hot PA1's gain, the slope of its differential output against
+      the reference minus the TIA output at the threshold in the level
+      bench, falls from 3.32 to 3.00 at 15 uA, and that of PA1 and PA2 from
+      11.8 to 10.5. The post-amplifier gain at ss_hot is already at the
+      plan's 12, so this was dropped.
+
+   With the 17.6 um FAST rppd the TIA output sits 4 mV lower, and the tail
+   is 65 mV at 0 uA, 41 mV at the threshold and 29 mV at 200 uA.
+
+Wiring budgets (wiring_budgets)
+   By net pair (tools/wiring.tcl on Magic's extraction), OUT's 33.2 fF is
+   7.1 fF to VSS, 5.6 fF to VDD, 5.2 fF to the replica output, 2.5 fF to
+   REF, 2.0 fF to IN, 1.9 fF to the inverter's foot, 1.9 fF to the FAST
+   rppd's switch end and 1.8 fF to GATE. The metal5 buses between the blocks
+   carry a small share of it. The rest lies in the inverter rows, where the
+   TIA and replica columns alternate and each drain riser crosses both gate
+   tracks and the other inverter's output line, and at PA1's interleaved
+   pair.
+
+   1. The inverter OUT rewiring on metal4 risers and a metal5 line took OUT
+      from 63 fF to 37 fF (entry OUT wiring of the first drawing). Adopted.
+   2. The circuit was mended for the bandwidth with that wiring (entry FAST
+      bandwidth and 200 uA recovery on the extracted core). Adopted, OUT
+      33.2 fF.
+   3. The bus order, with the replica output 0.6 um further from OUT and
+      REF 0.3 um higher (make layout extract, then tools/wiring.tcl): OUT
+      fell from 33.21 fF to 33.06 fF, but the replica output rose from
+      28.98 fF to 33.41 fF and its coupling from RIN and RGATE from 5.19 fF
+      to 10.57 fF, since it then ran beside the RIN bus. Dropped. Meeting
+      15 fF on OUT needs the gate tracks moved out of the inverter rows,
+      which is a redrawn inverter block.
+
+   With the 17.6 um FAST rppd, IN and GATE carry 26.9 fF and every other
+   figure of the table is unchanged.
+
 Datasheet
 ---------
 

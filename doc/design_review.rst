@@ -39,7 +39,7 @@ limits it includes.
      - After a 200 uA one the output recovers on the saturated PMOS's current
        in 0.8 UI to 1.7 UI, so a lone zero is lost.
      - The rppd carries the recovery current, and the diode NMOS's length sets
-       the excursion. Recovery is 0.45 UI at ss_cold against the aim of
+       the excursion. Recovery is 0.59 UI at ss_cold against the aim of
        0.35 UI, so it stays on the pending list as tia_recovery.
      - fast_200u, fast_200u_mismatch
    * - R4
@@ -54,7 +54,7 @@ limits it includes.
      - Without R1's fix the TIA levels fall below the gate-source voltage of
        PA1's pair at ss_cold.
      - With R1's fix the levels stay near the trip point. PA1 keeps an NMOS
-       pair with a long channel. Its tail node is still 47 mV to 91 mV at
+       pair with a long channel. Its tail node is still 29 mV to 65 mV at
        ss_cold, so it stays on the pending list as pa1_tail_headroom.
      - levels bench (PA1 tail node), fast_20u and slow_4u at ss_cold
    * - R6

@@ -211,14 +211,14 @@ Benches are plain ngspice decks in `bench/`. Each instantiates the whole receive
 
 | Bench | Does | Prints |
 |---|---|---|
-| prbs | releases PD, sends alternating bits to 400 ns after release and then one PRBS7 period, and checks DOUT with `tools/bitcheck.tcl` | errors (every bit after 300 ns), wake_ns, eye_width_ui, eye_height_mv, power_mw |
+| prbs | releases PD, sends alternating bits to 400 ns after release and then one PRBS7 period, and checks DOUT with `tools/bitcheck.tcl` | errors (every bit after 300 ns), wake_ns, eye_width_ui, eye_height_mv, power_mw, recovery_ui, onset_ui |
 | noise | finds the input current that puts the TIA output on the reference, then runs .noise to PA2's output and integrates it with `tools/noise.tcl` | irn_na, ztia_kohm |
 | tia_loop, replica_loop | opens one loop at its inverter input with Tian's probe, runs two AC analyses and computes the loop gain with `tools/loopgain.tcl` | pm_deg, ugf_mhz, t0_db, bw_mhz, zt_kohm |
 | levels | sweeps the DC input from 0 to 200 uA | TIA, replica and reference levels, PA1's tail node, crossing_ua |
 | powerdown | PD asserted, supply current from a transient | idd_ua |
 | bias_start | PD release, or a 10 us supply ramp with PD low | settle_ns, irep_ua |
 
-The bit checker makes its own PRBS7 from the all-ones seed, finds the eye centre from DOUT's crossings and the latency from the pattern, and never inverts the polarity. wake_ns is the start of the first correct zero after the last wrong bit, so a receiver stuck at one during wake-up cannot pass on the pattern's opening ones. eye_height_mv is twice the smaller margin between the reference and the TIA output's inner eye edges, at the best sampling phase, so it shows threshold placement as well as opening. The loop step reports a loop that never reaches 0 dB as 180 degrees with its DC loop gain, and says so.
+The bit checker makes its own PRBS7 from the all-ones seed, finds the eye centre from DOUT's crossings and the latency from the pattern, and never inverts the polarity. wake_ns is the start of the first correct zero after the last wrong bit, so a receiver stuck at one during wake-up cannot pass on the pattern's opening ones. eye_height_mv is twice the smaller margin between the reference and the TIA output's inner eye edges, at the best sampling phase, so it shows threshold placement as well as opening. recovery_ui is the latest time, from the boundary that ends a one, at which the TIA output rises back through the reference, and onset_ui the same after a zero, both over the PRBS part. The loop step reports a loop that never reaches 0 dB as 180 degrees with its DC loop gain, and says so.
 
 The kit's rppd makes its thermal noise in .noise: an 8.77 kOhm rppd gave 12.06 nV per root hertz at 27 C, as 4kTR does, so the feedback resistors are counted in the noise figures.
 
@@ -230,11 +230,10 @@ The planted faults are `tests/faults/irep_on_tia_input.patch`, which wires the t
 
 ### Known weaknesses
 
-These figures meet every row but fall short of the plan's aims. They are on `signoff/pending` under keys of the project's own, with the runs that gave them.
+These figures meet every row but fall short of the plan's aims. They are on `signoff/pending` under keys of the project's own, with the runs that gave them, and Design failures (Pending items and their attempts) records what was tried for each.
 
-- After a 200 uA one in FAST, the TIA output reaches the reference 0.58 UI into the next bit at ss_cold (extracted), against an aim of 0.35 UI. fast_200u has no error at any corner or mismatch sample, but DOUT's eye is only about 0.53 UI wide there, the thinnest margin left.
-- PA1's tail node sits at 30 mV to 66 mV at ss_cold in FAST (43 mV at the threshold, extracted), against the plan's 0.1 V, so the tail device leaves saturation when both inputs are low. PA1 plus PA2 gain 12.2 at ss_hot in the post-amplifier's own bench (schematic), against the plan's 12.
-- The FAST transimpedance is 6.7 kOhm at tt (extracted), against 7 kOhm, kept low for bandwidth at ss_cold.
+- After a 200 uA one in FAST, the TIA output reaches the reference 0.59 UI into the next bit at ss_cold (extracted, recovery_ui of the prbs bench), against an aim of 0.35 UI. At 20 uA the same figure is already 0.48 UI there. fast_200u has no error at ss_cold or ff_hot, but DOUT's eye is only about 0.54 UI wide at ss_cold, the thinnest margin left.
+- PA1's tail node sits at 29 mV to 65 mV at ss_cold in FAST (41 mV at the threshold, extracted), against the plan's 0.1 V, so the tail device leaves saturation when both inputs are low. PA1 plus PA2 gain 12.2 at ss_hot in the post-amplifier's own bench (schematic), against the plan's 12.
 - The extracted wiring misses the plan's budgets (table above): OUT carries 33 fF against 15 fF and the coupling from IN and GATE to OUT is 3.8 fF against 1 fF. The bandwidth rows are met with it.
 - The TIA inverter's current is set by nothing but its own trip point, so it spreads by about ten times from ss_cold to ff_hot.
 
