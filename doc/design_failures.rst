@@ -315,7 +315,7 @@ FAST transimpedance at tt (ztia_fast_typical)
       360.1 MHz and 359.2 MHz at ss_cold for the first three. The 17.6 um
       strip is now drawn in the resistor array, DRC and LVS are clean, and
       the extracted core gives 7.03 kOhm at tt and at least 360.1 MHz at
-      ss_cold from 0 to 20 uA (at idc 0). The item is met and has left the
+      ss_cold from 0 to 20 uA (lowest at idc 0). The item is met and has left the
       pending list.
 
    With 17.6 um the other rows that the rppd reaches give, at their tightest
