@@ -248,6 +248,18 @@ Gmin stepping read as a failure
    stopped on the word "failed" in ngspice's warning. A run now fails on an
    error, an aborted simulation, a too small time step or a failed measure.
 
+Timestep too small in the model's transient
+   The first PRBS15 run of the model with the noise source disconnected
+   stopped 13 ns into the pattern's opening ones, on a timestep too small at
+   one of the model's implicit equations, once every node had settled. The
+   noise file source sets a breakpoint at each sample, and the short steps
+   after each breakpoint drove OpenVAF's implicit equations, which hold a
+   ddt divided by a range-dependent pole, into a diverging Newton iteration.
+   Each section of the model is now scaled by a fixed frequency, so every
+   ddt has a constant coefficient and no implicit equation is made. The AC
+   response is unchanged (model_bw at tt -0.214 % before and after), and a
+   test case with a breakpoint every 0.2 ns covers it.
+
 Layout
 ------
 

@@ -40,12 +40,13 @@ module galia_rx(in, fast, en, outp, outn, vdd, vss);
     parameter real rin = 100 from (0:inf);
     parameter real vlogic = 0.02 from (0:inf);
 
-    real select, enable, supply, current;
+    real wref, select, enable, supply, current;
     real zt, wn, q, vt, ith, a1, wp1, vp1, a2, wp2, vp2, vcm;
     real tia_out, pa1_out, pa2_out, differential;
 
     analog begin
         // range and enable, smooth in their inputs because the model has no events
+        wref = `M_TWO_PI * 1e9;
         supply = V(vdd, vss);
         select = 0.5 * (1 + tanh((V(fast, vss) - supply / 2) / vlogic));
         enable = 0.5 * (1 + tanh((V(en, vss) - supply / 2) / vlogic));
@@ -69,16 +70,20 @@ module galia_rx(in, fast, en, outp, outn, vdd, vss);
         current = V(in, vss) / rin;
 
         // TIA with photodiode, Z_T / (1 - (f/f_n)^2 + j f/(f_n Q))
-        I(tia) <+ V(tia) + V(tia_rate) / q + ddt(V(tia_rate)) / wn - zt * current;
-        I(tia_rate) <+ V(tia_rate) - ddt(V(tia)) / wn;
+        // Each section is scaled by the fixed wref, so that every ddt has a
+        // constant coefficient. A ddt divided by a range-dependent pole makes
+        // OpenVAF add an implicit equation, whose Newton iteration diverged in
+        // a transient once the output had settled (timestep too small).
+        I(tia) <+ (V(tia) + V(tia_rate) / q - zt * current) * wn / wref + ddt(V(tia_rate)) / wref;
+        I(tia_rate) <+ V(tia_rate) * wn / wref - ddt(V(tia)) / wref;
 
         // TIA limiter around the threshold
         tia_out = vt * tanh((V(tia) - zt * ith) / vt);
 
         // PA1 and PA2, each a gain, a pole and a limiter
-        I(pa1) <+ V(pa1) - a1 * tia_out + ddt(V(pa1)) / wp1;
+        I(pa1) <+ (V(pa1) - a1 * tia_out) * wp1 / wref + ddt(V(pa1)) / wref;
         pa1_out = vp1 * tanh(V(pa1) / vp1);
-        I(pa2) <+ V(pa2) - a2 * pa1_out + ddt(V(pa2)) / wp2;
+        I(pa2) <+ (V(pa2) - a2 * pa1_out) * wp2 / wref + ddt(V(pa2)) / wref;
         pa2_out = vp2 * tanh(V(pa2) / vp2);
 
         // EN low drives the output to its negative limit

@@ -85,3 +85,22 @@ regexp -line {^disabled = (\S+)} $text -> disabled
 regexp -line {^level = (\S+)} $text -> level
 near "EN low output at -V_P" [expr {[info exists disabled] ? $disabled : "none"}] -0.3001 -0.2999
 near "output common mode" [expr {[info exists level] ? $level : "none"}] 0.5999 0.6001
+
+# Settle on a long pulse while a file source sets a breakpoint every 0.2 ns;
+# the model once stopped here on a timestep too small
+set channel [open [file join $folder wobble.txt] w]
+for {set index 0} {$index <= 1000} {incr index} {
+    puts $channel [format "%.6e %.6e" [expr {$index * 0.2e-9}] [expr {1e-6 * sin($index * 2.3999)}]]
+}
+close $channel
+set code [catch {simulate_case model_rx_tran.spice $folder model_rx_tran.spice} message]
+set log [open [file join $folder ngspice.log]]
+set text [read $log]
+close $log
+result "model transient settles on a long pulse" [expr {$code == 0 && ![regexp -nocase {too small|aborted} $text]}] "($message)"
+set high none
+set low none
+regexp -line {^high = (\S+)} $text -> high
+regexp -line {^low = (\S+)} $text -> low
+near "output high at the end of the pulse" $high 0.7 0.8
+near "output low after the pulse" $low -0.8 -0.7
