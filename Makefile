@@ -122,8 +122,11 @@ model-fit: model extract
 	[ $$# -eq 1 ] && [ -f "$$1" ] || { echo "model-fit: the run at $(CORNER) left no parameter file"; exit 1; }; \
 	cp "$$1" build/model/galia_rx_$(CORNER).spice && echo "model-fit: wrote build/model/galia_rx_$(CORNER).spice"
 
-model-check:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+# the model on PRBS15 with the receiver's noise at every corner, and the
+# smallest error-free current, recorded in doc/model_check.rst
+MODEL_JOBS ?= 3
+model-check: model extract
+	tclsh tools/model_check.tcl -j $(MODEL_JOBS)
 
 clean:
 	rm -rf build
