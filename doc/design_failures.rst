@@ -260,6 +260,11 @@ Timestep too small in the model's transient
    response is unchanged (model_bw at tt -0.214 % before and after), and a
    test case with a breakpoint every 0.2 ns covers it.
 
+Range from signoff sim's --at read as 1.0
+   With ``--at fast=1`` signoff hands a command bench SIGNOFF_FAST=1.0, and
+   the model PRBS bench stopped on a range that was neither 1 nor 0. It now
+   takes any number equal to 1 or 0. The rows' own at tables give 1 and 0.
+
 Layout
 ------
 

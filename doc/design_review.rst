@@ -163,8 +163,15 @@ limits it includes.
      - A circuit fault moves the fitted model and the whole-receiver AC run
        together, so model_bw cannot catch it.
      - A project row on an absolute figure of the model, PRBS7 errors with
-       the noise injected, which the planted circuit fault aims at.
-     - comes with the model, not built yet (signoff/pending)
+       the noise injected, which the planted circuit fault aims at. Since an
+       at table gives every combination of its values, the FAST and SLOW
+       points are two rows on the one bench.
+     - model_prbs and model_prbs_slow (the model_prbs bench,
+       ``tools/model_prbs.tcl``), tests/model_prbs.test.tcl for its checker,
+       and the fault ``tests/faults/irep_fast_fingers.patch`` aimed at
+       model_prbs. On a patched copy model_prbs reads 64 errors at ff_cold
+       and ff_hot while model_bw stays between -2.8 % and 3.4 % at every
+       corner (extracted core, ``signoff sim`` of model_fit and model_prbs)
    * - D4
      - serious
      - Under a layout fault signoff names only the nets labelled in the top
