@@ -171,7 +171,8 @@ limits it includes.
        and the fault ``tests/faults/irep_fast_fingers.patch`` aimed at
        model_prbs. On a patched copy model_prbs reads 64 errors at ff_cold
        and ff_hot while model_bw stays between -2.8 % and 3.4 % at every
-       corner (extracted core, ``signoff sim`` of model_fit and model_prbs)
+       corner (extracted core, model figures, ``signoff sim`` of model_fit and
+       model_prbs on a patched copy of commit dd1334d)
    * - D4
      - serious
      - Under a layout fault signoff names only the nets labelled in the top

@@ -95,7 +95,7 @@ You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, Open
 |---|---|
 | `make sim` | runs the whole receiver on PRBS7 and prints errors, wake-up time, eye width and height, and supply power. `RANGE=fast` or `slow`, `CORNER=tt`, `ss` or `ff`, `TEMP` and `VDD` choose the case (FAST at the typical corner by default), `IPP` the peak-to-peak current |
 | `make noise RANGE=slow` | integrates the input-referred noise current from .noise, to 350 MHz (FAST) or 70 MHz (SLOW) |
-| `make test` | compiles the model, then runs the tests of the bit checker, the noise integrator, the loop-gain step, the model fit and the model, the noise current generator, the control bench plan, the routed-netlist converter, the hand noise model and the datasheet generator |
+| `make test` | compiles the model, then runs the tests of the bit checker, the noise integrator, the loop-gain step, the model fit and the model, the model PRBS checker, the noise current generator, the control bench plan, the routed-netlist converter, the hand noise model and the datasheet generator |
 | `make ctrl` | runs the control logic through the stock ORFS flow into `build/flow/` and prints its violations and worst slacks, then writes the routed netlist as SPICE (`build/ctrl/galia_ctrl.spice`) |
 | `make stimulus` | rewrites the PRBS7 stimulus in `spice/` from `tools/prbs.tcl` |
 | `make layout` | draws the core in Magic from `layout/galia_core.tcl` into `build/layout/` |
@@ -224,7 +224,7 @@ The kit's rppd makes its thermal noise in .noise: an 8.77 kOhm rppd gave 12.06 n
 
 CPU time of one whole-receiver PRBS run on the extracted core at ss_cold, one ngspice thread, on the 8-core development machine: about 61 s to 69 s in FAST and about 47 s in SLOW (schematic core: 31 s and 21 s). The sign-off run makes about 90 such runs, most of them for the three mismatch rows of 20 samples each. The whole of `.ci/run` on a fresh clone of commit f7fdab6 took 769 s of wall time on that machine; the galia.toml run alone took about 99 CPU-minutes on an earlier commit, so on 2 cores CI should take about an hour.
 
-The planted faults are `tests/faults/irep_on_tia_input.patch`, which wires the threshold current to the TIA input and must fail rx_typical, and `tests/faults/out_beside_gate.patch`, which draws the TIA's output line in the inverter rows on metal3 beside its GATE track instead of on metal5 above the row. It passes DRC and LVS, raises the IN-and-GATE-to-OUT coupling from 3.8 fF to 9.9 fF, and lowers tia_bw_fast at ss_cold from 367.7 MHz to 345.9 MHz (extracted, `signoff sim signoff/galia.toml tia_loop --corner ss_cold` at idc = 0), so the row fails.
+The planted faults are `tests/faults/irep_on_tia_input.patch`, which wires the threshold current to the TIA input and must fail rx_typical, and `tests/faults/out_beside_gate.patch`, which draws the TIA's output line in the inverter rows on metal3 beside its GATE track instead of on metal5 above the row. It passes DRC and LVS, raises the IN-and-GATE-to-OUT coupling from 3.8 fF to 9.9 fF, and lowers tia_bw_fast at ss_cold from 367.7 MHz to 345.9 MHz (extracted, `signoff sim signoff/galia.toml tia_loop --corner ss_cold` at idc = 0), so the row fails. The third, `tests/faults/irep_fast_fingers.patch`, draws the FAST fingers of the threshold current mirror in galia_bias as 18 instead of 8 and must fail model_prbs (see Model on long patterns).
 
 `doc/crossings.rst` records one run of the receiver, the TIA loop and the bias outside CI at crossings of the ranges that the corners do not pair (slow and cold at 1.32 V, fast and hot at 1.08 V, passives against transistors, and the kit's sf and fs corners).
 
@@ -260,7 +260,7 @@ The second-order section is needed because the closed TIA loop at about 60 degre
 | OUTP, OUTN | PA2's differential output; the buffer is not modelled |
 | VDD, VSS | reference of the logic inputs and of the output level |
 
-FAST and EN act through a tanh about 20 mV wide (parameter vlogic) around VDD/2, and a range change blends the two parameter sets, since nothing in the model may switch on an event. The model makes no noise. Benches that need noise inject it at IN as a seeded PWL current sized from .noise.
+FAST and EN act through a tanh about 20 mV wide (parameter vlogic) around VDD/2, and a range change blends the two parameter sets, since nothing in the model may switch on an event. The model makes no noise. Benches that need noise inject it at IN as a seeded current sized from .noise, as the model PRBS bench below does.
 
 ### Fit
 
@@ -303,6 +303,65 @@ In SLOW at tt, from `tclsh tools/model_fit.tcl ... -range slow` on the same netl
 
 Most of the remaining error is the reference, not the fit. Above about 20 MHz ref moves with the TIA output, against it by about 6.5 % of out at ss_cold and along with it by about 3.5 % at ff_hot, while the model holds its threshold still. The bandwidth of the product of the measured block responses (TIA, PA1, PA2) is within 0.4 % of the model's at ss_cold and ff_hot, and within 0.2 % of the receiver's at tt, where ref holds still.
 
+### Model on long patterns
+
+The command bench model_prbs (`tools/model_prbs.tcl`) runs the model on a PRBS pattern with the receiver's own noise, at one corner and range, and takes nothing from another run:
+
+1. It fits the model at that corner with `tools/model_fit.tcl`, both ranges, without the bandwidth comparison.
+2. It runs .noise of the whole receiver at the fitted threshold current, from a current source at IN to PA2's differential output, as the noise bench does.
+3. `tools/noisegen.tcl` fits white noise plus noise rising with the square of frequency to the input-referred density from 1 MHz to three times the range's noise band (1.05 GHz FAST, 210 MHz SLOW) and draws it with seed 1 at ten samples per UI. An XSPICE filesource and a VCCS feed that current into IN.
+4. The pattern drives IN at the range's rate (2 ns or 10 ns UI) from a zero dark level, with edges of 0.1 UI. Twenty dark bits come first, and the first 16 bits of the next period follow the pattern.
+5. OUTP - OUTN is sampled 20 times per UI and sliced at zero. Every delay up to 6 UI is tried, and the one with the fewest errors is kept (the widest opening on a tie). The polarity is never inverted, and every bit of the period counts.
+
+| Figure | Meaning |
+|---|---|
+| errors | wrong bits in one period |
+| eye_height_mv | lowest one less highest zero of OUTP - OUTN at the kept delay, negative when the eye is closed |
+| noise_na | rms of the injected noise current over the fitted band |
+| delay_ui | the kept delay |
+| ith_ua | the fitted threshold current |
+| smallest_ua, largest_failing_ua | the result of the search below, when MODEL_PRBS_SEARCH is set |
+
+The rows model_prbs (FAST, 20 uA p-p) and model_prbs_slow (SLOW, 4 uA p-p) hold the PRBS7 errors at 0 at every corner. They are two rows on one bench because an at table gives every combination of its values. One run takes about 28 s of CPU time, most of it the fit. In the environment, MODEL_PRBS_PATTERN=15 selects PRBS15 and MODEL_PRBS_SEARCH=N adds N halving steps between no current and the row's current, each a whole pattern, to find the smallest error-free current.
+
+Model figures, from `signoff sim signoff/galia.toml model_prbs --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` at commit dd1334d with the extracted core:
+
+| Corner | FAST errors at 20 uA | eye_height_mv | noise_na (nA rms) | I_TH | SLOW errors at 4 uA | eye_height_mv | noise_na (nA rms) | I_TH |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 1415 | 124.6 | 9.76 uA | 0 | 1523 | 15.8 | 1.95 uA |
+| ss_cold | 0 | 1192 | 141.3 | 8.24 uA | 0 | 1460 | 14.6 | 1.65 uA |
+| ss_hot | 0 | 1132 | 174.8 | 8.22 uA | 0 | 1392 | 18.2 | 1.64 uA |
+| ff_cold | 0 | 1611 | 94.4 | 11.71 uA | 0 | 1634 | 15.5 | 2.34 uA |
+| ff_hot | 0 | 1243 | 128.6 | 11.06 uA | 0 | 1361 | 18.6 | 2.21 uA |
+
+The fitted shape misses the hump that the reference adds to the input-referred density below about 30 MHz, so the injected current carries less than the spectrum over the fitted band: 124.6 nA against 136.6 nA at tt in FAST, and 141.3 nA against 169.4 nA at ss_cold and 174.8 nA against 210.0 nA at ss_hot, the largest shortfalls (17 %). In SLOW it lies between 7 % below and 4 % above.
+
+`make model-check` runs the same bench on PRBS15 with six halving steps, FAST at 20 uA and SLOW at 4 uA at every corner, three runs at a time (MODEL_JOBS), and writes the record `doc/model_check.rst` with the commit and the commands that made it. It is not part of CI. One corner and range takes about 7 minutes of CPU time.
+
+From `make model-check` at commit 24f2312 (model figures, extracted core), PRBS15 of 32767 bits with the noise injected:
+
+| Corner | FAST errors at 20 uA | FAST smallest error-free | SLOW errors at 4 uA | SLOW smallest error-free |
+|---|---|---|---|---|
+| tt | 0 | 10.00 uA | 0 | 2.06 uA |
+| ss_cold | 0 | 8.44 uA | 0 | 1.75 uA |
+| ss_hot | 0 | 8.75 uA | 0 | 1.75 uA |
+| ff_cold | 0 | 12.19 uA | 0 | 2.44 uA |
+| ff_hot | 0 | 11.56 uA | 0 | 2.31 uA |
+
+The steps resolve 0.31 uA in FAST and 0.0625 uA in SLOW, and the largest failing current lies one step below each figure. With a zero dark level the ones must clear the threshold, so the smallest error-free current sits just above the fitted I_TH (9.76 uA FAST and 1.95 uA SLOW at tt) at every corner, and the minimum swings of 20 uA and 4 uA are 1.6 to 2.4 times that.
+
+The planted circuit fault `tests/faults/irep_fast_fingers.patch` draws the FAST fingers of the IREP mirror in galia_bias as 18 instead of 8, so IREP is about 20 uA in FAST. The fitted model follows the faulted circuit, so model_bw cannot catch it. On a patched copy (`make netlists`, then `signoff sim signoff/galia.toml model_fit model_prbs --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` at commit dd1334d, extracted core, model figures), model_prbs reads 64 errors at ff_cold and ff_hot, where the fitted threshold is 23.4 uA and 22.1 uA, and 0 at tt and the ss corners (19.5 uA and 16.5 uA), so the row fails. model_bw stays within its band:
+
+| Corner | bw_error_pct | bw_error_pct with the fault | I_TH | I_TH with the fault | model_prbs errors with the fault |
+|---|---|---|---|---|---|
+| tt | -0.21 % | -1.78 % | 9.76 uA | 19.52 uA | 0 |
+| ss_cold | -2.98 % | -2.77 % | 8.24 uA | 16.49 uA | 0 |
+| ss_hot | -2.06 % | -2.53 % | 8.22 uA | 16.45 uA | 0 |
+| ff_cold | 3.81 % | 1.02 % | 11.71 uA | 23.42 uA | 64 |
+| ff_hot | 4.37 % | 3.43 % | 11.06 uA | 22.12 uA | 64 |
+
+The figures without the fault are from `signoff sim signoff/galia.toml model_fit` at every corner at commit 363ecfa (the same circuit and model as dd1334d). They differ slightly from the Model results table above, which is from commit 5c17181.
+
 ## Files
 
 | Folder | Holds |
@@ -314,7 +373,7 @@ Most of the remaining error is the reference, not the fit. Above about 20 MHz re
 | spice/ | galia_core, galia_rx, the photodiode model, the generated PRBS7 stimulus |
 | bench/ | ngspice decks |
 | layout/ | the Magic script of the core |
-| tools/ | bit checker, noise integrator, loop-gain step, model fit and its least-squares fits, PRBS generator, bench runner, gate-overlap step, wiring measurement, results tables, layout picture, routed-netlist converter (`ctrl_spice.tcl`), control-logic benches (`ctrl_sim.tcl`, `ctrl_bench.tcl`), noise current generator, datasheet generator, hand noise model, datasheet plots |
+| tools/ | bit checker, noise integrator, loop-gain step, model fit and its least-squares fits, PRBS generator, bench runner, gate-overlap step, wiring measurement, results tables, layout picture, routed-netlist converter (`ctrl_spice.tcl`), control-logic benches (`ctrl_sim.tcl`, `ctrl_bench.tcl`), noise current generator, model PRBS bench and model check (`model_prbs.tcl`, `model_check.tcl`), datasheet generator, hand noise model, datasheet plots |
 | signoff/ | the sign-off configurations of the receiver and of the drawn core, the copied locked limits, the pending list |
 | tests/ | product code tests, own inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | datasheet and its source and plots, design review, design failures, crossings, the layout picture |
