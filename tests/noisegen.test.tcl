@@ -11,7 +11,8 @@ near "no rising part in white noise" [expr {[dict get $fit rise] * 1e18 * 1e18 /
 # Fit a density rising in proportion to frequency
 set fit [noisegen::spectrum [file join $cases noise_fsquared.spectrum] 1e6 1e9]
 puts "  rising: $fit"
-near "fitted rms of rising noise" [expr {[dict get $fit rms_fit] / [dict get $fit rms_spectrum]}] 0.99 1.01
+near "fitted shape of rising noise" [expr {[dict get $fit rms_shape] / [dict get $fit rms_spectrum]}] 0.99 1.01
+near "drawn rms equals the spectrum's" [expr {[dict get $fit rms_fit] / [dict get $fit rms_spectrum]}] 0.9999 1.0001
 
 # Draw white samples, 0.1 ns apart, and compare their variance
 set values [noisegen::samples 1e-22 0 1e-10 100000 7]

@@ -336,7 +336,7 @@ Model figures, from `signoff sim signoff/galia.toml model_prbs --corner tt,ss_co
 | ff_cold | 0 | 1611 | 94.4 | 11.71 uA | 0 | 1634 | 15.5 | 2.34 uA |
 | ff_hot | 0 | 1243 | 128.6 | 11.06 uA | 0 | 1361 | 18.6 | 2.21 uA |
 
-The fitted shape misses the hump that the reference adds to the input-referred density below about 30 MHz, so the injected current carries less than the spectrum over the fitted band: 124.6 nA against 136.6 nA at tt in FAST, and 141.3 nA against 169.4 nA at ss_cold and 174.8 nA against 210.0 nA at ss_hot, the largest shortfalls (17 %). In SLOW it lies between 7 % below and 4 % above.
+The white and f-squared terms miss the hump that the reference adds to the input-referred density below about 30 MHz, so the fitted shape is scaled in power until the drawn current carries the whole integral of the spectrum over the fitted band (`tools/noisegen.tcl`); the scale was up to 1.45 in power (17 % in rms) in FAST at ss_cold and ss_hot.
 
 `make model-check` runs the same bench on PRBS15 with six halving steps, FAST at 20 uA and SLOW at 4 uA at every corner, three runs at a time (MODEL_JOBS), and writes the record `doc/model_check.rst` with the commit and the commands that made it. It is not part of CI. One corner and range takes about 7 minutes of CPU time.
 
