@@ -326,15 +326,15 @@ The command bench model_prbs (`tools/model_prbs.tcl`) runs the model on a PRBS p
 
 The rows model_prbs (FAST, 20 uA p-p) and model_prbs_slow (SLOW, 4 uA p-p) hold the PRBS7 errors at 0 at every corner. They are two rows on one bench because an at table gives every combination of its values. One run takes about 28 s of CPU time, most of it the fit. In the environment, MODEL_PRBS_PATTERN=15 selects PRBS15 and MODEL_PRBS_SEARCH=N adds N halving steps between no current and the row's current, each a whole pattern, to find the smallest error-free current.
 
-Model figures, from `signoff sim signoff/galia.toml model_prbs --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` at commit dd1334d with the extracted core:
+Model figures, from `signoff sim signoff/galia.toml model_prbs --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` at commit 81162be with the extracted core:
 
 | Corner | FAST errors at 20 uA | eye_height_mv | noise_na (nA rms) | I_TH | SLOW errors at 4 uA | eye_height_mv | noise_na (nA rms) | I_TH |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | 1415 | 124.6 | 9.76 uA | 0 | 1523 | 15.8 | 1.95 uA |
-| ss_cold | 0 | 1192 | 141.3 | 8.24 uA | 0 | 1460 | 14.6 | 1.65 uA |
-| ss_hot | 0 | 1132 | 174.8 | 8.22 uA | 0 | 1392 | 18.2 | 1.64 uA |
-| ff_cold | 0 | 1611 | 94.4 | 11.71 uA | 0 | 1634 | 15.5 | 2.34 uA |
-| ff_hot | 0 | 1243 | 128.6 | 11.06 uA | 0 | 1361 | 18.6 | 2.21 uA |
+| tt | 0 | 1429 | 135.8 | 9.76 uA | 0 | 1523 | 16.7 | 1.95 uA |
+| ss_cold | 0 | 1188 | 169.4 | 8.24 uA | 0 | 1460 | 15.8 | 1.65 uA |
+| ss_hot | 0 | 1146 | 209.7 | 8.22 uA | 0 | 1391 | 19.6 | 1.64 uA |
+| ff_cold | 0 | 1622 | 101.4 | 11.71 uA | 0 | 1634 | 14.9 | 2.34 uA |
+| ff_hot | 0 | 1265 | 139.3 | 11.06 uA | 0 | 1361 | 18.7 | 2.21 uA |
 
 The white and f-squared terms miss the hump that the reference adds to the input-referred density below about 30 MHz, so the fitted shape is scaled in power until the drawn current carries the whole integral of the spectrum over the fitted band (`tools/noisegen.tcl`); the scale was up to 1.45 in power (17 % in rms) in FAST at ss_cold and ss_hot.
 
