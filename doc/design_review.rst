@@ -183,7 +183,8 @@ limits it includes.
        and aims at a bandwidth row.
      - the layout fault of ``signoff/galia.toml``, which draws the TIA's
        output line beside its GATE track and moves tia_bw_fast at ss_cold
-       from 367.7 MHz to 345.9 MHz (extracted, ``signoff sim`` of tia_loop)
+       from 360.1 MHz to 338.0 MHz (extracted, ``signoff sim`` of tia_loop
+       at idc = 0, with the FAST rppd of 17.6 um)
    * - D5
      - serious
      - Icarus cannot load the Verilog-A model and the model has no range or
@@ -192,3 +193,59 @@ limits it includes.
        d_cosim around a model with FAST and enable inputs.
      - ctrl_bench (ctrl_sim.failures, the d_cosim step of tools/ctrl_sim.tcl)
        and the planted logic fault, which fails it on DOUT
+
+Changes to the architecture
+---------------------------
+
+Each change that the design made to GALIA architecture was read once more
+against the plan, and each reading names what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 32 28
+
+   * - Id
+     - Change
+     - Reading
+     - Covered by
+   * - E1
+     - galia_tia has no PD port and galia_pa no FAST port, so galia_core has
+       16 ports.
+     - Nothing inside used them. PD_B drives the TIA's power-down devices and
+       FAST_B the post-amplifier's load switches, so no function is lost.
+     - powerdown, wakeup_fast, prbs rows; LVS of the drawn core
+   * - E2
+     - galia_pa brings its tail node out on TAIL; PA1's is pa1_tail in
+       galia_core, PA2's pa2_tail in galia_rx.
+     - The port adds no device and no load. It gives the level bench one name
+       for PA1's tail on the schematic and on the extracted core, where it is
+       a top-cell label.
+     - LVS of the drawn core; the threshold rows on both cores
+   * - E3
+     - galia_ctrl is the routed netlist of the stock flow, with an input
+       buffer on each input and an sg13g2_buf_8 on each output for the 0.2 pF
+       of the SDC.
+     - The output buffers leak 0.22 uA at ff_hot, so the receiver's
+       power-down current rises from 0.76 uA to about 1.0 uA against 2 uA.
+       The decode and its levels are unchanged.
+     - the power-down row at ff_hot; ctrl_reset on the routed netlist
+   * - E4
+     - DOUT_EN is written as FAST or SLOW.
+     - It equals not PD for every input, as the plan's decode has it.
+     - ctrl_reset, ctrl_bench
+   * - E5
+     - The FAST rppd is 17.6 um instead of 16.5 um.
+     - It brings the FAST transimpedance at tt to 7.03 kOhm, the plan's
+       figure, and lowers tia_bw_fast at ss_cold from 369.6 MHz to 360.1 MHz,
+       still 10 MHz over its limit. The planted layout fault still fails that
+       row.
+     - tia_bw_fast, tia_pm, the threshold rows and prbs at ss_cold and
+       ff_hot; Design failures, Pending items and their attempts
+   * - E6
+     - The benches around the model slice its differential output at zero in
+       place of the buffer, and FAST and EN switch the model through a tanh
+       about 20 mV wide.
+     - The buffer only turns PA2's output into CMOS levels, and OpenVAF has no
+       events, so a smooth switch is the model's only way to change range.
+     - tests/model_fit.test.tcl (the model's EN and range inputs);
+       ctrl_bench

@@ -33,7 +33,7 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C)
 
 ## Using it
 
-Hold PD high until the supply is up, then release it. The wake-up budget gives the bias 150 ns to settle, the replica filter the next 100 ns and the signal path 50 ns, so bits on DOUT are correct from 300 ns after release at the latest. No bench yet shows a change of RANGE without a power-down, so assert PD while you change the range. DOUT is held low whenever PD is high, and the receiver then draws at most 2 uA.
+Hold PD high until the supply is up, then release it. The wake-up budget gives the bias 150 ns to settle, the replica filter the next 100 ns and the signal path 50 ns, so bits on DOUT are correct from 300 ns after release at the latest. A change of RANGE with the receiver on is shown only on the receiver model (the control bench, correct bits 300 ns after the change); no transistor bench shows it yet, so assert PD while you change the range. DOUT is held low whenever PD is high, and the receiver then draws at most 2 uA.
 
 Choose SLOW if your signal can be as small as 4 uA p-p and 100 Mb/s is fast enough, and FAST otherwise.
 
