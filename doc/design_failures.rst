@@ -308,8 +308,8 @@ Planted layout fault too small
    not catch it. Each femtofarad of that coupling costs about 3.3 MHz there,
    so a caught slip needs about 6 fF, which only a run of some 25 um at
    minimum space gives. The fault now draws the TIA's output line on metal3
-   beside the GATE track along the inverter rows (9.9 fF in all, 345.9 MHz,
-   extracted).
+   beside the GATE track along the inverter rows (9.9 fF in all, 345.9 MHz
+   extracted, and 338.0 MHz once the FAST rppd became 17.6 um).
 
 
 Pending items and their attempts

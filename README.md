@@ -227,7 +227,7 @@ The kit's rppd makes its thermal noise in .noise: an 8.77 kOhm rppd gave 12.06 n
 
 CPU time of one whole-receiver PRBS run on the extracted core at ss_cold, one ngspice thread, on the 8-core development machine: about 61 s to 69 s in FAST and about 47 s in SLOW (schematic core: 31 s and 21 s). The sign-off run makes about 90 such runs, most of them for the three mismatch rows of 20 samples each. The whole of `.ci/run` on a fresh clone of commit f7fdab6 took 769 s of wall time on that machine; the galia.toml run alone took about 99 CPU-minutes on an earlier commit, so on 2 cores CI should take about an hour.
 
-The planted faults are `tests/faults/irep_on_tia_input.patch`, which wires the threshold current to the TIA input and must fail rx_typical, and `tests/faults/out_beside_gate.patch`, which draws the TIA's output line in the inverter rows on metal3 beside its GATE track instead of on metal5 above the row. It passes DRC and LVS, raises the IN-and-GATE-to-OUT coupling from 3.8 fF to 9.9 fF, and lowers tia_bw_fast at ss_cold from 367.7 MHz to 345.9 MHz (extracted, `signoff sim signoff/galia.toml tia_loop --corner ss_cold` at idc = 0), so the row fails. The third, `tests/faults/irep_fast_fingers.patch`, draws the FAST fingers of the threshold current mirror in galia_bias as 18 instead of 8 and must fail model_prbs (see Model on long patterns).
+The planted faults are `tests/faults/irep_on_tia_input.patch`, which wires the threshold current to the TIA input and must fail rx_typical, and `tests/faults/out_beside_gate.patch`, which draws the TIA's output line in the inverter rows on metal3 beside its GATE track instead of on metal5 above the row. It passes DRC and LVS, raises the IN-and-GATE-to-OUT coupling from 3.8 fF to 9.9 fF, and lowers tia_bw_fast at ss_cold from 360.1 MHz to 338.0 MHz (extracted, `signoff sim signoff/galia.toml tia_loop --corner ss_cold` at idc = 0, with the FAST rppd of 17.6 um), so the row fails. The third, `tests/faults/irep_fast_fingers.patch`, draws the FAST fingers of the threshold current mirror in galia_bias as 18 instead of 8 and must fail model_prbs (see Model on long patterns).
 
 `doc/crossings.rst` records one run of the receiver, the TIA loop and the bias outside CI at crossings of the ranges that the corners do not pair (slow and cold at 1.32 V, fast and hot at 1.08 V, passives against transistors, and the kit's sf and fs corners).
 
