@@ -104,7 +104,7 @@ You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, Open
 | `make datasheet` | rewrites `doc/datasheet.md` from the runs in `build/signoff/` |
 | `make datasheet-plots` | reruns the datasheet's plots at tt and rewrites them in `doc/` |
 
-Runs go to `build/`. `make sim` and `make noise` build the leaf netlists first. After `make netlists layout extract`, `signoff run signoff/galia.toml` judges every row of the whole receiver on the extracted core, `signoff run signoff/galia_core.toml` judges the drawn core alone (DRC, LVS, extraction and its phase margin). `signoff run -D core_layout= -D core_netlist= --only spec signoff/galia.toml` runs the same rows on the schematic core. `tclsh tools/results.tcl` rewrites the results tables above from the runs in `build/signoff/`. CI runs `.ci/run`, which builds every netlist from source, compiles the model, draws and extracts the core, checks the generated stimulus, runs `make test`, runs signoff on both configurations, and prints `signoff/pending`. The schematic-core run is not in CI, to keep CI within 30 minutes on 8 cores; its column of the results comes from the run that the table names.
+Runs go to `build/`. `make sim` and `make noise` build the leaf netlists first. After `make netlists layout extract`, `signoff run signoff/galia.toml` judges every row of the whole receiver on the extracted core, `signoff run signoff/galia_core.toml` judges the drawn core alone (DRC, LVS, extraction and its phase margin). `signoff run -D core_layout= -D core_netlist= --only spec --out build/signoff/galia-schematic signoff/galia.toml` runs the same rows on the schematic core, where the datasheet and `tools/results.tcl -schematic` look for it. `tclsh tools/results.tcl` rewrites the results tables above from the runs in `build/signoff/`. CI runs `.ci/run`, which builds every netlist from source, compiles the model, draws and extracts the core, checks the generated stimulus, runs `make test`, runs signoff on both configurations, builds the datasheet from that run, and prints `signoff/pending`. The schematic-core run is not in CI, to keep CI within 30 minutes on 8 cores; its column of the results comes from the run that the table names.
 
 ## Design
 
