@@ -340,12 +340,12 @@ The white and f-squared terms miss the hump that the reference adds to the input
 
 `make model-check` runs the same bench on PRBS15 with six halving steps, FAST at 20 uA and SLOW at 4 uA at every corner, three runs at a time (MODEL_JOBS), and writes the record `doc/model_check.rst` with the commit and the commands that made it. It is not part of CI. One corner and range takes about 7 minutes of CPU time.
 
-From `make model-check` at commit 24f2312 (model figures, extracted core), PRBS15 of 32767 bits with the noise injected:
+From `make model-check` at commit 76e8785 (model figures, extracted core, noise scaled to the spectrum's power), PRBS15 of 32767 bits with the noise injected:
 
 | Corner | FAST errors at 20 uA | FAST smallest error-free | SLOW errors at 4 uA | SLOW smallest error-free |
 |---|---|---|---|---|
 | tt | 0 | 10.00 uA | 0 | 2.06 uA |
-| ss_cold | 0 | 8.44 uA | 0 | 1.75 uA |
+| ss_cold | 0 | 8.75 uA | 0 | 1.75 uA |
 | ss_hot | 0 | 8.75 uA | 0 | 1.75 uA |
 | ff_cold | 0 | 12.19 uA | 0 | 2.44 uA |
 | ff_hot | 0 | 11.56 uA | 0 | 2.31 uA |
