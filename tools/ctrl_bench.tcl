@@ -104,16 +104,7 @@ proc ctrl_bench::stimulus {path vdd} {
     puts $channel "* Control bench stimulus, written by tools/ctrl_bench.tcl"
     puts $channel ".tran 0.05n [format %g $stop]n"
     foreach {name nodes points} [list vpd {pd 0} $pd_points vrange {range 0} $range_points isignal {0 in} $current] {
-        puts -nonewline $channel "$name $nodes pwl("
-        set column 0
-        foreach {time value} $points {
-            if {$column % 6 == 0} {
-                puts -nonewline $channel "\n+"
-            }
-            puts -nonewline $channel " $time $value"
-            incr column
-        }
-        puts $channel " )"
+        prbs7::pwl $channel $name $nodes $points
     }
     close $channel
 }

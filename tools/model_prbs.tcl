@@ -58,16 +58,7 @@ proc modelprbs::stimulus {path bits ui} {
     }
     set channel [open $path w]
     puts $channel "* PRBS pattern, written by tools/model_prbs.tcl"
-    puts -nonewline $channel "vpattern pattern 0 pwl("
-    set column 0
-    foreach {time value} $points {
-        if {$column % 6 == 0} {
-            puts -nonewline $channel "\n+"
-        }
-        puts -nonewline $channel " $time $value"
-        incr column
-    }
-    puts $channel " )"
+    prbs7::pwl $channel vpattern {pattern 0} $points
     close $channel
 }
 

@@ -2,29 +2,42 @@
 
 namespace eval prbs7 {}
 
-# Return count bits of PRBS7 (x^7 + x^6 + 1) from the all-ones seed.
-proc prbs7::bits {count} {
-    set state 0x7f
+# Return count bits of a maximal LFSR of the given order, x^order +
+# x^(order-1) + 1, from the all-ones seed
+proc prbs7::lfsr {order count} {
+    set mask [expr {(1 << $order) - 1}]
+    set state $mask
     set bits {}
     for {set index 0} {$index < $count} {incr index} {
-        lappend bits [expr {($state >> 6) & 1}]
-        set feedback [expr {(($state >> 6) ^ ($state >> 5)) & 1}]
-        set state [expr {(($state << 1) | $feedback) & 0x7f}]
+        lappend bits [expr {($state >> ($order - 1)) & 1}]
+        set feedback [expr {(($state >> ($order - 1)) ^ ($state >> ($order - 2))) & 1}]
+        set state [expr {(($state << 1) | $feedback) & $mask}]
     }
     return $bits
 }
 
-# Return count bits of PRBS15 (x^15 + x^14 + 1) from the all-ones seed, for
-# the model's long patterns.
+# Return count bits of PRBS7
+proc prbs7::bits {count} {
+    return [prbs7::lfsr 7 $count]
+}
+
+# Return count bits of PRBS15, for the model's long patterns
 proc prbs7::bits15 {count} {
-    set state 0x7fff
-    set bits {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend bits [expr {($state >> 14) & 1}]
-        set feedback [expr {(($state >> 14) ^ ($state >> 13)) & 1}]
-        set state [expr {(($state << 1) | $feedback) & 0x7fff}]
+    return [prbs7::lfsr 15 $count]
+}
+
+# Write one PWL source of time and value pairs, six pairs a line
+proc prbs7::pwl {channel name nodes points} {
+    puts -nonewline $channel "$name $nodes pwl("
+    set column 0
+    foreach {time value} $points {
+        if {$column % 6 == 0} {
+            puts -nonewline $channel "\n+"
+        }
+        puts -nonewline $channel " $time $value"
+        incr column
     }
-    return $bits
+    puts $channel " )"
 }
 
 # Return the stimulus plan of a range as a dict. Times are in ns from PD
