@@ -18,6 +18,23 @@ puts "  one pole: $figures"
 near "pole gain recovered" [dict get $figures gain] 3.99 4.01
 near "pole frequency recovered" [expr {[dict get $figures fp] / 1e6}] 990 1010
 
+# Widen the band of a stage that is flat over it: flat to 80 MHz, then a
+# pole at 700 MHz
+set flatFrequencies {}
+set flat {}
+for {set decade 0} {$decade <= 40} {incr decade} {
+    set f [expr {1e6 * pow(10.0, $decade / 10.0)}]
+    lappend flatFrequencies $f
+    if {$f <= 80e6} {
+        lappend flat {4.0 0.0}
+    } else {
+        lappend flat [fit::ratio {4.0 0.0} [list 1.0 [expr {$f / 700e6}]]]
+    }
+}
+set figures [fit::one_pole $flatFrequencies $flat 80e6]
+puts "  flat stage: $figures"
+near "pole of a stage flat over the band" [expr {[dict get $figures fp] / 1e6}] 630 770
+
 # Fit the limit of a tanh transfer
 set inputs {}
 set outputs {}

@@ -305,6 +305,16 @@ proc fit::interpolate {frequencies responses frequency} {
 # sets the bandwidth. Returns a dict with gain, fp and rms.
 proc fit::one_pole {frequencies responses high {worst 0.05}} {
     fit::check_response $frequencies $responses
+
+    # A stage that stays flat over the band shows no pole there, so the band
+    # is widened to the stage's own -1 dB point
+    set gain [fit::magnitude [lindex $responses 0]]
+    foreach f $frequencies value $responses {
+        if {[fit::magnitude $value] < 0.891 * $gain} {
+            set high [expr {max($high, $f)}]
+            break
+        }
+    }
     lassign [fit::band $frequencies $responses $high] kept values
     if {[llength $kept] < 4} {
         error "only [llength $kept] points in the band of the fit"
@@ -317,6 +327,9 @@ proc fit::one_pole {frequencies responses high {worst 0.05}} {
         error "the response does not fit one pole (rms log error [format %.3f $rms], limit $worst)"
     }
     lassign $parameters logGain logFp
+    if {$logFp > log(100.0 * $high)} {
+        error "the fitted pole at [format %g [expr {exp(min($logFp, 700.0))}]] Hz lies far beyond the band to [format %g $high] Hz"
+    }
     return [dict create gain [expr {exp($logGain)}] fp [expr {exp($logFp)}] rms $rms points [llength $kept]]
 }
 
