@@ -265,6 +265,15 @@ Range from signoff sim's --at read as 1.0
    the model PRBS bench stopped on a range that was neither 1 nor 0. It now
    takes any number equal to 1 or 0. The rows' own at tables give 1 and 0.
 
+Pole fit over a flat band
+   At ss_cold on the schematic core, PA1 stayed flat up to the SLOW TIA's
+   -3 dB frequency, the top of its pole fit, so the fitted pole ran off to
+   infinity and the model deck stopped on an undefined parameter. The pole fit
+   now widens its band to the stage's own -1 dB point where the stage is
+   flatter than that over the band, and refuses a pole a hundred times beyond
+   the band. The FAST fit is unchanged (model_bw -3.1 % at ss_cold, extracted;
+   -4.4 % on the schematic core).
+
 Layout
 ------
 
