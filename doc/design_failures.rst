@@ -274,6 +274,17 @@ Pole fit over a flat band
    the band. The FAST fit is unchanged (model_bw -3.1 % at ss_cold, extracted;
    -4.4 % on the schematic core).
 
+Faults that voided a run
+   In the first CI run with every fault, two faults crashed instead of
+   failing their rows. Under the IREP-on-input fault the TIA output never
+   crossed the reference again, and the bit checker's new recovery figure
+   stopped the run; an output that never crosses now counts to the end of the
+   record, so rx_typical fails with 88 errors. With 18 FAST fingers in the
+   IREP mirror, PA1's DC transfer at ss_cold fitted a tanh only to 10.5 %,
+   beyond the fit's 10 % bound, and model_prbs gave no value there; the slip
+   is now 16 fingers, which every corner fits and which fails model_prbs with
+   64 errors at ff_cold and 2 at ff_hot.
+
 Layout
 ------
 

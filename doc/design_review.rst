@@ -170,9 +170,9 @@ limits it includes.
        ``tools/model_prbs.tcl``), tests/model_prbs.test.tcl for its checker,
        and the fault ``tests/faults/irep_fast_fingers.patch`` aimed at
        model_prbs. On a patched copy model_prbs reads 64 errors at ff_cold
-       and ff_hot while model_bw stays between -2.8 % and 3.4 % at every
+       and 2 at ff_hot while model_bw stays between -2.9 % and 3.6 % at every
        corner (extracted core, model figures, ``signoff sim`` of model_fit and
-       model_prbs on a patched copy of commit dd1334d)
+       model_prbs on a patched clone of commit 583e45b)
    * - D4
      - serious
      - Under a layout fault signoff names only the nets labelled in the top

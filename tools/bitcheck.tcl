@@ -191,8 +191,9 @@ proc bitcheck::check {path range vdd outName refName} {
             continue
         }
         set crossing [lindex [bitcheck::crossings $times $difference 0.0 $edge] 0]
+        # an output that never crosses again counts to the end of the record
         if {$crossing eq ""} {
-            error "TIA output never crosses the reference after the edge at [format %.1f $edge] ns"
+            set crossing [lindex $times end]
         }
         set delay [expr {($crossing - $edge) / $ui}]
         if {$bit} {

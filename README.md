@@ -227,7 +227,7 @@ The kit's rppd makes its thermal noise in .noise: an 8.77 kOhm rppd gave 12.06 n
 
 CPU time of one whole-receiver PRBS run on the extracted core at ss_cold, one ngspice thread, on the 8-core development machine: about 61 s to 69 s in FAST and about 47 s in SLOW (schematic core: 31 s and 21 s). The sign-off run makes about 90 such runs, most of them for the three mismatch rows of 20 samples each. The whole of `.ci/run` on a fresh clone of commit f7fdab6 took 769 s of wall time on that machine; the galia.toml run alone took about 99 CPU-minutes on an earlier commit, so on 2 cores CI should take about an hour.
 
-The planted faults are `tests/faults/irep_on_tia_input.patch`, which wires the threshold current to the TIA input and must fail rx_typical, and `tests/faults/out_beside_gate.patch`, which draws the TIA's output line in the inverter rows on metal3 beside its GATE track instead of on metal5 above the row. It passes DRC and LVS, raises the IN-and-GATE-to-OUT coupling from 3.8 fF to 9.9 fF, and lowers tia_bw_fast at ss_cold from 360.1 MHz to 338.0 MHz (extracted, `signoff sim signoff/galia.toml tia_loop --corner ss_cold` at idc = 0, with the FAST rppd of 17.6 um), so the row fails. The third, `tests/faults/irep_fast_fingers.patch`, draws the FAST fingers of the threshold current mirror in galia_bias as 18 instead of 8 and must fail model_prbs (see Model on long patterns).
+The planted faults are `tests/faults/irep_on_tia_input.patch`, which wires the threshold current to the TIA input and must fail rx_typical, and `tests/faults/out_beside_gate.patch`, which draws the TIA's output line in the inverter rows on metal3 beside its GATE track instead of on metal5 above the row. It passes DRC and LVS, raises the IN-and-GATE-to-OUT coupling from 3.8 fF to 9.9 fF, and lowers tia_bw_fast at ss_cold from 360.1 MHz to 338.0 MHz (extracted, `signoff sim signoff/galia.toml tia_loop --corner ss_cold` at idc = 0, with the FAST rppd of 17.6 um), so the row fails. The third, `tests/faults/irep_fast_fingers.patch`, draws the FAST fingers of the threshold current mirror in galia_bias as 16 instead of 8 and must fail model_prbs (see Model on long patterns).
 
 `doc/crossings.rst` records one run of the receiver, the TIA loop and the bias outside CI at crossings of the ranges that the corners do not pair (slow and cold at 1.32 V, fast and hot at 1.08 V, passives against transistors, and the kit's sf and fs corners).
 
@@ -352,15 +352,15 @@ From `make model-check` at commit 76e8785 (model figures, extracted core, noise 
 
 The steps resolve 0.31 uA in FAST and 0.0625 uA in SLOW, and the largest failing current lies one step below each figure. With a zero dark level the ones must clear the threshold, so the smallest error-free current sits just above the fitted I_TH (9.76 uA FAST and 1.95 uA SLOW at tt) at every corner, and the minimum swings of 20 uA and 4 uA are 1.6 to 2.4 times that.
 
-The planted circuit fault `tests/faults/irep_fast_fingers.patch` draws the FAST fingers of the IREP mirror in galia_bias as 18 instead of 8, so IREP is about 20 uA in FAST. The fitted model follows the faulted circuit, so model_bw cannot catch it. On a patched copy (`make netlists`, then `signoff sim signoff/galia.toml model_fit model_prbs --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` at commit dd1334d, extracted core, model figures), model_prbs reads 64 errors at ff_cold and ff_hot, where the fitted threshold is 23.4 uA and 22.1 uA, and 0 at tt and the ss corners (19.5 uA and 16.5 uA), so the row fails. model_bw stays within its band:
+The planted circuit fault `tests/faults/irep_fast_fingers.patch` draws the FAST fingers of the IREP mirror in galia_bias as 16 instead of 8, so IREP is about 18 uA in FAST. The fitted model follows the faulted circuit, so model_bw cannot catch it. On a patched clone of commit 583e45b (`make netlists`, then `signoff sim signoff/galia.toml model_fit` and `model_prbs --at fast=1 --at ipp=2e-5` at every corner, extracted core, model figures), model_prbs reads 64 errors at ff_cold and 2 at ff_hot, where the fitted threshold is 21.1 uA and 19.9 uA, and 0 at tt and the ss corners, so the row fails. model_bw stays within its band (the figures without the fault are those of the CI run of 583e45b):
 
 | Corner | bw_error_pct | bw_error_pct with the fault | I_TH | I_TH with the fault | model_prbs errors with the fault |
 |---|---|---|---|---|---|
-| tt | -0.21 % | -1.78 % | 9.76 uA | 19.52 uA | 0 |
-| ss_cold | -2.98 % | -2.77 % | 8.24 uA | 16.49 uA | 0 |
-| ss_hot | -2.06 % | -2.53 % | 8.22 uA | 16.45 uA | 0 |
-| ff_cold | 3.81 % | 1.02 % | 11.71 uA | 23.42 uA | 64 |
-| ff_hot | 4.37 % | 3.43 % | 11.06 uA | 22.12 uA | 64 |
+| tt | -0.32 % | -1.81 % | 9.76 uA | 17.56 uA | 0 |
+| ss_cold | -3.10 % | -2.94 % | 8.24 uA | 14.84 uA | 0 |
+| ss_hot | -2.13 % | -2.42 % | 8.22 uA | 14.80 uA | 0 |
+| ff_cold | 3.80 % | 1.46 % | 11.71 uA | 21.07 uA | 64 |
+| ff_hot | 4.46 % | 3.62 % | 11.06 uA | 19.91 uA | 2 |
 
 The figures without the fault are from `signoff sim signoff/galia.toml model_fit` at every corner at commit 363ecfa (the same circuit and model as dd1334d). They differ slightly from the Model results table above, which is from commit 5c17181.
 
