@@ -362,8 +362,6 @@ The planted circuit fault `tests/faults/irep_fast_fingers.patch` draws the FAST 
 | ff_cold | 3.80 % | 1.46 % | 11.71 uA | 21.07 uA | 64 |
 | ff_hot | 4.46 % | 3.62 % | 11.06 uA | 19.91 uA | 2 |
 
-The figures without the fault are from `signoff sim signoff/galia.toml model_fit` at every corner at commit 363ecfa (the same circuit and model as dd1334d). They differ slightly from the Model results table above, which is from commit 5c17181.
-
 ## Files
 
 | Folder | Holds |
