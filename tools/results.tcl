@@ -9,7 +9,8 @@ source [file join $here wiring.tcl]
 set options [dict create -extracted [file join $root build signoff galia] \
     -schematic "" \
     -core [file join $root build signoff galia_core] \
-    -netlist [file join $root build magic galia_core.spice]]
+    -netlist [file join $root build magic galia_core.spice] \
+    -extracted-commit "" -schematic-commit ""]
 foreach {key value} $argv {
     if {![dict exists $options $key]} {
         puts stderr "results: unknown option '$key' (use [join [dict keys $options] {, }])"
@@ -87,18 +88,21 @@ foreach which $runs {
     }
 }
 
-# Name the runs by commit and date
+# Name the runs by commit and date; a run made elsewhere, such as CI's on
+# its own clone, gives its commit
 set commit [exec git -C $root rev-parse --short HEAD]
 set dirty [expr {[exec git -C $root status --porcelain --untracked-files=no] eq "" ? "" : " with uncommitted changes"}]
+set extracted_at [expr {[dict get $options -extracted-commit] ne "" ? "commit [dict get $options -extracted-commit]" : "commit $commit$dirty"}]
+set schematic_at [expr {[dict get $options -schematic-commit] ne "" ? "commit [dict get $options -schematic-commit]" : "commit $commit$dirty"}]
 
 # Whole receiver: extracted worst figures, with the schematic core's beside them when given
 if {$with_schematic} {
-    set lines [list "From \`signoff run signoff/galia.toml\` on the extracted core ([dict get $extracted date], verdict [dict get $extracted report verdict]) and \`signoff run -D core_layout= -D core_netlist= signoff/galia.toml\` on the schematic core ([dict get $schematic date]), both at commit $commit$dirty." ""]
+    set lines [list "From \`signoff run signoff/galia.toml\` on the extracted core ([dict get $extracted date], verdict [dict get $extracted report verdict]) and \`signoff run -D core_layout= -D core_netlist= signoff/galia.toml\` on the schematic core ([dict get $schematic date]), at $extracted_at and $schematic_at." ""]
     lappend lines "| Name | Row | Limit | Schematic | Extracted | Unit | Where, extracted | Status, extracted |"
     lappend lines "|---|---|---|---|---|---|---|---|"
     set others [dict get $schematic rows]
 } else {
-    set lines [list "From \`signoff run signoff/galia.toml\` on the extracted core ([dict get $extracted date], verdict [dict get $extracted report verdict]) at commit $commit$dirty." ""]
+    set lines [list "From \`signoff run signoff/galia.toml\` on the extracted core ([dict get $extracted date], verdict [dict get $extracted report verdict]) at $extracted_at." ""]
     lappend lines "| Name | Row | Limit | Extracted | Unit | Where | Status |"
     lappend lines "|---|---|---|---|---|---|---|"
     set others {}

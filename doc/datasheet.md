@@ -35,7 +35,7 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C)
 
 ## Using it
 
-Hold PD high until the supply is up, then release it. The wake-up budget gives the bias 150 ns to settle, the replica filter the next 100 ns and the signal path 50 ns, so bits on DOUT are correct from 300 ns after release at the latest. No bench yet shows a change of RANGE without a power-down, so assert PD while you change the range. DOUT is held low whenever PD is high, and the receiver then draws at most 2 uA.
+Hold PD high until the supply is up, then release it. The wake-up budget gives the bias 150 ns to settle, the replica filter the next 100 ns and the signal path 50 ns, so bits on DOUT are correct from 300 ns after release at the latest. A change of RANGE with the receiver on is shown only on the receiver model (the control bench, correct bits 300 ns after the change); no transistor bench shows it yet, so assert PD while you change the range. DOUT is held low whenever PD is high, and the receiver then draws at most 2 uA.
 
 Choose SLOW if your signal can be as small as 4 uA p-p and 100 Mb/s is fast enough, and FAST otherwise.
 
@@ -45,7 +45,7 @@ Every figure below is the worst, typical and best value that a sign-off run foun
 
 ### Extracted core
 
-From a sign-off run of the whole receiver whose source inputs match commit 31c3431 (verdict FAIL), with the core extracted and every other block a schematic.
+From the CI run of commit 924268e on a clean clone (verdict PASS), with the core extracted and every other block a schematic.
 
 | Row | Range | Min | Typical (tt) | Max | Unit | Limit | Figure |
 |---|---|---|---|---|---|---|---|
@@ -56,22 +56,22 @@ From a sign-off run of the whole receiver whose source inputs match commit 31c34
 | `fast_200u_mismatch` FAST, PRBS7 at 500 Mb/s, 200 uA p-p, bit errors under mismatch | FAST | 0 | 0 | 0 | bits | at most 0 | extracted |
 | `slow_4u` SLOW, PRBS7 at 100 Mb/s, 4 uA p-p, bit errors at every corner | SLOW | 0 | 0 | 0 | bits | at most 0 | extracted |
 | `slow_4u_mismatch` SLOW, PRBS7 at 100 Mb/s, 4 uA p-p, bit errors under mismatch | SLOW | 0 | 0 | 0 | bits | at most 0 | extracted |
-| `fast_noise` FAST input-referred noise current integrated to 350 MHz, estimate from .noise | FAST | 43.01 | 47.67 | 55.56 | nA rms | at most 500 | estimate from .noise, extracted |
-| `wakeup_fast` FAST, PD release to the first of all following correct bits | FAST | 18 | 18 | 34 | ns | at most 300 | extracted |
+| `fast_noise` FAST input-referred noise current integrated to 350 MHz, estimate from .noise | FAST | 42.05 | 46.45 | 54.08 | nA rms | at most 500 | estimate from .noise, extracted |
+| `wakeup_fast` FAST, PD release to the first of all following correct bits | FAST | 18 | 18 | 30 | ns | at most 300 | extracted |
 | `wakeup_slow` SLOW, PD release to the first of all following correct bits | SLOW | 10 | 10 | 30 | ns | at most 300 | extracted |
-| `tia_pm` TIA loop phase margin at 0 and 200 uA DC input, both ranges | FAST | 60.14 | 68.99 to 78.14 | 108.7 | degrees | at least 50 | extracted |
-| `tia_pm` TIA loop phase margin at 0 and 200 uA DC input, both ranges | SLOW | 78.96 | 89.62 to 92.25 | 180 | degrees | at least 50 | extracted |
-| `replica_pm` replica TIA loop phase margin with its threshold current, both ranges | FAST | 74.01 | 82.71 | 89.46 | degrees | at least 50 | extracted |
-| `replica_pm` replica TIA loop phase margin with its threshold current, both ranges | SLOW | 96.61 | 101 | 103.4 | degrees | at least 50 | extracted |
-| `bias_startup` bias reference within 5% of its final value after PD release (ramp_us 0) or after a supply ramp (ramp_us 10) |  | 0 | 0 to 64.94 | 77.14 | ns | at most 150 | extracted |
-| `power_fast` supply power, FAST, receiving PRBS7 | FAST | 1.927 | 1.927 | 1.927 | mW | at most 6 | extracted |
-| `pd_current` supply current with PD asserted |  | 0.7578 | not at tt | 0.7578 | uA | at most 2 | extracted |
-| `slow_noise` SLOW input-referred noise current integrated to 70 MHz, estimate from .noise | SLOW | 7.308 | 9.111 | 10.94 | nA rms | at most 200 (stretch) | estimate from .noise, extracted |
+| `tia_pm` TIA loop phase margin at 0 and 200 uA DC input, both ranges | FAST | 58.39 | 67.02 to 77.57 | 109.7 | degrees | at least 50 | extracted |
+| `tia_pm` TIA loop phase margin at 0 and 200 uA DC input, both ranges | SLOW | 78.55 | 89.39 to 89.94 | 180 | degrees | at least 50 | extracted |
+| `replica_pm` replica TIA loop phase margin with its threshold current, both ranges | FAST | 71.93 | 80.35 | 87.06 | degrees | at least 50 | extracted |
+| `replica_pm` replica TIA loop phase margin with its threshold current, both ranges | SLOW | 94.58 | 98.82 | 101.1 | degrees | at least 50 | extracted |
+| `bias_startup` bias reference within 5% of its final value after PD release (ramp_us 0) or after a supply ramp (ramp_us 10) |  | 0 | 0 to 64.93 | 77.44 | ns | at most 150 | extracted |
+| `power_fast` supply power, FAST, receiving PRBS7 | FAST | 1.926 | 1.926 | 1.926 | mW | at most 6 | extracted |
+| `pd_current` supply current with PD asserted |  | 1.001 | not at tt | 1.001 | uA | at most 2 | extracted |
+| `slow_noise` SLOW input-referred noise current integrated to 70 MHz, estimate from .noise | SLOW | 7.301 | 9.102 | 10.93 | nA rms | at most 200 (stretch) | estimate from .noise, extracted |
 | `fast_400u` FAST, PRBS7 at 500 Mb/s, 400 uA p-p, bit errors at every corner | FAST | 0 | 0 | 0 | bits | at most 0 (stretch) | extracted |
-| `tia_pm_sweep` TIA loop phase margin over the DC input, both ranges | FAST | 59.99 | 64.59 to 78.14 | 108.7 | degrees | at least 50 | extracted |
-| `tia_pm_sweep` TIA loop phase margin over the DC input, both ranges | SLOW | 67.61 | 69.56 to 96.11 | 180 | degrees | at least 50 | extracted |
-| `tia_bw_fast` FAST closed-loop -3 dB bandwidth of the TIA with the photodiode, 0 to 20 uA DC input | FAST | 360.8 | 462.5 to 469.3 | 536.6 | MHz | at least 350 | extracted |
-| `tia_bw_slow` SLOW closed-loop -3 dB bandwidth of the TIA with the photodiode, 0 to 4 uA DC input | SLOW | 78.51 | 79.95 to 92.55 | 100.8 | MHz | at least 70 | extracted |
+| `tia_pm_sweep` TIA loop phase margin over the DC input, both ranges | FAST | 58.25 | 62.21 to 77.57 | 109.7 | degrees | at least 50 | extracted |
+| `tia_pm_sweep` TIA loop phase margin over the DC input, both ranges | SLOW | 66.91 | 68.43 to 93.79 | 180 | degrees | at least 50 | extracted |
+| `tia_bw_fast` FAST closed-loop -3 dB bandwidth of the TIA with the photodiode, 0 to 20 uA DC input | FAST | 360.1 | 463.4 to 470.8 | 542.1 | MHz | at least 350 | extracted |
+| `tia_bw_slow` SLOW closed-loop -3 dB bandwidth of the TIA with the photodiode, 0 to 4 uA DC input | SLOW | 82.36 | 83.41 to 96.87 | 105 | MHz | at least 70 | extracted |
 | `threshold_fast` FAST input current at which the TIA output crosses the reference, 10 uA plus or minus 20 % | FAST | 8.224 | 9.758 | 11.71 | uA | 8 to 12 | extracted |
 | `threshold_slow` SLOW input current at which the TIA output crosses the reference, 2 uA plus or minus 20 % | SLOW | 1.641 | 1.95 | 2.336 | uA | 1.6 to 2.4 | extracted |
 | `extracted_core_prbs` FAST, PRBS7 at 500 Mb/s, 20 uA p-p, bit errors at every corner, with the extracted core | FAST | 0 | 0 | 0 | bits | at most 0 | extracted |
@@ -79,29 +79,61 @@ From a sign-off run of the whole receiver whose source inputs match commit 31c34
 
 ### Schematic core
 
-Not run: build/signoff/galia-schematic holds no spec/values.csv, so no run with the schematic core was given; it is not part of CI, to keep CI within 30 minutes on 8 cores, and `signoff run -D core_layout= -D core_netlist= --out build/signoff/galia-schematic signoff/galia.toml` makes one.
+From a sign-off run of the schematic core at commit 7ee1008, made by hand (verdict FAIL), with the core schematic and every other block a schematic.
+
+| Row | Range | Min | Typical (tt) | Max | Unit | Limit | Figure |
+|---|---|---|---|---|---|---|---|
+| `rx_typical` FAST, PRBS7 at 500 Mb/s, 20 uA p-p, bit errors | FAST | 0 | 0 | 0 | bits | at most 0 | schematic |
+| `fast_20u` FAST, PRBS7 at 500 Mb/s, 20 uA p-p, bit errors at every corner | FAST | 0 | 0 | 0 | bits | at most 0 | schematic |
+| `fast_20u_mismatch` FAST, PRBS7 at 500 Mb/s, 20 uA p-p, bit errors under mismatch | FAST | 0 | 0 | 0 | bits | at most 0 | schematic |
+| `fast_200u` FAST, PRBS7 at 500 Mb/s, 200 uA p-p, bit errors at every corner | FAST | 0 | 0 | 0 | bits | at most 0 | schematic |
+| `fast_200u_mismatch` FAST, PRBS7 at 500 Mb/s, 200 uA p-p, bit errors under mismatch | FAST | 0 | 0 | 0 | bits | at most 0 | schematic |
+| `slow_4u` SLOW, PRBS7 at 100 Mb/s, 4 uA p-p, bit errors at every corner | SLOW | 0 | 0 | 0 | bits | at most 0 | schematic |
+| `slow_4u_mismatch` SLOW, PRBS7 at 100 Mb/s, 4 uA p-p, bit errors under mismatch | SLOW | 0 | 0 | 0 | bits | at most 0 | schematic |
+| `fast_noise` FAST input-referred noise current integrated to 350 MHz, estimate from .noise | FAST | 40.38 | 45.1 | 52.88 | nA rms | at most 500 | estimate from .noise, schematic |
+| `wakeup_fast` FAST, PD release to the first of all following correct bits | FAST | 10 | 14 | 30 | ns | at most 300 | schematic |
+| `wakeup_slow` SLOW, PD release to the first of all following correct bits | SLOW | 10 | 10 | 30 | ns | at most 300 | schematic |
+| `tia_pm` TIA loop phase margin at 0 and 200 uA DC input, both ranges | FAST | 57.21 | 65.3 to 75.92 | 111.8 | degrees | at least 50 | schematic |
+| `tia_pm` TIA loop phase margin at 0 and 200 uA DC input, both ranges | SLOW | 78.14 | 88.2 to 90.48 | 180 | degrees | at least 50 | schematic |
+| `replica_pm` replica TIA loop phase margin with its threshold current, both ranges | FAST | 69.04 | 75.55 | 80.96 | degrees | at least 50 | schematic |
+| `replica_pm` replica TIA loop phase margin with its threshold current, both ranges | SLOW | 90.36 | 93.66 | 95.6 | degrees | at least 50 | schematic |
+| `bias_startup` bias reference within 5% of its final value after PD release (ramp_us 0) or after a supply ramp (ramp_us 10) |  | 0 | 0 to 64.93 | 77.44 | ns | at most 150 | schematic |
+| `power_fast` supply power, FAST, receiving PRBS7 | FAST | 1.926 | 1.926 | 1.926 | mW | at most 6 | schematic |
+| `pd_current` supply current with PD asserted |  | 1.001 | not at tt | 1.001 | uA | at most 2 | schematic |
+| `slow_noise` SLOW input-referred noise current integrated to 70 MHz, estimate from .noise | SLOW | 7.255 | 9.071 | 10.91 | nA rms | at most 200 (stretch) | estimate from .noise, schematic |
+| `fast_400u` FAST, PRBS7 at 500 Mb/s, 400 uA p-p, bit errors at every corner | FAST | 0 | 0 | 0 | bits | at most 0 (stretch) | schematic |
+| `tia_pm_sweep` TIA loop phase margin over the DC input, both ranges | FAST | 56.99 | 61.55 to 75.92 | 111.8 | degrees | at least 50 | schematic |
+| `tia_pm_sweep` TIA loop phase margin over the DC input, both ranges | SLOW | 65.36 | 68.67 to 92.59 | 180 | degrees | at least 50 | schematic |
+| `tia_bw_fast` FAST closed-loop -3 dB bandwidth of the TIA with the photodiode, 0 to 20 uA DC input | FAST | 455.1 | 594.4 to 615 | 713.4 | MHz | at least 350 | schematic |
+| `tia_bw_slow` SLOW closed-loop -3 dB bandwidth of the TIA with the photodiode, 0 to 4 uA DC input | SLOW | 110.7 | 110.7 to 129.5 | 138.6 | MHz | at least 70 | schematic |
+| `threshold_fast` FAST input current at which the TIA output crosses the reference, 10 uA plus or minus 20 % | FAST | 8.224 | 9.758 | 11.71 | uA | 8 to 12 | schematic |
+| `threshold_slow` SLOW input current at which the TIA output crosses the reference, 2 uA plus or minus 20 % | SLOW | 1.641 | 1.95 | 2.336 | uA | 1.6 to 2.4 | schematic |
+| `extracted_core_prbs` FAST, PRBS7 at 500 Mb/s, 20 uA p-p, bit errors at every corner, with the extracted core | FAST | 0 | 0 | 0 | bits | at most 0 | schematic |
+| `fast_20u_ss_cold_high` FAST, PRBS7 at 500 Mb/s, 20 uA p-p, bit errors, ss at -40 C and 1.32 V | FAST | 0 | not at tt | 0 | bits | at most 0 | schematic |
 
 ### Model
 
 The Verilog-A model of the signal path is judged on its bandwidth against the transistors and on PRBS7 with the .noise spectrum injected.
 
-From a sign-off run of the whole receiver whose source inputs match commit 31c3431.
+From the CI run of commit 924268e on a clean clone.
 
 | Row | Range | Min | Typical (tt) | Max | Unit | Limit | Figure |
 |---|---|---|---|---|---|---|---|
-| `model_bw` FAST bandwidth of the Verilog-A model against the transistors (extracted core once drawn) | | not run | | | % | -10 to 10 | the Verilog-A model and its fit are not built yet |
+| `model_bw` FAST bandwidth of the Verilog-A model against the transistors (extracted core once drawn) | FAST | -3.098 | -0.315 | 4.461 | % | -10 to 10 | model |
+| `model_prbs` FAST, PRBS7 errors of the receiver model at 20 uA p-p with the .noise spectrum injected | FAST | 0 | 0 | 0 | bits | at most 0 | model |
+| `model_prbs_slow` SLOW, PRBS7 errors of the receiver model at 4 uA p-p with the .noise spectrum injected | SLOW | 0 | 0 | 0 | bits | at most 0 | model |
 
 ### Control logic
 
-From a sign-off run of the whole receiver whose source inputs match commit 31c3431.
+From the CI run of commit 924268e on a clean clone.
 
 | Row | Range | Min | Typical (tt) | Max | Unit | Limit | Figure |
 |---|---|---|---|---|---|---|---|
-| `ctrl_bench` self-checking bench of the control logic around the receiver model | | not run | | | checks | at most 0 | the control logic is kit standard cells in a schematic; its SystemVerilog and bench are not built yet |
-| `ctrl_reset` Icarus reset test, outputs unknown while PD is asserted | | not run | | | outputs | at most 0 | the control logic has no SystemVerilog yet, so there is no Icarus reset test |
-| `ctrl_setup_slack` worst setup slack of the routed control block, slow and fast corners | | not run | | | ns | at least 0 | the control logic has no SystemVerilog and no OpenROAD flow yet |
-| `ctrl_hold_slack` worst hold slack of the routed control block, slow and fast corners | | not run | | | ns | at least 0 | the control logic has no SystemVerilog and no OpenROAD flow yet |
-| `ctrl_routed` routing and DRC violations of the routed control block | | not run | | | violations | at most 0 | the control logic has no SystemVerilog and no OpenROAD flow yet |
+| `ctrl_bench` self-checking bench of the control logic around the receiver model |  | 0 | 0 | 0 | checks | at most 0 | logic |
+| `ctrl_reset` Icarus reset test, outputs unknown while PD is asserted |  | 0 | 0 | 0 | outputs | at most 0 | logic |
+| `ctrl_setup_slack` worst setup slack of the routed control block, slow and fast corners |  | 0.4762 | 0.4762 | 0.4762 | ns | at least 0 | logic |
+| `ctrl_hold_slack` worst hold slack of the routed control block, slow and fast corners |  | 1.019 | 1.019 | 1.019 | ns | at least 0 | logic |
+| `ctrl_routed` routing and DRC violations of the routed control block |  | 0 | 0 | 0 | violations | at most 0 | logic |
 
 ## Sensitivity
 
@@ -117,64 +149,64 @@ The inputs of the hand model are estimates taken as follows:
 |---|---|
 | g_m | the sum of the inverter NMOS and PMOS transconductances at the threshold current, operating point of the schematic (`bench/tia_op.spice`) |
 | C_gg | the inverter's gate capacitance from the same operating point |
-| C_T | 217 fF of photodiode, C_gg, 27.01 fF of extracted wiring on IN and GATE (`build/magic/galia_core.spice`) and 12 fF of the feedback PMOS n-well, which the schematic estimates |
+| C_T | 217 fF of photodiode, C_gg, 26.89 fF of extracted wiring on IN and GATE (`/tmp/ciclone2/main/build/magic/galia_core.spice`) and 12 fF of the feedback PMOS n-well, which the schematic estimates |
 | R_F | the small-signal drop across the feedback set for 1 uA about the threshold current, same operating point |
 | I_dark | 1 nA, the photodiode model |
 | B | 500 Mb/s (FAST), 100 Mb/s (SLOW) |
 | gamma | 1, a value usual for short-channel devices, not fitted to the kit |
 | T | the corner's temperature |
 
-The operating points are from tools/operating.tcl at commit b3d7757, on the schematic core. The .noise column is from a sign-off run of the whole receiver whose source inputs match commit 31c3431, on the extracted core.
+The operating points are from tools/operating.tcl at commit 924268e, on the schematic core. The .noise column is from the CI run of commit 924268e on a clean clone, on the extracted core.
 
 | Corner | Range | g_m | C_gg | C_T | R_F | B | T |
 |---|---|---|---|---|---|---|---|
-| tt | FAST | 5.016 mS | 67.28 fF | 323.3 fF | 7.16 kOhm | 500 Mb/s | 300.1 K |
-| tt | SLOW | 5.028 mS | 67.3 fF | 323.3 fF | 39.23 kOhm | 100 Mb/s | 300.1 K |
-| ss_cold | FAST | 2.552 mS | 57.64 fF | 313.7 fF | 7.848 kOhm | 500 Mb/s | 233.1 K |
-| ss_cold | SLOW | 2.568 mS | 57.77 fF | 313.8 fF | 44.39 kOhm | 100 Mb/s | 233.1 K |
-| ss_hot | FAST | 2.732 mS | 59.15 fF | 315.2 fF | 8.044 kOhm | 500 Mb/s | 358.1 K |
-| ss_hot | SLOW | 2.746 mS | 59.23 fF | 315.2 fF | 44.28 kOhm | 100 Mb/s | 358.1 K |
-| ff_cold | FAST | 8.707 mS | 74.47 fF | 330.5 fF | 6.355 kOhm | 500 Mb/s | 233.1 K |
-| ff_cold | SLOW | 8.717 mS | 74.48 fF | 330.5 fF | 34.65 kOhm | 100 Mb/s | 233.1 K |
-| ff_hot | FAST | 6.795 mS | 72.79 fF | 328.8 fF | 6.462 kOhm | 500 Mb/s | 358.1 K |
-| ff_hot | SLOW | 6.806 mS | 72.8 fF | 328.8 fF | 34.13 kOhm | 100 Mb/s | 358.1 K |
+| tt | FAST | 5.016 mS | 67.28 fF | 323.2 fF | 7.528 kOhm | 500 Mb/s | 300.1 K |
+| tt | SLOW | 5.028 mS | 67.3 fF | 323.2 fF | 39.23 kOhm | 100 Mb/s | 300.1 K |
+| ss_cold | FAST | 2.552 mS | 57.64 fF | 313.5 fF | 8.245 kOhm | 500 Mb/s | 233.1 K |
+| ss_cold | SLOW | 2.568 mS | 57.77 fF | 313.7 fF | 44.39 kOhm | 100 Mb/s | 233.1 K |
+| ss_hot | FAST | 2.732 mS | 59.15 fF | 315 fF | 8.445 kOhm | 500 Mb/s | 358.1 K |
+| ss_hot | SLOW | 2.746 mS | 59.23 fF | 315.1 fF | 44.28 kOhm | 100 Mb/s | 358.1 K |
+| ff_cold | FAST | 8.706 mS | 74.48 fF | 330.4 fF | 6.688 kOhm | 500 Mb/s | 233.1 K |
+| ff_cold | SLOW | 8.717 mS | 74.48 fF | 330.4 fF | 34.65 kOhm | 100 Mb/s | 233.1 K |
+| ff_hot | FAST | 6.794 mS | 72.79 fF | 328.7 fF | 6.786 kOhm | 500 Mb/s | 358.1 K |
+| ff_hot | SLOW | 6.806 mS | 72.8 fF | 328.7 fF | 34.13 kOhm | 100 Mb/s | 358.1 K |
 
 Every figure in the next table is an estimate. Currents are in nA rms, and the sensitivities and the specification's minimum input in uA p-p. The ratio is .noise over the hand total.
 
 | Corner | Range | Channel | Feedback | Dark | Hand total | .noise | Ratio | Sensitivity, hand | Sensitivity, .noise | Minimum input |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | FAST | 12.18 | 25.46 | 0.2995 | 28.22 | 47.67 | 1.689 | 0.3974 | 0.6712 | 20 |
-| tt | SLOW | 1.088 | 4.864 | 0.134 | 4.986 | 9.111 | 1.827 | 0.0702 | 0.1283 | 4 |
-| ss_cold | FAST | 14.6 | 21.43 | 0.2995 | 25.93 | 43.01 | 1.658 | 0.3652 | 0.6056 | 20 |
-| ss_cold | SLOW | 1.302 | 4.03 | 0.134 | 4.237 | 7.308 | 1.725 | 0.05966 | 0.1029 | 4 |
-| ss_hot | FAST | 17.57 | 26.24 | 0.2995 | 31.58 | 52.84 | 1.673 | 0.4447 | 0.7439 | 20 |
-| ss_hot | SLOW | 1.568 | 5.002 | 0.134 | 5.243 | 8.958 | 1.708 | 0.07383 | 0.1261 | 4 |
-| ff_cold | FAST | 8.327 | 23.82 | 0.2995 | 25.23 | 45.43 | 1.8 | 0.3553 | 0.6397 | 20 |
-| ff_cold | SLOW | 0.7444 | 4.562 | 0.134 | 4.624 | 9.313 | 2.014 | 0.06511 | 0.1311 | 4 |
-| ff_hot | FAST | 11.62 | 29.28 | 0.2995 | 31.5 | 55.56 | 1.764 | 0.4435 | 0.7823 | 20 |
-| ff_hot | SLOW | 1.039 | 5.697 | 0.134 | 5.793 | 10.94 | 1.888 | 0.08156 | 0.154 | 4 |
+| tt | FAST | 12.17 | 24.83 | 0.2995 | 27.65 | 46.45 | 1.68 | 0.3894 | 0.654 | 20 |
+| tt | SLOW | 1.088 | 4.864 | 0.134 | 4.986 | 9.102 | 1.826 | 0.0702 | 0.1282 | 4 |
+| ss_cold | FAST | 14.59 | 20.91 | 0.2995 | 25.5 | 42.05 | 1.649 | 0.359 | 0.5921 | 20 |
+| ss_cold | SLOW | 1.302 | 4.03 | 0.134 | 4.237 | 7.301 | 1.723 | 0.05966 | 0.1028 | 4 |
+| ss_hot | FAST | 17.57 | 25.61 | 0.2995 | 31.06 | 51.6 | 1.662 | 0.4373 | 0.7266 | 20 |
+| ss_hot | SLOW | 1.567 | 5.002 | 0.134 | 5.243 | 8.947 | 1.706 | 0.07382 | 0.126 | 4 |
+| ff_cold | FAST | 8.325 | 23.22 | 0.2995 | 24.67 | 44.21 | 1.792 | 0.3473 | 0.6225 | 20 |
+| ff_cold | SLOW | 0.7441 | 4.562 | 0.134 | 4.624 | 9.304 | 2.012 | 0.06511 | 0.131 | 4 |
+| ff_hot | FAST | 11.62 | 28.57 | 0.2995 | 30.84 | 54.08 | 1.754 | 0.4343 | 0.7615 | 20 |
+| ff_hot | SLOW | 1.038 | 5.697 | 0.134 | 5.792 | 10.93 | 1.887 | 0.08156 | 0.1539 | 4 |
 
 ## Plots
 
 ![FAST eye at 20 uA](datasheet_eye_fast.png)
 
-FAST eye of the TIA output against the replica reference at 20 uA p-p, folded over the PRBS7 period that follows the wake-up window. `signoff sim` of the prbs bench at tt, 1.2 V, 27 C, at commit d33fb8c, extracted core, the other blocks schematics.
+FAST eye of the TIA output against the replica reference at 20 uA p-p, folded over the PRBS7 period that follows the wake-up window. `signoff sim` of the prbs bench at tt, 1.2 V, 27 C, at commit a0dab50 with uncommitted changes, extracted core, the other blocks schematics.
 
 ![Wake-up](datasheet_wakeup.png)
 
-FAST wake-up at 20 uA p-p from PD release (grey) to the start of the bits that stay correct (red, wake_ns = 18 ns against the specification's 300 ns). The reference starts from VDD, where power-down leaves it. Same run as the eye: `signoff sim` of the prbs bench at tt, commit d33fb8c, extracted core.
+FAST wake-up at 20 uA p-p from PD release (grey) to the start of the bits that stay correct (red, wake_ns = 18 ns against the specification's 300 ns). The reference starts from VDD, where power-down leaves it. Same run as the eye: `signoff sim` of the prbs bench at tt, commit a0dab50 with uncommitted changes, extracted core.
 
 ![TIA loop gain](datasheet_loop.png)
 
-TIA loop gain T from Tian's probe between IN and GATE at zero DC input: phase margin 67.62 degrees at 335 MHz in FAST and 89.96 degrees at 94 MHz in SLOW. `signoff sim` of the tia_loop bench at tt, commit d33fb8c, extracted core.
+TIA loop gain T from Tian's probe between IN and GATE at zero DC input: phase margin 67.02 degrees at 325 MHz in FAST and 89.94 degrees at 94 MHz in SLOW. `signoff sim` of the tia_loop bench at tt, commit a0dab50 with uncommitted changes, extracted core.
 
 ![Input-referred noise](datasheet_noise.png)
 
-Input-referred noise current density at the threshold current, from .noise to PA2's output (an estimate, because ngspice devices are silent in transient). Integrated to 350 MHz (FAST) and 70 MHz (SLOW), dotted, it gives 47.592 nA and 9.101 nA rms. `signoff sim` of the noise bench at tt, commit d33fb8c, extracted core.
+Input-referred noise current density at the threshold current, from .noise to PA2's output (an estimate, because ngspice devices are silent in transient). Integrated to 350 MHz (FAST) and 70 MHz (SLOW), dotted, it gives 46.447 nA and 9.102 nA rms. `signoff sim` of the noise bench at tt, commit a0dab50 with uncommitted changes, extracted core.
 
 ![Threshold under mismatch](datasheet_threshold.png)
 
-Input current at which the TIA output crosses the reference, over 20 mismatch samples (fixed seeds 1 to 20), with the nominal 10 uA and 2 uA (grey) and the project's limits of plus or minus 20 % (red). FAST: 9.76 uA without mismatch, 9.41 to 10.1 uA over the samples. SLOW: 1.95 uA, 1.84 to 2 uA. `signoff sim` of the levels bench at tt with --samples 20, commit d33fb8c, extracted core.
+Input current at which the TIA output crosses the reference, over 20 mismatch samples (fixed seeds 1 to 20), with the nominal 10 uA and 2 uA (grey) and the project's limits of plus or minus 20 % (red). FAST: 9.76 uA without mismatch, 9.3 to 10.4 uA over the samples. SLOW: 1.95 uA, 1.88 to 2.06 uA. `signoff sim` of the levels bench at tt with --samples 20, commit a0dab50 with uncommitted changes, extracted core.
 
 ![Core layout](galia_core_layout.png)
 
