@@ -114,6 +114,10 @@ foreach name $names row [dict get $extracted rows] other $others {
     if {[string match "*input-referred noise*" $about]} {
         append status ", estimate from .noise"
     }
+    # the model's rows are model figures, fitted from the extracted core
+    if {[string match "model_*" $name]} {
+        set status [regsub {extracted core} $status {model, fitted on the extracted core}]
+    }
     if {$with_schematic} {
         lappend lines "| `$name` |[string trim $about] |$limit |[lindex $other 2] |$worst |$unit |$where | $status |"
     } else {

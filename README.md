@@ -48,7 +48,7 @@ From `signoff run signoff/galia.toml` on the extracted core (2026-12-23 19:26 UT
 | `bias_startup` |bias reference within 5% of its final value after PD release (ramp_us 0) or after a supply ramp (ramp_us 10) | at most 150  | 77.442  | 77.442  | ns  | ss_hot ramp_us=0  | met extracted core |
 | `power_fast` |supply power, FAST, receiving PRBS7 | at most 6  | 1.9264  | 1.9264  | mW  | tt fast=1 ipp=2e-05  | met extracted core |
 | `pd_current` |supply current with PD asserted | at most 2  | 1.0015  | 1.0015  | uA  | ff_hot  | met extracted core |
-| `model_bw` |FAST bandwidth of the Verilog-A model against the transistors (extracted core once drawn) | at least -10, at most 10  |   | 4.461  | %  | ff_hot fast=1  | met extracted core |
+| `model_bw` |FAST bandwidth of the Verilog-A model against the transistors (extracted core once drawn) | at least -10, at most 10  |   | 4.461  | %  | ff_hot fast=1  | met model, fitted on the extracted core |
 | `ctrl_bench` |self-checking bench of the control logic around the receiver model | at most 0  | 0  | 0  | checks  | tt  | met extracted core |
 | `ctrl_reset` |Icarus reset test, outputs unknown while PD is asserted | at most 0  | 0  | 0  | outputs  | tt  | met extracted core |
 | `ctrl_setup_slack` |worst setup slack of the routed control block, slow and fast corners | at least 0  | 0.4762  | 0.4762  | ns  | tt  | met |
@@ -57,8 +57,8 @@ From `signoff run signoff/galia.toml` on the extracted core (2026-12-23 19:26 UT
 | `slow_noise` |SLOW input-referred noise current integrated to 70 MHz, estimate from .noise | at most 200  | 10.908  | 10.928  | nA rms  | ff_hot fast=0  | met extracted core (stretch), estimate from .noise |
 | `fast_400u` |FAST, PRBS7 at 500 Mb/s, 400 uA p-p, bit errors at every corner | at most 0  | 0  | 0  | bits  | tt fast=1 ipp=0.0004  | met extracted core (stretch) |
 | `tia_pm_sweep` |TIA loop phase margin over the DC input, both ranges | at least 50  | 56.99  | 58.25  | degrees  | ss_cold fast=1 idc=2e-06  | met extracted core |
-| `model_prbs` |FAST, PRBS7 errors of the receiver model at 20 uA p-p with the .noise spectrum injected | at most 0  |   | 0  | bits  | tt fast=1 ipp=2e-05  | met extracted core |
-| `model_prbs_slow` |SLOW, PRBS7 errors of the receiver model at 4 uA p-p with the .noise spectrum injected | at most 0  |   | 0  | bits  | tt fast=0 ipp=4e-06  | met extracted core |
+| `model_prbs` |FAST, PRBS7 errors of the receiver model at 20 uA p-p with the .noise spectrum injected | at most 0  |   | 0  | bits  | tt fast=1 ipp=2e-05  | met model, fitted on the extracted core |
+| `model_prbs_slow` |SLOW, PRBS7 errors of the receiver model at 4 uA p-p with the .noise spectrum injected | at most 0  |   | 0  | bits  | tt fast=0 ipp=4e-06  | met model, fitted on the extracted core |
 | `tia_bw_fast` |FAST closed-loop -3 dB bandwidth of the TIA with the photodiode, 0 to 20 uA DC input | at least 350  | 455.07  | 360.11  | MHz  | ss_cold fast=1 idc=0  | met extracted core |
 | `tia_bw_slow` |SLOW closed-loop -3 dB bandwidth of the TIA with the photodiode, 0 to 4 uA DC input | at least 70  | 110.72  | 82.357  | MHz  | ss_hot fast=0 idc=2e-06  | met extracted core |
 | `threshold_fast` |FAST input current at which the TIA output crosses the reference, 10 uA plus or minus 20 % | at least 8, at most 12  | 8.224  | 8.224  | uA  | ss_hot fast=1  | met extracted core |
