@@ -13,9 +13,20 @@ vrange range_src 0 pwl(0 {ramp_us > 0 ? 0 : vdd} {t_ramp} {vdd})
 xbpd pd pd_src vdd vss sg13g2_buf_1
 xbrange range range_src vdd vss sg13g2_buf_1
 
+* trim code, 8 unless a row sets another; its bits follow the supply
+.param trim=8
+vtrim3 trim3_src 0 pwl(0 {ramp_us > 0 ? 0 : vdd*floor(trim/8)} {t_ramp} {vdd*floor(trim/8)})
+vtrim2 trim2_src 0 pwl(0 {ramp_us > 0 ? 0 : vdd*(floor(trim/4)-2*floor(trim/8))} {t_ramp} {vdd*(floor(trim/4)-2*floor(trim/8))})
+vtrim1 trim1_src 0 pwl(0 {ramp_us > 0 ? 0 : vdd*(floor(trim/2)-2*floor(trim/4))} {t_ramp} {vdd*(floor(trim/2)-2*floor(trim/4))})
+vtrim0 trim0_src 0 pwl(0 {ramp_us > 0 ? 0 : vdd*(trim-2*floor(trim/2))} {t_ramp} {vdd*(trim-2*floor(trim/2))})
+xbtrim3 trim3 trim3_src vdd vss sg13g2_buf_1
+xbtrim2 trim2 trim2_src vdd vss sg13g2_buf_1
+xbtrim1 trim1 trim1_src vdd vss sg13g2_buf_1
+xbtrim0 trim0 trim0_src vdd vss sg13g2_buf_1
+
 * control, bias and VGF/VGS generator
-xctrl pd range pd_b fast fast_b slow slow_b dout_en vdd vss galia_ctrl
-xbias pd pd_b fast fast_b ibvg irep ibpa1 ibpa2 ibbuf vdd vss galia_bias
+xctrl pd range trim3 trim2 trim1 trim0 pd_b fast fast_b slow slow_b dout_en tr3 tr2 tr1 tr0 vdd vss galia_ctrl
+xbias pd pd_b fast fast_b tr3 tr2 tr1 tr0 ibvg irep ibpa1 ibpa2 ibbuf vdd vss galia_bias
 vmvg ibvg ibvg_load 0
 xvgen ibvg_load vgf vgs pd_b vdd vss galia_vgen
 

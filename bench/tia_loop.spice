@@ -17,7 +17,7 @@ vprobe gate in dc 0 ac {vac}
 iprobe 0 in dc 0 ac {iac}
 
 * receiver with the replica loop closed
-xrx in gate replica replica dout range pd vdd 0 galia_rx_open
+xrx in gate replica replica dout range pd trim3 trim2 trim1 trim0 vdd 0 galia_rx_open
 xload doutload dout vbench 0 sg13g2_buf_1
 cload dout 0 20f
 

@@ -10,7 +10,12 @@ create_clock -name vclk -period $clk_period
 set_input_delay $io_delay -clock vclk [all_inputs]
 set_output_delay $io_delay -clock vclk [all_outputs]
 
-# Driven by a small buffer of the digital core; each output drives at most
-# about 0.2 pF of footer and switch gates in the receiver
+# Driven by a small buffer of the digital core; each range output drives at
+# most about 0.2 pF of footer and switch gates in the receiver
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
-set_load 0.2 [all_outputs]
+set_load 0.2 [get_ports {PD_B FAST FAST_B SLOW SLOW_B DOUT_EN}]
+
+# The trim lines are static and drive four switch gates of the bias resistor
+# (about 20 fF with their wire). A 0.2 pF load here would make the flow put
+# an sg13g2_buf_8 on each, which leaks about 37 nA at ff_hot in power-down.
+set_load 0.02 [get_ports {TR[*]}]

@@ -3,11 +3,11 @@
 .include spice/galia_core.spice
 
 * whole receiver with both TIA loops open, for the loop benches
-.subckt galia_rx_open IN GATE RIN RGATE DOUT RANGE PD VDD VSS
+.subckt galia_rx_open IN GATE RIN RGATE DOUT RANGE PD TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
 
 * control and bias
-xctrl PD RANGE pd_b fast fast_b slow slow_b dout_en VDD VSS galia_ctrl
-xbias PD pd_b fast fast_b ibvg RIN ibpa1 ibpa2 ibbuf VDD VSS galia_bias
+xctrl PD RANGE TRIM3 TRIM2 TRIM1 TRIM0 pd_b fast fast_b slow slow_b dout_en tr3 tr2 tr1 tr0 VDD VSS galia_ctrl
+xbias PD pd_b fast fast_b tr3 tr2 tr1 tr0 ibvg RIN ibpa1 ibpa2 ibbuf VDD VSS galia_bias
 xvgen ibvg vgf vgs pd_b VDD VSS galia_vgen
 
 * signal path
@@ -29,6 +29,10 @@ xwpa2n outn2 VSS cparasitic c=11f
 xwfast fast VSS cparasitic c=15f
 xwslow slow VSS cparasitic c=15f
 xwpdb pd_b VSS cparasitic c=20f
+xwtr3 tr3 VSS cparasitic c=5f
+xwtr2 tr2 VSS cparasitic c=5f
+xwtr1 tr1 VSS cparasitic c=5f
+xwtr0 tr0 VSS cparasitic c=5f
 
 * n-well of the feedback PMOS on IN and RIN, which no extraction gives
 xwellin IN VSS cparasitic c=12f
@@ -37,6 +41,6 @@ xwellrin RIN VSS cparasitic c=12f
 .ends galia_rx_open
 
 * receiver with the loops closed
-.subckt galia_rx IN DOUT RANGE PD VDD VSS
-xopen IN IN rin rin DOUT RANGE PD VDD VSS galia_rx_open
+.subckt galia_rx IN DOUT RANGE PD TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
+xopen IN IN rin rin DOUT RANGE PD TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS galia_rx_open
 .ends galia_rx

@@ -5,7 +5,8 @@ namespace eval ctrl_spice {
     variable kit_spice [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] \
         ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
     # galia_ctrl's ports as galia_rx instances it
-    variable ports {PD RANGE PD_B FAST FAST_B SLOW SLOW_B DOUT_EN}
+    # (a bus bit TRIM[3] is the node TRIM3)
+    variable ports {PD RANGE TRIM3 TRIM2 TRIM1 TRIM0 PD_B FAST FAST_B SLOW SLOW_B DOUT_EN TR3 TR2 TR1 TR0}
     variable supplies {VDD VSS}
     # Cells without a SPICE subcircuit, dropped with a reason each. None today:
     # fill cells are empty subcircuits, and 6_final.v leaves physical-only
@@ -69,8 +70,12 @@ proc ctrl_spice::kit_pins {{path ""}} {
 # one are an error
 proc ctrl_spice::spice_name {name} {
     variable names
+    variable buses
     set plain $name
     if {[string index $plain 0] eq "\\"} { set plain [string range $plain 1 end] }
+    if {[regexp {^(\w+)\[(\d+)\]$} $plain -> bus bit] && [info exists buses] && [dict exists $buses $bus]} {
+        set plain $bus$bit
+    }
     set plain [regsub -all {[^A-Za-z0-9_]} $plain _]
     if {[dict exists $names $plain] && [dict get $names $plain] ne $name} {
         error "names [dict get $names $plain] and $name would both become $plain"
@@ -86,6 +91,7 @@ proc ctrl_spice::parse_verilog {text} {
     regsub -all {//[^\n]*} $text {} text
     regsub -all {/\*.*?\*/} $text {} text
     set name {[A-Za-z_][A-Za-z0-9_$]*(?:\[\d+\])?|\\\S+ }
+    variable buses [dict create]
     set module ""
     set ports {}
     set instances {}
@@ -96,6 +102,16 @@ proc ctrl_spice::parse_verilog {text} {
         if {$ended} { error "text after endmodule: '$statement'" }
         if {[regexp {^module (\S+) ?\((.*)\)$} $statement -> module list]} {
             foreach port [split $list ,] { lappend ports [string trim $port] }
+        } elseif {[regexp {^(input|output|inout) \[\s*(\d+)\s*:\s*(\d+)\s*\] (\w+)$} $statement -> kind msb lsb bus]} {
+            # port buses become one port a bit, most significant first
+            set index [lsearch -exact $ports $bus]
+            if {$index < 0} { error "bus $bus is not a port of the module" }
+            set bits {}
+            for {set bit $msb} {$msb >= $lsb ? $bit >= $lsb : $bit <= $lsb} {incr bit [expr {$msb >= $lsb ? -1 : 1}]} {
+                lappend bits $bus$bit
+            }
+            set ports [lreplace $ports $index $index {*}$bits]
+            dict set buses $bus [list $msb $lsb]
         } elseif {[regexp {^(input|output|inout|wire) (.*)$} $statement -> kind list]} {
             if {[regexp {\[\s*\d+\s*:\s*\d+\s*\]} $list]} { error "bus declaration not handled: '$statement'" }
         } elseif {[regexp "^(\\S+) ($name) ?\\((.*)\\)$" $statement -> cell instance body]} {

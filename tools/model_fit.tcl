@@ -84,7 +84,8 @@ proc modelfit::head {title options} {
 
 # Supplies and range input, powered up
 proc modelfit::supplies {range} {
-    return [list "vdd vdd 0 {vdd}" "vrange range 0 [expr {$range eq "fast" ? "{vdd}" : 0}]" "vpd pd 0 0"]
+    return [list "vdd vdd 0 {vdd}" "vrange range 0 [expr {$range eq "fast" ? "{vdd}" : 0}]" "vpd pd 0 0" \
+        "vtrim3 trim3 0 {vdd}" "vtrim2 trim2 0 0" "vtrim1 trim1 0 0" "vtrim0 trim0 0 0"]
 }
 
 # Receiver fed by the photodiode, DOUT loaded as in the benches
@@ -92,7 +93,7 @@ proc modelfit::fixture {signal} {
     return [concat [modelfit::receiver] [list \
         "xpd vdd in signal galia_photodiode" \
         "vsignal signal 0 dc $signal ac 1" \
-        "xrx in dout range pd vdd 0 galia_rx" \
+        "xrx in dout range pd trim3 trim2 trim1 trim0 vdd 0 galia_rx" \
         "xload doutload dout vdd 0 sg13g2_buf_1" \
         "cload dout 0 20f"]]
 }
@@ -145,8 +146,8 @@ proc modelfit::tia_bench {folder range options} {
 proc modelfit::pa2_bench {folder range options levels} {
     set lines [modelfit::head "GALIA model fit, PA2, $range" $options]
     lappend lines {*}[modelfit::supplies $range] {*}[list \
-        "xctrl pd range pd_b fast fast_b slow slow_b dout_en vdd 0 galia_ctrl" \
-        "xbias pd pd_b fast fast_b ibvg irep ibpa1 ibpa2 ibbuf vdd 0 galia_bias" \
+        "xctrl pd range trim3 trim2 trim1 trim0 pd_b fast fast_b slow slow_b dout_en tr3 tr2 tr1 tr0 vdd 0 galia_ctrl" \
+        "xbias pd pd_b fast fast_b tr3 tr2 tr1 tr0 ibvg irep ibpa1 ibpa2 ibbuf vdd 0 galia_bias" \
         "xvgen ibvg vgf vgs pd_b vdd 0 galia_vgen" \
         "vrep irep 0 [dict get $levels rin_v]" \
         "vpa1 ibpa1 0 [dict get $levels ibpa1_v]" \

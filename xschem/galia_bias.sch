@@ -9,6 +9,10 @@ C {ipin.sym} 0 -480 0 0 {name=p1 lab=PD}
 C {ipin.sym} 0 -450 0 0 {name=p2 lab=PD_B}
 C {ipin.sym} 0 -420 0 0 {name=p3 lab=FAST}
 C {ipin.sym} 0 -390 0 0 {name=p4 lab=FAST_B}
+C {ipin.sym} -300 -480 0 0 {name=p20 lab=TR3}
+C {ipin.sym} -300 -450 0 0 {name=p21 lab=TR2}
+C {ipin.sym} -300 -420 0 0 {name=p22 lab=TR1}
+C {ipin.sym} -300 -390 0 0 {name=p23 lab=TR0}
 C {opin.sym} 0 -360 0 0 {name=p5 lab=IBVG}
 C {opin.sym} 0 -330 0 0 {name=p6 lab=IREP}
 C {opin.sym} 0 -300 0 0 {name=p7 lab=IBPA1}
@@ -257,14 +261,8 @@ C {lab_pin.sym} 4660 -30 0 0 {name=l154 lab=r5}
 C {sg13g2_pr/rsil.sym} 4660 40 0 0 {name=R6 w=0.5e-6 l=112.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4660 10 0 0 {name=l155 lab=r5}
 C {lab_pin.sym} 4660 70 0 0 {name=l156 lab=r6}
-C {sg13g2_pr/rsil.sym} 4660 140 0 0 {name=R7 w=0.5e-6 l=112.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4660 110 0 0 {name=l157 lab=r6}
-C {lab_pin.sym} 4660 170 0 0 {name=l158 lab=r7}
-C {sg13g2_pr/rsil.sym} 4660 240 0 0 {name=R8 w=0.5e-6 l=112.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4660 210 0 0 {name=l159 lab=r7}
-C {lab_pin.sym} 4660 270 0 0 {name=l160 lab=VSS}
 T {rsil for its +3100 ppm/K, which cancels most of the PTAT slope of dVgs} 4720 -470 0 0 0.2 0.2 {}
-T {eight 112.5 um segments, about 12.2 kOhm and 4.9 uA at tt} 4720 -440 0 0 0.2 0.2 {}
+T {six 112.5 um segments and the trim units, 12.5 kOhm and 4.9 uA at tt with code 8} 4720 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4660 420 0 0 {name=C1 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4660 390 0 0 {name=l161 lab=x}
 C {lab_pin.sym} 4660 450 0 0 {name=l162 lab=VDD}
@@ -285,3 +283,77 @@ C {lab_pin.sym} 5140 670 0 0 {name=l170 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 5300 640 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 5300 610 0 0 {name=l171 lab=nb}
 C {lab_pin.sym} 5300 670 0 0 {name=l172 lab=VSS}
+T {Trim} 5400 -560 0 0 0.3 0.3 {}
+C {sg13g2_pr/rsil.sym} 5460 -460 0 0 {name=RT0 w=0.5e-6 l=31.2e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5460 -490 0 0 {name=l901 lab=r6}
+C {lab_pin.sym} 5460 -430 0 0 {name=l902 lab=t1}
+C {sg13g2_pr/rsil.sym} 5460 -360 0 0 {name=RT1A w=0.5e-6 l=31.2e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5460 -390 0 0 {name=l903 lab=t1}
+C {lab_pin.sym} 5460 -330 0 0 {name=l904 lab=t1a}
+C {sg13g2_pr/rsil.sym} 5460 -260 0 0 {name=RT1B w=0.5e-6 l=31.2e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5460 -290 0 0 {name=l905 lab=t1a}
+C {lab_pin.sym} 5460 -230 0 0 {name=l906 lab=t2}
+C {sg13g2_pr/rsil.sym} 5460 -160 0 0 {name=RT2A w=0.5e-6 l=31.2e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5460 -190 0 0 {name=l907 lab=t2}
+C {lab_pin.sym} 5460 -130 0 0 {name=l908 lab=t2a}
+C {sg13g2_pr/rsil.sym} 5460 -60 0 0 {name=RT2B w=0.5e-6 l=31.2e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5460 -90 0 0 {name=l909 lab=t2a}
+C {lab_pin.sym} 5460 -30 0 0 {name=l910 lab=t2b}
+C {sg13g2_pr/rsil.sym} 5460 40 0 0 {name=RT2C w=0.5e-6 l=31.2e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5460 10 0 0 {name=l911 lab=t2b}
+C {lab_pin.sym} 5460 70 0 0 {name=l912 lab=t2c}
+C {sg13g2_pr/rsil.sym} 5460 140 0 0 {name=RT2D w=0.5e-6 l=31.2e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5460 110 0 0 {name=l913 lab=t2c}
+C {lab_pin.sym} 5460 170 0 0 {name=l914 lab=t3}
+C {sg13g2_pr/rsil.sym} 5460 240 0 0 {name=RT3A w=0.5e-6 l=31.2e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5460 210 0 0 {name=l915 lab=t3}
+C {lab_pin.sym} 5460 270 0 0 {name=l916 lab=t3a}
+C {sg13g2_pr/rsil.sym} 5460 340 0 0 {name=RT3B w=0.5e-6 l=31.2e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5460 310 0 0 {name=l917 lab=t3a}
+C {lab_pin.sym} 5460 370 0 0 {name=l918 lab=t3b}
+C {sg13g2_pr/rsil.sym} 5460 440 0 0 {name=RT3C w=0.5e-6 l=31.2e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5460 410 0 0 {name=l919 lab=t3b}
+C {lab_pin.sym} 5460 470 0 0 {name=l920 lab=t3c}
+C {sg13g2_pr/rsil.sym} 5460 540 0 0 {name=RT3D w=0.5e-6 l=31.2e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5460 510 0 0 {name=l921 lab=t3c}
+C {lab_pin.sym} 5460 570 0 0 {name=l922 lab=t3d}
+C {sg13g2_pr/rsil.sym} 5460 640 0 0 {name=RT3E w=0.5e-6 l=31.2e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5460 610 0 0 {name=l923 lab=t3d}
+C {lab_pin.sym} 5460 670 0 0 {name=l924 lab=t3e}
+C {sg13g2_pr/rsil.sym} 5460 740 0 0 {name=RT3F w=0.5e-6 l=31.2e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5460 710 0 0 {name=l925 lab=t3e}
+C {lab_pin.sym} 5460 770 0 0 {name=l926 lab=t3f}
+C {sg13g2_pr/rsil.sym} 5460 840 0 0 {name=RT3G w=0.5e-6 l=31.2e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5460 810 0 0 {name=l927 lab=t3f}
+C {lab_pin.sym} 5460 870 0 0 {name=l928 lab=t3g}
+C {sg13g2_pr/rsil.sym} 5460 940 0 0 {name=RT3H w=0.5e-6 l=31.2e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5460 910 0 0 {name=l929 lab=t3g}
+C {lab_pin.sym} 5460 970 0 0 {name=l930 lab=VSS}
+T {unit of 446 Ohm, 3.57 % of the code 8 resistance; groups of 1, 2, 4 and 8 units in series} 5520 -470 0 0 0.2 0.2 {}
+T {two 112.5 um segments equal 7 units, so code 8 keeps the untrimmed resistance} 5520 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6200 -460 0 0 {name=MW0 l=0.13u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6220 -490 0 1 {name=l931 lab=r6}
+C {lab_pin.sym} 6180 -460 0 0 {name=l932 lab=TR0}
+C {lab_pin.sym} 6220 -430 0 1 {name=l933 lab=t1}
+C {lab_pin.sym} 6220 -460 0 1 {name=l934 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6200 -320 0 0 {name=MW1 l=0.13u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6220 -350 0 1 {name=l935 lab=t1}
+C {lab_pin.sym} 6180 -320 0 0 {name=l936 lab=TR1}
+C {lab_pin.sym} 6220 -290 0 1 {name=l937 lab=t2}
+C {lab_pin.sym} 6220 -320 0 1 {name=l938 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6200 -180 0 0 {name=MW2 l=0.13u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6220 -210 0 1 {name=l939 lab=t2}
+C {lab_pin.sym} 6180 -180 0 0 {name=l940 lab=TR2}
+C {lab_pin.sym} 6220 -150 0 1 {name=l941 lab=t3}
+C {lab_pin.sym} 6220 -180 0 1 {name=l942 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6200 -40 0 0 {name=MW3 l=0.13u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6220 -70 0 1 {name=l943 lab=t3}
+C {lab_pin.sym} 6180 -40 0 0 {name=l944 lab=TR3}
+C {lab_pin.sym} 6220 -10 0 1 {name=l945 lab=VSS}
+C {lab_pin.sym} 6220 -40 0 1 {name=l946 lab=VSS}
+T {shorts its group when TR is high; 19 Ohm at ss_cold, 4 % of a unit} 6290 -470 0 0 0.2 0.2 {}
+T {minimum L for the lowest on-resistance; under 60 mV across, so it barely leaks} 6290 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 6200 200 0 0 {name=C7 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 6200 170 0 0 {name=l947 lab=t3}
+C {lab_pin.sym} 6200 230 0 0 {name=l948 lab=VSS}
+T {wire load of the trim string} 6290 190 0 0 0.2 0.2 {}

@@ -1,0 +1,49 @@
+* GALIA trimmed thresholds
+
+.include spice/photodiode.spice
+.include spice/galia_rx.spice
+
+* supplies and inputs, powered up, searched in FAST
+.param fast=1
+.include bench/inputs.inc
+vpdsource pdsource 0 0
+
+* photodiode carrying the test current while searching, else a DC current in uA
+xpd vbench in signal galia_photodiode
+vsignal signal 0 {searching*test_ua}
+
+* receiver with its output load
+xrx in dout range pd trim3 trim2 trim1 trim0 vdd 0 galia_rx
+xload doutload dout vbench 0 sg13g2_buf_1
+cload dout 0 20f
+
+.include bench/trim_search.inc
+
+.control
+* FAST threshold at the corner's temperature and supply
+dc vsignal 0 20 0.05
+let crossing = v(xrx.xopen.xcore.out) - v(xrx.xopen.xcore.ref)
+meas dc fast_crossing when crossing=0
+let tail = v(xrx.xopen.xcore.pa1_tail)
+let tail_0u = tail[0] * 1000
+let tail_thr = tail[200] * 1000
+
+* keep the figures, since the next sweep starts a new plot
+set fast_ua = "$&fast_crossing"
+set tail_0u_mv = "$&tail_0u"
+set tail_thr_mv = "$&tail_thr"
+
+* SLOW threshold with the same code
+alterparam fast = 0
+reset
+dc vsignal 0 4 0.01
+let crossing = v(xrx.xopen.xcore.out) - v(xrx.xopen.xcore.ref)
+meas dc slow_crossing when crossing=0
+
+* report
+echo "fast_ua = $fast_ua"
+echo "slow_ua = $&slow_crossing"
+echo "tail_0u_mv = $tail_0u_mv"
+echo "tail_thr_mv = $tail_thr_mv"
+.endc
+.end
