@@ -10,8 +10,17 @@ TEMP ?= 27
 VDD ?= 1.2
 FAST := $(if $(filter fast,$(RANGE)),1,0)
 IPP ?= $(if $(filter fast,$(RANGE)),20e-6,4e-6)
-BAND := $(if $(filter fast,$(RANGE)),350e6,70e6)
 RUN := build/sim/$(RANGE)-$(CORNER)-$(TEMP)C-$(VDD)V
+
+# A process alone (ss, ff) takes the passives of its corners in the limits;
+# TEMP and VDD then set the case. SCHEMATIC=1 runs the schematic core, as
+# does a tree where make extract has not run yet.
+CORNER_NAME := $(if $(filter ss ff,$(CORNER)),$(CORNER)_cold,$(CORNER))
+EXTRACTED := build/extracted/galia_core_overlap.spice
+SCHEMATIC ?= $(if $(wildcard $(EXTRACTED)),0,1)
+CORE_VARS := $(if $(filter 1,$(SCHEMATIC)),-D core_layout= -D core_netlist=)
+CORE_NAME := $(if $(filter 1,$(SCHEMATIC)),schematic core,extracted core ($(EXTRACTED)))
+CASE := --corner $(CORNER_NAME) --at temp=$(TEMP) --at vdd=$(VDD) --at fast=$(FAST)
 
 CELLS := galia_tia galia_rcf galia_vgen galia_pa galia_buf galia_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/galia_core.spice build/ctrl/galia_ctrl.spice
@@ -23,7 +32,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 FLOW_FINAL := build/flow/results/ihp-sg13g2/galia_ctrl/base/6_final.v
 FLOW_SOURCES := rtl/galia_ctrl.sv $(wildcard flow/*)
 
-.PHONY: all netlists ctrl stimulus sim noise test layout extract layout-plot model model-fit model-check datasheet datasheet-operating datasheet-plots clean
+.PHONY: all netlists ctrl stimulus sim noise test layout extract layout-plot model model-fit model-check datasheet datasheet-operating datasheet-plots trim-ends clean
 
 all: netlists
 
@@ -67,7 +76,7 @@ build/layout/galia_core.gds: layout/galia_core.tcl
 extract: layout netlists
 	signoff extract -D core_netlist= --to build/magic signoff/galia_core.toml galia_core
 	@mkdir -p build/extracted
-	tclsh tools/overlap.tcl build/magic/galia_core.spice build/extracted/galia_core_overlap.spice
+	tclsh tools/overlap.tcl build/magic/galia_core.spice $(EXTRACTED)
 
 # regenerate the committed layout picture
 layout-plot: layout
@@ -77,15 +86,15 @@ layout-plot: layout
 stimulus:
 	tclsh tools/prbs.tcl spice
 
-# whole receiver on PRBS7 at one corner
-sim: netlists
-	tclsh tools/runbench.tcl -bench prbs -corner $(CORNER) -temp $(TEMP) -vdd $(VDD) -param fast=$(FAST),ipp=$(IPP) -folder $(RUN)/prbs
-	tclsh tools/bitcheck.tcl -raw $(RUN)/prbs/prbs.raw -range $(RANGE) -vdd $(VDD)
+# whole receiver on PRBS7 at one case, through signoff's bench and bit checker
+sim: netlists model
+	@echo "sim: $(RANGE) at $(CORNER_NAME) process, $(TEMP) C, $(VDD) V, $(IPP) A p-p, on the $(CORE_NAME)"
+	signoff sim $(CORE_VARS) signoff/galia.toml prbs $(CASE) --at ipp=$(IPP) -j 1 --out $(RUN)/prbs
 
-# input-referred noise at one corner
-noise: netlists
-	tclsh tools/runbench.tcl -bench noise -corner $(CORNER) -temp $(TEMP) -vdd $(VDD) -param fast=$(FAST) -folder $(RUN)/noise
-	tclsh tools/noise.tcl -raw $(RUN)/noise/noise.raw -band $(BAND)
+# input-referred noise at one case, through signoff's bench and integrator
+noise: netlists model
+	@echo "noise: $(RANGE) at $(CORNER_NAME) process, $(TEMP) C, $(VDD) V, on the $(CORE_NAME)"
+	signoff sim $(CORE_VARS) signoff/galia.toml noise $(CASE) -j 1 --out $(RUN)/noise
 
 # product code tests, the model's among them
 test: model
@@ -127,6 +136,21 @@ model-fit: model extract
 MODEL_JOBS ?= 3
 model-check: model extract
 	tclsh tools/model_check.tcl -j $(MODEL_JOBS)
+
+# every bench of the locked rows at the trim's end codes, at ss_cold and
+# ff_hot, one run each, under build/trim-ends (recorded in doc/trim_ends.rst)
+TRIM_ENDS := --corner ss_cold,ff_hot --at trim=0,15
+TRIM_JOBS ?= 2
+trim-ends: netlists model
+	@mkdir -p build/trim-ends
+	signoff sim signoff/galia.toml bias_start $(TRIM_ENDS) --at ramp_us=0,10 -j $(TRIM_JOBS) --out build/trim-ends/bias_start | tee build/trim-ends/bias_start.log
+	signoff sim signoff/galia.toml powerdown $(TRIM_ENDS) -j $(TRIM_JOBS) --out build/trim-ends/powerdown | tee build/trim-ends/powerdown.log
+	signoff sim signoff/galia.toml tia_loop $(TRIM_ENDS) --at fast=1,0 --at idc=0,200e-6 -j $(TRIM_JOBS) --out build/trim-ends/tia_loop | tee build/trim-ends/tia_loop.log
+	signoff sim signoff/galia.toml replica_loop $(TRIM_ENDS) --at fast=1,0 -j $(TRIM_JOBS) --out build/trim-ends/replica_loop | tee build/trim-ends/replica_loop.log
+	signoff sim signoff/galia.toml noise $(TRIM_ENDS) --at fast=1,0 -j $(TRIM_JOBS) --out build/trim-ends/noise | tee build/trim-ends/noise.log
+	signoff sim signoff/galia.toml model_fit $(TRIM_ENDS) --at fast=1 -j $(TRIM_JOBS) --out build/trim-ends/model_fit | tee build/trim-ends/model_fit.log
+	signoff sim signoff/galia.toml prbs $(TRIM_ENDS) --at fast=1 --at ipp=20e-6,200e-6,400e-6 -j $(TRIM_JOBS) --out build/trim-ends/prbs_fast | tee build/trim-ends/prbs_fast.log
+	signoff sim signoff/galia.toml prbs $(TRIM_ENDS) --at fast=0 --at ipp=4e-6 -j $(TRIM_JOBS) --out build/trim-ends/prbs_slow | tee build/trim-ends/prbs_slow.log
 
 clean:
 	rm -rf build

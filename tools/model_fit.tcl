@@ -10,6 +10,7 @@ namespace eval modelfit {
     variable root [file dirname $::here]
     variable ranges {fast slow}
     variable parameters {zt fn q vt ith a1 fp1 vp1 a2 fp2 vp2 vcm}
+    variable trim 8
 }
 
 # Run one deck in the run folder; any ngspice error fails the fit
@@ -82,10 +83,14 @@ proc modelfit::head {title options} {
         ".include [file join $root spice photodiode.spice]"]
 }
 
-# Supplies and range input, powered up
+# Supplies, range input and trim code, powered up
 proc modelfit::supplies {range} {
-    return [list "vdd vdd 0 {vdd}" "vrange range 0 [expr {$range eq "fast" ? "{vdd}" : 0}]" "vpd pd 0 0" \
-        "vtrim3 trim3 0 {vdd}" "vtrim2 trim2 0 0" "vtrim1 trim1 0 0" "vtrim0 trim0 0 0"]
+    variable trim
+    set lines [list "vdd vdd 0 {vdd}" "vrange range 0 [expr {$range eq "fast" ? "{vdd}" : 0}]" "vpd pd 0 0"]
+    foreach bit {3 2 1 0} {
+        lappend lines "vtrim$bit trim$bit 0 [expr {($trim >> $bit) & 1 ? "{vdd}" : 0}]"
+    }
+    return $lines
 }
 
 # Receiver fed by the photodiode, DOUT loaded as in the benches
@@ -386,8 +391,8 @@ proc modelfit::run {options} {
 proc modelfit::main {arguments} {
     variable root
     set environment [dict create -header SIGNOFF_HEADER -netlist SIGNOFF_NETLIST -dir SIGNOFF_DIR \
-        -corner SIGNOFF_CORNER -vdd SIGNOFF_VDD -range SIGNOFF_FAST]
-    set options [dict create -header "" -netlist "" -dir "" -corner "" -vdd "" -range "" -out "" \
+        -corner SIGNOFF_CORNER -vdd SIGNOFF_VDD -range SIGNOFF_FAST -trim SIGNOFF_TRIM]
+    set options [dict create -header "" -netlist "" -dir "" -corner "" -vdd "" -range "" -out "" -trim 8 \
         -osdi [file join $root build model galia_rx.osdi] -compare 1 -span 1.0]
     dict for {key name} $environment {
         if {[info exists ::env($name)]} {
@@ -405,7 +410,17 @@ proc modelfit::main {arguments} {
             error "no value for $key (give it, or run under signoff)"
         }
     }
-    switch -- [dict get $options -range] {
+    set code [dict get $options -trim]
+    if {![string is double -strict $code] || $code != int($code) || $code < 0 || $code > 15} {
+        error "trim code '$code' is not a whole number from 0 to 15"
+    }
+    set modelfit::trim [expr {int($code)}]
+    set range [dict get $options -range]
+    if {[string is double -strict $range]} {
+        set range [expr {$range == 1 ? 1 : $range == 0 ? 0 : $range}]
+        dict set options -range $range
+    }
+    switch -- $range {
         1 - fast { dict set options -range fast }
         0 - slow { dict set options -range slow }
         default { error "range '[dict get $options -range]' is neither fast (1) nor slow (0)" }
