@@ -23,7 +23,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 FLOW_FINAL := build/flow/results/ihp-sg13g2/galia_ctrl/base/6_final.v
 FLOW_SOURCES := rtl/galia_ctrl.sv $(wildcard flow/*)
 
-.PHONY: all netlists ctrl stimulus sim noise test layout extract layout-plot model model-fit model-check datasheet datasheet-operating datasheet-plots clean
+.PHONY: all netlists ctrl stimulus sim noise test layout extract layout-plot model model-fit model-check datasheet datasheet-operating datasheet-plots signoff-schematic clean
 
 all: netlists
 
@@ -92,10 +92,21 @@ test: model
 	tclsh tests/run.tcl
 
 # datasheet from the latest runs under build/signoff; DATASHEET_RUN names the
-# whole-receiver run, SCHEMATIC_RUN the schematic-core one
+# whole-receiver run, SCHEMATIC_RUN the schematic-core one, and
+# DATASHEET_OPTIONS passes more options to the generator
 datasheet: build/datasheet/operating/figures.csv
 	@test -f build/magic/galia_core.spice || { echo "make datasheet: no build/magic/galia_core.spice, run make extract first"; exit 1; }
-	tclsh tools/datasheet.tcl $(if $(DATASHEET_RUN),-extracted-run "$(DATASHEET_RUN)") $(if $(SCHEMATIC_RUN),-schematic-run "$(SCHEMATIC_RUN)")
+	tclsh tools/datasheet.tcl $(if $(DATASHEET_RUN),-extracted-run "$(DATASHEET_RUN)") $(if $(SCHEMATIC_RUN),-schematic-run "$(SCHEMATIC_RUN)") $(DATASHEET_OPTIONS)
+
+# every spec row on the schematic core, for the schematic column of the
+# results; the tree must hold no uncommitted change, and the commit goes
+# beside the run, since signoff records none
+signoff-schematic: netlists model
+	@commit=$$(tclsh tools/provenance.tcl commit) || exit 1; \
+	status=0; \
+	signoff run -D core_layout= -D core_netlist= --only spec --out build/signoff/galia-schematic signoff/galia.toml || status=$$?; \
+	tclsh tools/provenance.tcl record build/signoff/galia-schematic -expect $$commit || exit 1; \
+	exit $$status
 
 # TIA operating points of the hand noise model, schematic core at every corner
 datasheet-operating: build/datasheet/operating/figures.csv

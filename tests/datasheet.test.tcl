@@ -1,5 +1,6 @@
 # Datasheet generator tests
 
+source [file join $root tools provenance.tcl]
 set generator [file join $root tools datasheet.tcl]
 set folder [file join $scratch datasheet]
 file delete -force $folder
@@ -77,3 +78,137 @@ result "schematic core given as extracted fails" [expr {$code == 1 && [string ma
 # Pick up a model row once its bench prints it
 lassign [generate model {linsert $lines 5 "model_bw,tt fast=1,3.2,%,schematic"}] code message text
 result "model row read when present" [regexp {`model_bw`[^\n]*\| FAST \| 3.2 \| 3.2 \| 3.2 \| % \| -10 to 10 \| model \|} $text] "($message)"
+
+# Name the netlist by its path inside the project, never an absolute one
+lassign [generate whole {set lines}] code message text
+result "netlist named by its path inside the project" [string match "*(`tests/cases/wiring_core.spice`)*" $text]
+result "no absolute path in the datasheet" [expr {$code == 0 && [provenance::absolute_path $text] eq ""}]
+set clone [file join $folder checkout]
+file mkdir [file join $clone .git] [file join $clone signoff] [file join $clone build magic]
+close [open [file join $clone signoff galia.toml] w]
+file copy -force [file join $cases wiring_core.spice] [file join $clone build magic galia_core.spice]
+lassign [generate clone {set lines} [list -netlist [file join $clone build magic galia_core.spice]]] code message text
+result "netlist of a CI clone named inside that clone" [expr {$code == 0 && [string match "*(`build/magic/galia_core.spice`)*" $text]}] "($message)"
+set outside [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] galia-datasheet-[pid]]
+file mkdir $outside
+file copy -force [file join $cases wiring_core.spice] [file join $outside galia_core.spice]
+lassign [generate outside {set lines} [list -netlist [file join $outside galia_core.spice]]] code message text
+file delete -force $outside
+result "netlist outside every checkout fails" [expr {$code == 1 && [string match "*outside every checkout*" $message]}] "($message)"
+set plots [file join $folder absolute.tsv]
+set channel [open $plots w]
+puts $channel "galia_core_layout.png\tCore layout\tThe drawn core from /tmp/build/layout/galia_core.gds."
+close $channel
+lassign [generate absolute {set lines} [list -plots $plots]] code message text
+result "caption with an absolute path fails" [expr {$code == 1 && [string match "*/tmp/build/layout/galia_core.gds, an absolute path*" $message]}] "($message)"
+
+# Set an extracted and a schematic run side by side only from one commit
+proc pair {name extracted_commit schematic_commit {extra {}}} {
+    global generator folder cases
+    foreach which {extracted schematic} {
+        set run [file join $folder $name-$which]
+        file delete -force $run
+        file copy [file join $cases datasheet_run] $run
+        if {$which eq "schematic"} {
+            set channel [open [file join $run spec noise tt_fast_1 cells.spice] w]
+            puts $channel "* The cells of bench noise\n.subckt galia_core IN\n.ends galia_core"
+            close $channel
+        }
+        set commit [set ${which}_commit]
+        if {$commit ne ""} {
+            set channel [open [file join $run commit] w]
+            puts $channel $commit
+            close $channel
+        }
+    }
+    set output [file join $folder $name.md]
+    file delete -force $output
+    set code [catch {exec tclsh $generator -extracted [file join $folder $name-extracted] \
+        -schematic [file join $folder $name-schematic] \
+        -operating [file join $cases datasheet_operating] -netlist [file join $cases wiring_core.spice] \
+        -plots [file join $folder none.tsv] -config [file join $cases datasheet.toml] \
+        -pending [file join $cases datasheet_pending] -output $output {*}$extra 2>@1} message]
+    set text ""
+    if {[file exists $output]} {
+        set channel [open $output]
+        set text [read $channel]
+        close $channel
+    }
+    return [list $code $message $text]
+}
+set first [string repeat 1 40]
+set second [string repeat 2 40]
+lassign [pair same $first $first] code message text
+result "runs of one commit side by side" [expr {$code == 0}] "($message)"
+result "extracted run named by its recorded commit" [string match "*From `signoff run` in build/tests/datasheet/same-extracted of * at commit 1111111 (verdict OPEN), with the core extracted*" $text]
+result "schematic run named by its recorded commit" [string match "*From `signoff run` in build/tests/datasheet/same-schematic of * at commit 1111111 (verdict OPEN), with the core schematic*" $text]
+lassign [pair mixed $first $second] code message text
+result "runs of two commits fail" [expr {$code == 1 && [string match "*extracted run at commit 1111111, the schematic run at commit 2222222*" $message]}] "($message)"
+result "no datasheet written from two commits" [expr {$text eq ""}]
+lassign [pair swapped $second $first] code message text
+result "runs of two commits fail, other order" [expr {$code == 1 && [string match "*extracted run at commit 2222222, the schematic run at commit 1111111*" $message]}] "($message)"
+lassign [pair allowed $first $second {-allow-mixed-commits 1}] code message text
+result "runs of two commits allowed when told, and said" [expr {$code == 0 && [string match "*with the core schematic and every other block a schematic. This run and the extracted one come from different commits (2222222 and 1111111)*" $text]}] "($message)"
+lassign [pair unrecorded $first ""] code message text
+result "schematic run without a commit fails" [expr {$code == 1 && [string match "*schematic run*has no record of its commit*" $message]}] "($message)"
+lassign [pair given $first "" [list -schematic-commit 1111111]] code message text
+result "commit given for a run without a record" [expr {$code == 0 && [string match "*same-schematic*" $text] == 0 && [string match "*given-schematic of * at commit 1111111*" $text]}] "($message)"
+lassign [pair named $first $first [list -extracted-run "the CI run of commit 3333333"]] code message text
+result "run named by another commit fails" [expr {$code == 1 && [string match "*named 'the CI run of commit 3333333', but it records commit 1111111*" $message]}] "($message)"
+
+# Name a run without a record by this tree's commit only when the tree
+# holds no uncommitted change; work in a small checkout of the generator
+set repo [file join $folder repo]
+file mkdir [file join $repo signoff]
+file copy [file join $root tools] [file join $repo tools]
+foreach file {galia.toml galia.limits.toml} {
+    file copy [file join $root signoff $file] [file join $repo signoff $file]
+}
+exec git -C $repo init -q
+exec git -C $repo add -A
+exec git -C $repo -c user.name=case -c user.email=case@example.invalid commit -q -m case
+set short [string range [exec git -C $repo rev-parse HEAD] 0 6]
+set run [file join $folder repo-run]
+file copy [file join $cases datasheet_run] $run
+set hash [sha2::sha256 -hex -filename [file join $repo signoff galia.limits.toml]]
+set channel [open [file join $run report.json] w]
+puts $channel "{\n \"name\": \"galia\",\n \"verdict\": \"OPEN\",\n \"inputs\": {\"signoff/galia.limits.toml\": \"$hash\"}\n}"
+close $channel
+proc in_repo {name {extra {}}} {
+    global repo run folder cases
+    set output [file join $folder $name.md]
+    set code [catch {exec tclsh [file join $repo tools datasheet.tcl] -extracted $run -schematic "" \
+        -operating [file join $cases datasheet_operating] -netlist [file join $cases wiring_core.spice] \
+        -plots [file join $folder none.tsv] -config [file join $cases datasheet.toml] \
+        -pending [file join $cases datasheet_pending] -source [file join $::root doc datasheet.src.md] \
+        -output $output {*}$extra 2>@1} message]
+    set text ""
+    if {[file exists $output]} {
+        set channel [open $output]
+        set text [read $channel]
+        close $channel
+    }
+    return [list $code $message $text]
+}
+lassign [in_repo clean] code message text
+result "run named by a clean tree's commit" [expr {$code == 0 && [string match "*whose 1 source inputs match commit $short (verdict OPEN)*" $text]}] "($message)"
+set channel [open [file join $repo stray.tcl] w]
+puts $channel "# stray"
+close $channel
+lassign [in_repo dirty] code message text
+result "tree with uncommitted changes fails" [expr {$code == 1 && [string match "*uncommitted changes (?? stray.tcl)*-allow-dirty 1*" $message]}] "($message)"
+lassign [in_repo dirty-allowed {-allow-dirty 1}] code message text
+result "tree with uncommitted changes allowed when told, and said" [expr {$code == 0 && [string match "*match commit $short with uncommitted changes*" $text]}] "($message)"
+set operating [file join $folder operating-dirty]
+file copy [file join $cases datasheet_operating] $operating
+set channel [open [file join $operating run_name] w]
+puts $channel "tools/operating.tcl at commit 1111111 with uncommitted changes"
+close $channel
+lassign [generate operating {set lines} [list -operating $operating]] code message text
+result "operating points of a tree with changes fail" [expr {$code == 1 && [string match "*operating points come from*uncommitted*" $message]}] "($message)"
+
+# Refuse to draw the committed plots from a tree with uncommitted changes,
+# before any simulation
+set code [catch {exec tclsh [file join $repo tools datasheet_plots.tcl] -folder [file join $folder plots] 2>@1} message]
+result "plots from a tree with changes fail" [expr {$code == 1 && [string match "*uncommitted changes (?? stray.tcl)*-allow-dirty 1*" $message]}] "($message)"
+result "no simulation started for them" [expr {![file exists [file join $folder plots]]}]

@@ -7,6 +7,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools limits.tcl]
 source [file join $root tools handnoise.tcl]
 source [file join $root tools wiring.tcl]
+source [file join $root tools provenance.tcl]
 
 namespace eval datasheet {
     variable q 7.04
@@ -17,6 +18,8 @@ namespace eval datasheet {
     variable bitrates {fast 500e6 slow 100e6}
     variable bands {fast 350e6 slow 70e6}
     variable minimum_ua {fast 20 slow 4}
+    variable commits {}
+    variable mixed ""
 }
 
 # Format a figure with four significant digits
@@ -136,28 +139,45 @@ proc datasheet::core {folder} {
 }
 
 # Name a run: given, left in the folder as run_name, or from its report and
-# the commit whose files it read
-proc datasheet::run_name {folder given} {
-    if {$given ne ""} {
-        return $given
-    }
-    if {[file exists [file join $folder run_name]]} {
-        set channel [open [file join $folder run_name]]
-        set name [string trim [read $channel]]
-        close $channel
-        if {$name ne ""} {
-            return $name
+# the commit it was run at. A commit that the given name states must be the
+# one recorded beside the run.
+proc datasheet::run_name {which options} {
+    variable commits
+    set folder [dict get $options -$which]
+    set given [dict get $options -$which-run]
+    set commit [expr {[dict exists $commits $which] ? [dict get $commits $which] : ""}]
+    set recorded [provenance::recorded $folder]
+    foreach name [list $given [datasheet::left_name $folder]] {
+        if {$name eq ""} {
+            continue
         }
+        foreach {-> stated} [regexp -all -inline {commit ([0-9a-f]{7,40})\M} $name] {
+            if {$recorded ne "" && [string first $stated $recorded] != 0} {
+                error "the run in [datasheet::relative $folder] is named '$name', but it records commit [string range $recorded 0 6]"
+            }
+        }
+        return $name
     }
     set report [file join $folder report.json]
     if {![file exists $report]} {
         return "`signoff sim` in [datasheet::relative $folder], not a sign-off run"
     }
+    set date [clock format [file mtime $report] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+    if {$commit ne ""} {
+        return "`signoff run` in [datasheet::relative $folder] of $date at commit [string range $commit 0 6]"
+    }
+
+    # Without a record, compare the committed sources that the report lists
+    # with this tree, which must then hold nothing uncommitted; generated
+    # netlists carry the path of the checkout that wrote them, so they are
+    # left out
+    set state [provenance::state $::root {doc/datasheet.md}]
+    if {[catch {provenance::require_clean $state "a run named by this tree's commit" [dict get $options -allow-dirty]} message]} {
+        error "$message, or record the run's commit, or give -allow-dirty 1"
+    }
     set channel [open $report]
     set text [read $channel]
     close $channel
-    # Compare only the committed sources, because generated netlists carry
-    # the path of the checkout that wrote them
     set tracked [split [exec git -C $::root ls-files] \n]
     set changed 0
     set count 0
@@ -173,23 +193,31 @@ proc datasheet::run_name {folder given} {
             }
         }
     }
-    set commit [exec git -C $::root rev-parse --short HEAD]
-    set date [clock format [file mtime $report] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+    set at [provenance::describe $state]
     if {$count == 0} {
         return "`signoff run` in [datasheet::relative $folder] of $date, whose report lists no source input"
     }
     if {$changed == 0} {
-        return "`signoff run` in [datasheet::relative $folder] of $date, whose $count source inputs match commit $commit"
+        return "`signoff run` in [datasheet::relative $folder] of $date, whose $count source inputs match commit $at"
     }
-    return "`signoff run` in [datasheet::relative $folder] of $date, $changed of whose $count source inputs differ from commit $commit"
+    return "`signoff run` in [datasheet::relative $folder] of $date, $changed of whose $count source inputs differ from commit $at"
 }
 
-proc datasheet::relative {path} {
-    set path [file normalize $path]
-    if {[string first $::root/ $path] == 0} {
-        return [string range $path [string length $::root/] end]
+# Read the name left in a run's folder as run_name, or ""
+proc datasheet::left_name {folder} {
+    set path [file join $folder run_name]
+    if {![file exists $path]} {
+        return ""
     }
-    return $path
+    set channel [open $path]
+    set name [string trim [read $channel]]
+    close $channel
+    return $name
+}
+
+# Name a file by its path inside the project, never by an absolute path
+proc datasheet::relative {path} {
+    return [provenance::project_path $path $::root]
 }
 
 # Read a run's verdict, if it has a report
@@ -296,7 +324,7 @@ proc datasheet::results {which options specs corners pending} {
     if {$folder eq "" || ![file exists [file join $folder spec values.csv]]} {
         set reason [dict get {
             extracted "no sign-off run of the whole receiver was found; `signoff run signoff/galia.toml` makes one in build/signoff/galia"
-            schematic "no run with the schematic core was given; it is not part of CI, to keep CI within 30 minutes on 8 cores, and `signoff run -D core_layout= -D core_netlist= --out build/signoff/galia-schematic signoff/galia.toml` makes one"
+            schematic "no run with the schematic core was given; it is not part of CI, to keep CI within 30 minutes on 8 cores, and `make signoff-schematic` makes one in build/signoff/galia-schematic"
         } $which]
         if {$folder ne ""} {
             set reason "[datasheet::relative $folder] holds no spec/values.csv, so $reason"
@@ -308,13 +336,17 @@ proc datasheet::results {which options specs corners pending} {
         error "[datasheet::relative $folder] was given as the $which run but simulated the $core core"
     }
     set values [datasheet::values [file join $folder spec values.csv] $specs $corners]
-    set name [datasheet::run_name $folder [dict get $options -$which-run]]
+    set name [datasheet::run_name $which $options]
     set verdict [datasheet::verdict $folder]
     set heading "From $name"
     if {$verdict ne ""} {
         append heading " (verdict $verdict)"
     }
     append heading ", with the core $which and every other block a schematic."
+    variable mixed
+    if {$which eq "schematic" && $mixed ne ""} {
+        append heading " $mixed"
+    }
     return [concat [list $heading ""] [datasheet::table $specs $values circuit $which $pending]]
 }
 
@@ -343,13 +375,7 @@ proc datasheet::operating {folder} {
         }
         dict set points "[dict get $point corner] [dict get $point range]" $point
     }
-    set name ""
-    if {[file exists [file join $folder run_name]]} {
-        set channel [open [file join $folder run_name]]
-        set name [string trim [read $channel]]
-        close $channel
-    }
-    return [list $points $name]
+    return [list $points [datasheet::left_name $folder]]
 }
 
 # Compare the sensitivity from .noise with the hand model, by corner and range
@@ -364,6 +390,9 @@ proc datasheet::noise {options specs corners pending} {
     variable minimum_ua
 
     lassign [datasheet::operating [dict get $options -operating]] points operating_name
+    if {[string match "*uncommitted*" $operating_name] && ![dict get $options -allow-dirty]} {
+        error "the operating points come from '$operating_name'; make datasheet-operating in a tree without uncommitted changes, or give -allow-dirty 1"
+    }
     set wiring_ff [wiring::total [wiring::load [dict get $options -netlist]] {IN GATE}]
 
     # .noise figures of the extracted run
@@ -371,7 +400,7 @@ proc datasheet::noise {options specs corners pending} {
     set irn [dict create]
     set noise_name ""
     if {$folder ne "" && [file exists [file join $folder spec values.csv]]} {
-        set noise_name [datasheet::run_name $folder [dict get $options -extracted-run]]
+        set noise_name [datasheet::run_name extracted $options]
         foreach value [datasheet::values [file join $folder spec values.csv] $specs $corners] {
             set spec [lsearch -inline -index 1 [lmap s $specs {list $s [dict get $s name]}] [dict get $value row]]
             if {[dict get [lindex $spec 0] figure] ne "noise.irn_na"} {
@@ -438,7 +467,7 @@ proc datasheet::other {kind options specs corners pending} {
         return [list "Not run: no sign-off run of the whole receiver was found."]
     }
     set values [datasheet::values [file join $folder spec values.csv] $specs $corners]
-    set name [datasheet::run_name $folder [dict get $options -extracted-run]]
+    set name [datasheet::run_name extracted $options]
     if {[lsearch -exact [lmap spec $specs {datasheet::kind $spec}] $kind] < 0} {
         return [list "The configuration has no row of this kind yet."]
     }
@@ -470,21 +499,60 @@ proc datasheet::plots {path} {
 }
 
 proc datasheet::main {arguments} {
+    variable commits
+    variable mixed
     set options [dict create \
-        -extracted [file join $::root build signoff galia] -extracted-run "" \
-        -schematic [file join $::root build signoff galia-schematic] -schematic-run "" \
+        -extracted [file join $::root build signoff galia] -extracted-run "" -extracted-commit "" \
+        -schematic [file join $::root build signoff galia-schematic] -schematic-run "" -schematic-commit "" \
         -operating [file join $::root build datasheet operating] \
         -netlist [file join $::root build magic galia_core.spice] \
         -plots [file join $::root doc datasheet_plots.tsv] \
         -config [file join $::root signoff galia.toml] \
         -pending [file join $::root signoff pending] \
         -source [file join $::root doc datasheet.src.md] \
-        -output [file join $::root doc datasheet.md]]
+        -output [file join $::root doc datasheet.md] \
+        -allow-dirty 0 -allow-mixed-commits 0]
     foreach {key value} $arguments {
         if {![dict exists $options $key]} {
             error "unknown option '$key' (use [join [dict keys $options] {, }])"
         }
         dict set options $key $value
+    }
+    foreach key {-allow-dirty -allow-mixed-commits} {
+        if {![string is boolean -strict [dict get $options $key]]} {
+            error "$key takes 0 or 1, not '[dict get $options $key]'"
+        }
+    }
+
+    # Take the commit of each run, and refuse to set runs of two commits
+    # side by side unless told to, and then say so in the text
+    set present {}
+    foreach which {extracted schematic} {
+        set folder [dict get $options -$which]
+        if {$folder eq "" || ![file exists [file join $folder spec values.csv]]} {
+            continue
+        }
+        lappend present $which
+        set given [dict get $options -$which-commit]
+        if {$given ne "" || [provenance::recorded $folder] ne ""} {
+            dict set commits $which [provenance::run_commit $folder $given $which]
+        }
+    }
+    set mixed ""
+    if {[llength $present] == 2} {
+        foreach which $present {
+            if {![dict exists $commits $which]} {
+                provenance::run_commit [dict get $options -$which] "" $which
+            }
+        }
+        set differ [provenance::differ [list extracted [dict get $commits extracted] schematic [dict get $commits schematic]]]
+        if {$differ ne ""} {
+            if {![dict get $options -allow-mixed-commits]} {
+                error "$differ: the two columns would differ by the changes between those commits as well as by the core; make both runs at one commit, or give -allow-mixed-commits 1"
+            }
+            set mixed "This run and the extracted one come from different commits ([string range [dict get $commits schematic] 0 6] and [string range [dict get $commits extracted] 0 6]), so the two tables differ by the changes between those commits as well as by the core."
+            puts "datasheet: $differ, allowed by -allow-mixed-commits"
+        }
     }
 
     set configuration [limits::read [dict get $options -config] $::root]
@@ -492,13 +560,13 @@ proc datasheet::main {arguments} {
     set corners [lmap corner [dict get $configuration corners] {dict get $corner name}]
     set pending [limits::pending [dict get $options -pending]]
 
-    puts "datasheet: extracted run [dict get $options -extracted]"
+    puts "datasheet: extracted run [provenance::display [dict get $options -extracted] $::root]"
     set extracted [datasheet::results extracted $options $specs $corners $pending]
-    puts "datasheet: schematic run [dict get $options -schematic]"
+    puts "datasheet: schematic run [provenance::display [dict get $options -schematic] $::root]"
     set schematic [datasheet::results schematic $options $specs $corners $pending]
     set model [datasheet::other model $options $specs $corners $pending]
     set logic [datasheet::other logic $options $specs $corners $pending]
-    puts "datasheet: hand noise model from [dict get $options -operating]"
+    puts "datasheet: hand noise model from [provenance::display [dict get $options -operating] $::root]"
     set noise [datasheet::noise $options $specs $corners $pending]
     set plots [datasheet::plots [dict get $options -plots]]
 
@@ -533,10 +601,17 @@ proc datasheet::main {arguments} {
         }
         lappend output $line
     }
+
+    # Refuse a document that names a file by an absolute path
+    set text [join $output \n]
+    set absolute [provenance::absolute_path $text]
+    if {$absolute ne ""} {
+        error "the datasheet would name $absolute, an absolute path; files are named by their path inside the project"
+    }
     set channel [open [dict get $options -output] w]
-    puts -nonewline $channel [join $output \n]
+    puts -nonewline $channel $text
     close $channel
-    puts "datasheet: wrote [datasheet::relative [dict get $options -output]]"
+    puts "datasheet: wrote [provenance::display [dict get $options -output] $::root]"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

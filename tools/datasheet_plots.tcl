@@ -5,8 +5,9 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools raw.tcl]
 source [file join $root tools loopgain.tcl]
 source [file join $root tools prbs7.tcl]
+source [file join $root tools provenance.tcl]
 
-set options [dict create -folder [file join $root build datasheet plots] -cores 2 -samples 20 -rerun 1]
+set options [dict create -folder [file join $root build datasheet plots] -cores 2 -samples 20 -rerun 1 -allow-dirty 0]
 foreach {key value} $argv {
     if {![dict exists $options $key]} {
         puts stderr "datasheet_plots: unknown option '$key' (use [join [dict keys $options] {, }])"
@@ -14,15 +15,30 @@ foreach {key value} $argv {
     }
     dict set options $key $value
 }
+if {![string is boolean -strict [dict get $options -allow-dirty]]} {
+    puts stderr "datasheet_plots: -allow-dirty takes 0 or 1"
+    exit 2
+}
 set folder [file normalize [dict get $options -folder]]
 set doc [file join $root doc]
-file mkdir $folder
 
-# Name the runs by the commit they were made at
-set commit [exec git -C $root rev-parse --short HEAD]
-if {[exec git -C $root status --porcelain --untracked-files=no] ne ""} {
-    append commit " with uncommitted changes"
+# Name the runs by the commit they are made at, and refuse a tree with
+# uncommitted changes, apart from this script's own outputs, unless told to;
+# such plots then say so in every caption
+set outputs {doc/datasheet_*.png doc/datasheet_plots.tsv}
+if {[catch {
+    set state [provenance::state $root $outputs]
+    provenance::require_clean $state "the committed plots" [dict get $options -allow-dirty]
+} message]} {
+    puts stderr "datasheet_plots: $message, or give -allow-dirty 1 to mark every caption"
+    exit 1
 }
+set commit [dict get $state commit]
+if {[llength [dict get $state changes]] > 0} {
+    append commit " with uncommitted changes"
+    puts "datasheet_plots: the tree has uncommitted changes; every caption says so"
+}
+file mkdir $folder
 
 # Run one bench at tt through signoff into its own folder. signoff sim exits
 # 1 here because --at also puts the rows of the other range at these points,
@@ -45,8 +61,14 @@ proc simulate {name bench arguments} {
         error "$out has no record of its commit; rerun it"
     }
     set channel [open [file join $out commit]]
-    set ::made [string trim [read $channel]]
+    set made [string trim [read $channel]]
     close $channel
+
+    # Keep every plot of one set to the tree that makes the set
+    if {$made ne $::commit} {
+        error "$out was made at commit '$made', not at this tree's '$::commit'; rerun it with -rerun 1"
+    }
+    set ::made [string range $made 0 6][string range $made 40 end]
     return [file join $out spec $bench]
 }
 

@@ -3,6 +3,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools limits.tcl]
+source [file join $root tools provenance.tcl]
 
 set folder [file join $root build datasheet operating]
 if {[llength $argv] == 2 && [lindex $argv 0] eq "-folder"} {
@@ -13,6 +14,9 @@ if {[llength $argv] == 2 && [lindex $argv 0] eq "-folder"} {
 }
 set names {threshold_ua rf_kohm gm_us gds_us cgg_ff id_ua}
 file mkdir $folder
+
+# Take the tree's commit before the runs; the datasheet's own outputs are no input
+set state [provenance::state $root {doc/datasheet.md doc/datasheet_*.png doc/datasheet_plots.tsv}]
 
 # Run the bench at every corner of the limits, both ranges
 set lines [list "corner,range,temp,[join $names ,]"]
@@ -47,12 +51,10 @@ foreach corner [dict get [limits::read [file join $root signoff galia.toml]] cor
 }
 
 # Name the run by the commit it was made at
-set commit [exec git -C $root rev-parse --short HEAD]
-set dirty [expr {[exec git -C $root status --porcelain --untracked-files=no] eq "" ? "" : " with uncommitted changes"}]
 set channel [open [file join $folder figures.csv] w]
 puts $channel [join $lines \n]
 close $channel
 set channel [open [file join $folder run_name] w]
-puts $channel "tools/operating.tcl at commit $commit$dirty"
+puts $channel "tools/operating.tcl at commit [provenance::describe $state]"
 close $channel
 puts "operating: [expr {[llength $lines] - 1}] operating points in [file join $folder figures.csv]"

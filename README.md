@@ -89,7 +89,7 @@ Wiring capacitance of Magic's extraction (`magic/galia_core.spice`), each net's 
 
 ## Datasheet
 
-The user guide with pins, operating conditions, the results of each source (extracted, schematic, model) and the sensitivity is `doc/datasheet.md`. `make datasheet` rewrites it from `doc/datasheet.src.md` and the latest runs in `build/signoff/` (the whole receiver in `build/signoff/galia`, the schematic core in `build/signoff/galia-schematic` if you made one). Name the run that it reads with `DATASHEET_RUN="CI run of commit X"`, or the generator names it from the run's report. It also runs the TIA's operating point at every corner for the hand noise model (`make datasheet-operating`, a few seconds each). `make datasheet-plots` makes the plots in `doc/` from their own runs at tt on the extracted core and needs gnuplot (Debian package gnuplot-nox). CI runs `make datasheet` on its own run, to check the generator, but not the plots.
+The user guide with pins, operating conditions, the results of each source (extracted, schematic, model) and the sensitivity is `doc/datasheet.md`. `make datasheet` rewrites it from `doc/datasheet.src.md` and the latest runs in `build/signoff/` (the whole receiver in `build/signoff/galia`, the schematic core in `build/signoff/galia-schematic` if you made one). Name the run that it reads with `DATASHEET_RUN="CI run of commit X"`, or the generator names it from the commit recorded beside the run (see Using it). It sets an extracted and a schematic run side by side only when both come from one commit, and it names every file by its path inside the project, never by an absolute path. It also runs the TIA's operating point at every corner for the hand noise model (`make datasheet-operating`, a few seconds each). `make datasheet-plots` makes the plots in `doc/` from their own runs at tt on the extracted core, names the commit of the tree in every caption, refuses a tree with uncommitted changes, and needs gnuplot (Debian package gnuplot-nox). CI runs `make datasheet` on its own run, to check the generator, but not the plots.
 
 ## Using it
 
@@ -99,7 +99,7 @@ You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, Open
 |---|---|
 | `make sim` | runs the whole receiver on PRBS7 and prints errors, wake-up time, eye width and height, and supply power. `RANGE=fast` or `slow`, `CORNER=tt`, `ss` or `ff`, `TEMP` and `VDD` choose the case (FAST at the typical corner by default), `IPP` the peak-to-peak current |
 | `make noise RANGE=slow` | integrates the input-referred noise current from .noise, to 350 MHz (FAST) or 70 MHz (SLOW) |
-| `make test` | compiles the model, then runs the tests of the bit checker, the noise integrator, the loop-gain step, the model fit and the model, the model PRBS checker, the noise current generator, the control bench plan, the routed-netlist converter, the hand noise model and the datasheet generator |
+| `make test` | compiles the model, then runs the tests of the bit checker, the noise integrator, the loop-gain step, the model fit and the model, the model PRBS checker, the noise current generator, the control bench plan, the routed-netlist converter, the hand noise model, the datasheet generator, the README results generator and the run records |
 | `make ctrl` | runs the control logic through the stock ORFS flow into `build/flow/` and prints its violations and worst slacks, then writes the routed netlist as SPICE (`build/ctrl/galia_ctrl.spice`) |
 | `make stimulus` | rewrites the PRBS7 stimulus in `spice/` from `tools/prbs.tcl` |
 | `make layout` | draws the core in Magic from `layout/galia_core.tcl` into `build/layout/` |
@@ -107,8 +107,11 @@ You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, Open
 | `make layout-plot` | redraws `doc/galia_core_layout.png` from the GDS |
 | `make datasheet` | rewrites `doc/datasheet.md` from the runs in `build/signoff/` |
 | `make datasheet-plots` | reruns the datasheet's plots at tt and rewrites them in `doc/` |
+| `make signoff-schematic` | runs every spec row on the schematic core into `build/signoff/galia-schematic` and records the commit beside it (about 15 minutes on 8 cores) |
 
-Runs go to `build/`. `make sim` and `make noise` build the leaf netlists first. After `make netlists layout extract`, `signoff run signoff/galia.toml` judges every row of the whole receiver on the extracted core, `signoff run signoff/galia_core.toml` judges the drawn core alone (DRC, LVS, extraction and its phase margin). `signoff run -D core_layout= -D core_netlist= --only spec --out build/signoff/galia-schematic signoff/galia.toml` runs the same rows on the schematic core, where the datasheet and `tools/results.tcl -schematic` look for it. `tclsh tools/results.tcl` rewrites the results tables above from the runs in `build/signoff/`. CI runs `.ci/run`, which builds every netlist from source, compiles the model, draws and extracts the core, checks the generated stimulus, runs `make test`, runs signoff on both configurations, builds the datasheet from that run, and prints `signoff/pending`. The schematic-core run is not in CI, to keep CI within 30 minutes on 8 cores; its column of the results comes from the run that the table names.
+Runs go to `build/`. `make sim` and `make noise` build the leaf netlists first. After `make netlists layout extract`, `signoff run signoff/galia.toml` judges every row of the whole receiver on the extracted core, `signoff run signoff/galia_core.toml` judges the drawn core alone (DRC, LVS, extraction and its phase margin). `make signoff-schematic` runs the same rows on the schematic core (`signoff run -D core_layout= -D core_netlist= --only spec --out build/signoff/galia-schematic signoff/galia.toml`), where the datasheet and `tools/results.tcl -schematic` look for it. `tclsh tools/results.tcl` rewrites the results tables above from the runs in `build/signoff/`.
+
+signoff keeps no record of the commit that a run was made at, so the project writes one beside the run, in the file `commit` of its folder. `tclsh tools/provenance.tcl record FOLDER` writes it right after a run. It refuses a tree with uncommitted changes, and it checks that every committed input listed in the run's report is still the file that the run read. `make signoff-schematic` does this for its run. `tools/results.tcl` and `tools/datasheet.tcl` read these records, or a commit given with `-extracted-commit`, `-schematic-commit` or `-core-commit`, and fail when the runs that they combine come from different commits, unless you give `-allow-mixed-commits 1`. The tables then say so. CI runs `.ci/run`, which builds every netlist from source, compiles the model, draws and extracts the core, checks the generated stimulus, runs `make test`, runs signoff on both configurations, builds the datasheet from that run, and prints `signoff/pending`. The schematic-core run is not in CI, to keep CI within 30 minutes on 8 cores; its column of the results comes from the run that the table names.
 
 ## Design
 

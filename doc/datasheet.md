@@ -149,7 +149,7 @@ The inputs of the hand model are estimates taken as follows:
 |---|---|
 | g_m | the sum of the inverter NMOS and PMOS transconductances at the threshold current, operating point of the schematic (`bench/tia_op.spice`) |
 | C_gg | the inverter's gate capacitance from the same operating point |
-| C_T | 217 fF of photodiode, C_gg, 26.89 fF of extracted wiring on IN and GATE (`/tmp/ciclone2/main/build/magic/galia_core.spice`) and 12 fF of the feedback PMOS n-well, which the schematic estimates |
+| C_T | 217 fF of photodiode, C_gg, 26.89 fF of extracted wiring on IN and GATE (`build/magic/galia_core.spice`) and 12 fF of the feedback PMOS n-well, which the schematic estimates |
 | R_F | the small-signal drop across the feedback set for 1 uA about the threshold current, same operating point |
 | I_dark | 1 nA, the photodiode model |
 | B | 500 Mb/s (FAST), 100 Mb/s (SLOW) |
