@@ -460,3 +460,47 @@ Rows judged outside their own range
    the command exits 1. The datasheet generator refuses a row printed at a
    range outside its own at-table, and the plot script judges its runs by
    the files that they leave rather than by signoff's exit status.
+
+Netlist named by an absolute path
+   The datasheet named the extracted core's netlist in the hand model's
+   inputs by the absolute path of the CI clone that made it. The generator
+   now names every file by its path inside the checkout of the project that
+   holds it, and it fails rather than write a document that holds an
+   absolute path.
+
+Plots from a tree with uncommitted changes
+   The plots were drawn from a tree with uncommitted changes, which their
+   captions said, so no commit held the files that made them. The plot
+   script now refuses such a tree unless it is given -allow-dirty 1, and its
+   captions name the commit of the tree.
+
+Columns of two commits
+   The schematic column of the results came from a run at another commit
+   than the extracted one, so the two columns differed by more than the
+   core. signoff keeps no record of a run's commit, so the project writes
+   one beside each run (`tools/provenance.tcl record`, which
+   `make signoff-schematic` calls), and the README and datasheet
+   generators refuse runs of different commits unless told to allow them.
+
+Threshold samples against the seed
+   The threshold plot seemed to rise with the mismatch sample number, as if
+   signoff's draws followed the seed. They do not. `signoff sim
+   signoff/galia.toml levels --corner tt --samples 20` with --at fast=1 and
+   with --at fast=0, at commit 32ee1f2 on the extracted core, gave
+   thresholds over the same range as the plot (FAST 9.30 uA to 10.39 uA,
+   SLOW 1.88 uA to 2.06 uA), with Spearman rank correlations against the
+   sample number of -0.04 (FAST) and -0.28 (SLOW). Of 20 independent
+   samples, |rho| exceeds about 0.44 only 5 % of the time. The prbs bench
+   at tt, FAST and 20 uA over the same 20 samples gave +0.02 for
+   eye_height_mv.
+
+   The draws themselves were checked in a scratch configuration outside the
+   repository, with `signoff sim --samples 100` (seeds 1 to 100). Six kit
+   devices, sg13_lv_nmos and sg13_lv_pmos at three sizes each, at a fixed
+   bias gave rank correlations of their drain currents with the sample
+   number from -0.02 to +0.15 (5 % limit 0.20), and 30 agauss draws of one
+   deck gave 3 of 30 above that limit against the sample number, 16 of
+   their 435 pairs above it against each other and 43 of 900 pairs above
+   it from one seed to the next, where chance gives 1.5, 22 and 45. The
+   rise was not in the samples, and the draws of consecutive seeds are
+   independent as far as these tests can tell.
