@@ -10,72 +10,135 @@ namespace eval ctrl_bench {
     variable settle 300.0
     variable ui {1 2.0 0 10.0}
     variable swing {1 20e-6 0 4e-6}
+    # DOUT in power-down and the TR lines are judged from this long after
+    # each step, well beyond the bridges' 1 ns
+    variable logic_delay 10.0
+    variable lines {tr3 tr2 tr1 tr0}
 }
 
-# Control steps: time (ns), PD, RANGE. Each PD and RANGE transition comes
-# once with the receiver on and once in power-down, in both ranges.
+# Control steps: time (ns), PD, RANGE, TRIM code. Each PD and RANGE
+# transition comes once with the receiver on and once in power-down, in both
+# ranges. Codes 8, 0 and 15 each receive in FAST and in SLOW, and 10 and 6
+# tell every pair of TR lines apart. TRIM moves alone while receiving, and
+# with RANGE both in power-down and while receiving.
 proc ctrl_bench::steps {} {
     return {
-        0    1 1
-        300  0 1
-        1000 0 0
-        2300 1 0
-        2700 1 1
-        3000 0 1
-        3700 0 0
-        5000 0 1
-        5700 1 1
-        6000 1 0
-        6300 0 0
-        7600 0 0
+        0    1 1 8
+        300  0 1 8
+        1000 0 0 8
+        1650 0 0 10
+        2300 1 0 10
+        2700 1 1 0
+        3000 0 1 0
+        3700 0 0 0
+        4350 0 0 6
+        5000 0 1 15
+        5700 1 1 15
+        6000 1 0 15
+        6300 0 0 15
+        7600 0 0 15
     }
 }
 
-# Data segments: the transmitter restarts PRBS7 at each step, at the rate of
-# the range that the step selects. Returns {start stop range} triples.
-proc ctrl_bench::segments {} {
-    set segments {}
+# The steps as {time pd range trim data} with data 1 where PD or RANGE
+# moves (or at the start), so the transmitter restarts there
+proc ctrl_bench::plan {} {
+    set plan {}
     set previous ""
-    foreach {time pd range} [ctrl_bench::steps] {
-        if {$previous ne ""} {
-            lassign $previous start last_range
-            lappend segments [list $start $time $last_range]
+    foreach {time pd range trim} [ctrl_bench::steps] {
+        set data [expr {$previous eq "" || $pd != [lindex $previous 0] || $range != [lindex $previous 1]}]
+        lappend plan [list $time $pd $range $trim $data]
+        set previous [list $pd $range]
+    }
+    return $plan
+}
+
+# Data segments: the transmitter restarts PRBS7 at each PD or RANGE step, at
+# the rate of the range that the step selects. Returns {start stop range}
+# triples.
+proc ctrl_bench::segments {} {
+    set plan [ctrl_bench::plan]
+    set starts {}
+    foreach step $plan {
+        lassign $step time pd range trim data
+        if {$data} {
+            lappend starts [list $time $range]
         }
-        set previous [list $time $range]
+    }
+    set end [lindex $plan end 0]
+    set segments {}
+    foreach this $starts next [lrange $starts 1 end] {
+        lassign $this start range
+        set stop [expr {$next eq "" ? $end : [lindex $next 0]}]
+        if {$stop > $start} {
+            lappend segments [list $start $stop $range]
+        }
     }
     return $segments
 }
 
-# The checks: {kind start stop range segment_start}. A power-down check
-# starts 10 ns after PD rises or RANGE moves under it; a data check starts
-# the settling time after PD falls or RANGE moves.
+# The DOUT checks, one a step: {kind start stop range segment_start trim}.
+# A power-down check starts 10 ns after its step; a data check starts the
+# settling time after PD falls or RANGE moves, and at the step itself when
+# TRIM alone moves, since the model has no trim input.
 proc ctrl_bench::checks {} {
     variable settle
+    variable logic_delay
     set checks {}
-    set steps [ctrl_bench::steps]
-    set count [expr {[llength $steps] / 3}]
-    for {set index 0} {$index < $count - 1} {incr index} {
-        lassign [lrange $steps [expr {3 * $index}] [expr {3 * $index + 2}]] time pd range
-        set stop [lindex $steps [expr {3 * ($index + 1)}]]
+    set plan [ctrl_bench::plan]
+    set segment_start 0
+    for {set index 0} {$index < [llength $plan] - 1} {incr index} {
+        lassign [lindex $plan $index] time pd range trim data
+        set stop [lindex $plan [expr {$index + 1}] 0]
+        if {$data} {
+            set segment_start $time
+        }
         if {$pd} {
-            lappend checks [list low [expr {$time + 10.0}] $stop $range $time]
+            lappend checks [list low [expr {$time + $logic_delay}] $stop $range $segment_start $trim]
         } else {
-            lappend checks [list bits [expr {$time + $settle}] $stop $range $time]
+            set start [expr {max($time, $segment_start + $settle)}]
+            lappend checks [list bits $start $stop $range $segment_start $trim]
         }
     }
     return $checks
 }
 
-# Write the PD and RANGE sources and the photocurrent, with edges of 0.1 UI
+# The TR checks, one a step: {start stop code}, the code TRIM while PD is
+# low and 0 while it is high
+proc ctrl_bench::line_checks {} {
+    variable logic_delay
+    set checks {}
+    set plan [ctrl_bench::plan]
+    for {set index 0} {$index < [llength $plan] - 1} {incr index} {
+        lassign [lindex $plan $index] time pd range trim
+        set stop [lindex $plan [expr {$index + 1}] 0]
+        lappend checks [list [expr {$time + $logic_delay}] $stop [expr {$pd ? 0 : $trim}]]
+    }
+    return $checks
+}
+
+# Write the PD, RANGE and TRIM sources and the photocurrent, with edges of 0.1 UI
 proc ctrl_bench::stimulus {path vdd} {
     variable ui
     variable swing
     set edge 0.5
-    set pd_points [list 0 [expr {[lindex [ctrl_bench::steps] 1] * $vdd}]]
-    set range_points [list 0 [expr {[lindex [ctrl_bench::steps] 2] * $vdd}]]
-    foreach {time pd range} [lrange [ctrl_bench::steps] 3 end] {
-        lappend pd_points [format %gn $time] [lindex $pd_points end] [format %gn [expr {$time + $edge}]] [expr {$pd * $vdd}]
-        lappend range_points [format %gn $time] [lindex $range_points end] [format %gn [expr {$time + $edge}]] [expr {$range * $vdd}]
+    set steps [ctrl_bench::steps]
+    lassign $steps first_time first_pd first_range first_trim
+    set sources [dict create vpd [list pd [list 0 [expr {$first_pd * $vdd}]]] \
+        vrange [list range [list 0 [expr {$first_range * $vdd}]]]]
+    foreach bit {3 2 1 0} {
+        dict set sources vtrim$bit [list trim$bit [list 0 [expr {(($first_trim >> $bit) & 1) * $vdd}]]]
+    }
+    foreach {time pd range trim} [lrange $steps 4 end] {
+        set levels [dict create vpd $pd vrange $range]
+        foreach bit {3 2 1 0} {
+            dict set levels vtrim$bit [expr {($trim >> $bit) & 1}]
+        }
+        dict for {name level} $levels {
+            lassign [dict get $sources $name] node points
+            lappend points [format %gn $time] [lindex $points end] [format %gn [expr {$time + $edge}]] [expr {$level * $vdd}]
+            dict set sources $name [list $node $points]
+        }
     }
 
     set current {0 0}
@@ -97,15 +160,17 @@ proc ctrl_bench::stimulus {path vdd} {
             incr index
         }
     }
-    set stop [lindex [ctrl_bench::steps] end-2]
+    set stop [lindex $steps end-3]
     lappend current [format %gn $stop] $level
 
     set channel [open $path w]
     puts $channel "* Control bench stimulus, written by tools/ctrl_bench.tcl"
     puts $channel ".tran 0.05n [format %g $stop]n"
-    foreach {name nodes points} [list vpd {pd 0} $pd_points vrange {range 0} $range_points isignal {0 in} $current] {
-        prbs7::pwl $channel $name $nodes $points
+    dict for {name source} $sources {
+        lassign $source node points
+        prbs7::pwl $channel $name [list $node 0] $points
     }
+    prbs7::pwl $channel isignal {0 in} $current
     close $channel
 }
 
@@ -139,34 +204,97 @@ proc ctrl_bench::align {times dout vdd start stop range segment_start} {
     return $best
 }
 
-# Judge a record: every check passes or counts as a failure
-proc ctrl_bench::check {path vdd} {
-    set plot [raw::plot [raw::read $path] "Transient*" $path]
-    set times [raw::vector $plot time $path]
-    set dout [raw::vector $plot v(dout) $path]
+# Lowest and highest of a record from start to stop (ns); a record that
+# ends before stop or holds no sample there is an error
+proc ctrl_bench::extremes {times values start stop} {
+    if {[lindex $times end] < $stop * 1e-9 * (1 - 1e-9)} {
+        error "record ends at [format %g [expr {[lindex $times end] * 1e9}]] ns, before $stop ns"
+    }
+    set lowest Inf
+    set highest -Inf
+    foreach t $times v $values {
+        if {$t >= $start * 1e-9 && $t <= $stop * 1e-9} {
+            set lowest [expr {min($lowest, $v)}]
+            set highest [expr {max($highest, $v)}]
+        }
+    }
+    if {$lowest == Inf} {
+        error "record holds no sample from $start to $stop ns"
+    }
+    return [list $lowest $highest]
+}
+
+# Judge the DOUT checks of a record; returns {failures checks}
+proc ctrl_bench::check_dout {times dout vdd} {
     set failures 0
     set count 0
     foreach check [ctrl_bench::checks] {
-        lassign $check kind start stop range segment_start
-        set name [format "%s %s from %g ns" [expr {$range ? "FAST" : "SLOW"}] $kind $start]
+        lassign $check kind start stop range segment_start trim
+        set name [format "%s %s, code %d, from %g ns" [expr {$range ? "FAST" : "SLOW"}] $kind $trim $start]
         incr count
         if {$kind eq "low"} {
-            set highest 0.0
-            foreach t $times v $dout {
-                if {$t >= $start * 1e-9 && $t <= $stop * 1e-9} {
-                    set highest [expr {max($highest, $v)}]
-                }
-            }
+            set highest [lindex [ctrl_bench::extremes $times $dout $start $stop] 1]
             set ok [expr {$highest < $vdd / 2.0}]
-            puts [format "ctrl_bench: %-28s %s, DOUT at most %.3f V" $name [expr {$ok ? "pass" : "FAIL"}] $highest]
+            puts [format "ctrl_bench: %-36s %s, DOUT at most %.3f V" $name [expr {$ok ? "pass" : "FAIL"}] $highest]
         } else {
             lassign [ctrl_bench::align $times $dout $vdd $start $stop $range $segment_start] errors bits delay
             set ok [expr {$errors == 0}]
-            puts [format "ctrl_bench: %-28s %s, %d errors in %d bits, delay %.1f ns" $name [expr {$ok ? "pass" : "FAIL"}] $errors $bits $delay]
+            puts [format "ctrl_bench: %-36s %s, %d errors in %d bits, delay %.1f ns" $name [expr {$ok ? "pass" : "FAIL"}] $errors $bits $delay]
         }
         if {!$ok} {
             incr failures
         }
     }
-    return [dict create failures $failures checks $count]
+    return [list $failures $count]
+}
+
+# Judge the TR checks of a record (records: tr3 to tr0 -> values); each line
+# must stay on one side of VDD/2 over the whole window, on the code's side.
+# Returns {failures checks}.
+proc ctrl_bench::check_lines {times records vdd} {
+    variable lines
+    set failures 0
+    set count 0
+    foreach check [ctrl_bench::line_checks] {
+        lassign $check start stop code
+        incr count
+        set read ""
+        set ok 1
+        foreach line $lines bit {3 2 1 0} {
+            lassign [ctrl_bench::extremes $times [dict get $records $line] $start $stop] lowest highest
+            if {$lowest > $vdd / 2.0} {
+                set level 1
+            } elseif {$highest < $vdd / 2.0} {
+                set level 0
+            } else {
+                set level x
+            }
+            append read $level
+            if {$level ne (($code >> $bit) & 1)} {
+                set ok 0
+            }
+        }
+        set name [format "TR code %d from %g ns" $code $start]
+        puts [format "ctrl_bench: %-36s %s, TR3..TR0 read %s" $name [expr {$ok ? "pass" : "FAIL"}] $read]
+        if {!$ok} {
+            incr failures
+        }
+    }
+    return [list $failures $count]
+}
+
+# Judge a record: every check passes or counts as a failure
+proc ctrl_bench::check {path vdd} {
+    variable lines
+    set plot [raw::plot [raw::read $path] "Transient*" $path]
+    set times [raw::vector $plot time $path]
+    set dout [raw::vector $plot v(dout) $path]
+    set records [dict create]
+    foreach line $lines {
+        dict set records $line [raw::vector $plot v($line) $path]
+    }
+    lassign [ctrl_bench::check_dout $times $dout $vdd] dout_failures dout_checks
+    lassign [ctrl_bench::check_lines $times $records $vdd] line_failures line_checks
+    return [dict create failures [expr {$dout_failures + $line_failures}] \
+        checks [expr {$dout_checks + $line_checks}]]
 }

@@ -38,7 +38,9 @@ proc figure {output name} {
 proc reset_test {} {
     global root work netlist kit
     set gates [file join $work galia_ctrl_gates.v]
-    if {[catch {ctrl_spice::to_verilog [ctrl_spice::read_netlist $netlist] galia_ctrl {PD RANGE}} verilog]} {
+    # TRIM3 to TRIM0 and TR3 to TR0 gathered into the buses of the RTL
+    if {[catch {ctrl_spice::to_verilog [ctrl_spice::read_netlist $netlist] galia_ctrl \
+            {PD RANGE TRIM3 TRIM2 TRIM1 TRIM0} {TRIM {3 0} TR {3 0}}} verilog]} {
         fail "galia_ctrl in $netlist: $verilog"
     }
     set channel [open $gates w]
@@ -63,6 +65,7 @@ proc reset_test {} {
 
 # Step 2: the RTL in Icarus through d_cosim, around the receiver model with
 # its parameters fitted at this corner, through every RANGE and PD transition
+# and the TRIM codes of the plan
 proc around_model {} {
     global root work netlist env
     set folder [file join $work model]

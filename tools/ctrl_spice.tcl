@@ -71,10 +71,20 @@ proc ctrl_spice::kit_pins {{path ""}} {
 proc ctrl_spice::spice_name {name} {
     variable names
     variable buses
+    if {![info exists buses]} { set buses [dict create] }
     set plain $name
-    if {[string index $plain 0] eq "\\"} { set plain [string range $plain 1 end] }
-    if {[regexp {^(\w+)\[(\d+)\]$} $plain -> bus bit] && [info exists buses] && [dict exists $buses $bus]} {
+    if {[string index $plain 0] eq "\\"} {
+        # an escaped name is one net, even when it reads like a bus bit
+        set plain [string range $plain 1 end]
+    } elseif {[regexp {^(\w+)\[(\d+)\]$} $plain -> bus bit] && [dict exists $buses $bus]} {
+        # a bit of a port bus is the port of that bit
+        lassign [dict get $buses $bus] msb lsb
+        if {$bit > max($msb, $lsb) || $bit < min($msb, $lsb)} {
+            error "$name is outside the bus $bus\[$msb:$lsb\]"
+        }
         set plain $bus$bit
+    } elseif {[dict exists $buses $plain]} {
+        error "bus $plain is connected without a bit"
     }
     set plain [regsub -all {[^A-Za-z0-9_]} $plain _]
     if {[dict exists $names $plain] && [dict get $names $plain] ne $name} {
@@ -183,10 +193,21 @@ proc ctrl_spice::to_spice {text {source ""}} {
 }
 
 # The subcircuit NAME of a SPICE text as Verilog over the kit's cell models;
-# the ports in inputs are inputs, the others outputs
-proc ctrl_spice::to_verilog {text name inputs} {
+# the ports in inputs are inputs, the others outputs. buses (name -> {msb lsb})
+# gathers bit ports such as TRIM3 back into the bus TRIM[3:0] of the RTL.
+proc ctrl_spice::to_verilog {text name inputs {buses {}}} {
     variable supplies
     set kit [kit_pins]
+
+    # name the Verilog bit of each bus node
+    set bits [dict create]
+    dict for {bus range} $buses {
+        lassign $range msb lsb
+        for {set bit [expr {min($msb, $lsb)}]} {$bit <= max($msb, $lsb)} {incr bit} {
+            dict set bits $bus$bit "$bus\[$bit\]"
+        }
+    }
+
     set inside 0
     set body {}
     set ports {}
@@ -209,6 +230,8 @@ proc ctrl_spice::to_verilog {text name inputs} {
             foreach pin $pins node $nodes {
                 if {$pin in $supplies} {
                     if {$node ne $pin} { error "$pin of [lindex $words 0] is on $node" }
+                } elseif {[dict exists $bits $node]} {
+                    lappend connections ".$pin\([dict get $bits $node]\)"
                 } else {
                     lappend connections ".$pin\($node\)"
                 }
@@ -217,13 +240,33 @@ proc ctrl_spice::to_verilog {text name inputs} {
         }
     }
     if {$inside != 2} { error "no complete subcircuit $name" }
-    set declarations {}
-    foreach port $ports {
-        if {$port in $supplies} continue
-        lappend declarations "[expr {$port in $inputs ? "input" : "output"}] wire $port"
-    }
     foreach input $inputs {
         if {$input ni $ports} { error "$name has no port $input" }
+    }
+
+    # declare each bus once, where its first bit stands among the ports
+    dict for {bit verilog} $bits {
+        if {$bit ni $ports} { error "$name has no port $bit of the bus [regsub {\[.*} $verilog {}]" }
+    }
+    set declarations {}
+    set declared {}
+    foreach port $ports {
+        if {$port in $supplies} continue
+        set direction [expr {$port in $inputs ? "input" : "output"}]
+        if {[dict exists $bits $port]} {
+            regexp {^(\w+)\[} [dict get $bits $port] -> bus
+            if {$bus in $declared} continue
+            lassign [dict get $buses $bus] msb lsb
+            for {set bit [expr {min($msb, $lsb)}]} {$bit <= max($msb, $lsb)} {incr bit} {
+                if {("$bus$bit" in $inputs) != ($port in $inputs)} {
+                    error "bits of the bus $bus are both inputs and outputs"
+                }
+            }
+            lappend declarations "$direction wire \[$msb:$lsb\] $bus"
+            lappend declared $bus
+        } else {
+            lappend declarations "$direction wire $port"
+        }
     }
     return "`timescale 1ns / 1ps\nmodule $name ([join $declarations {, }]);\n[join $body \n]\nendmodule\n"
 }

@@ -6,7 +6,9 @@ module galia_ctrl (DOUT_EN,
     PD_B,
     RANGE,
     SLOW,
-    SLOW_B);
+    SLOW_B,
+    TR,
+    TRIM);
  output DOUT_EN;
  output FAST;
  output FAST_B;
@@ -15,6 +17,8 @@ module galia_ctrl (DOUT_EN,
  input RANGE;
  output SLOW;
  output SLOW_B;
+ output [3:0] TR;
+ input [3:0] TRIM;
 
  wire net1;
  wire \range_b[0] ;
@@ -32,4 +36,13 @@ module galia_ctrl (DOUT_EN,
  sg13g2_inv_1 _5_ (.Y(SLOW_B), .A(SLOW));
  sg13g2_buf_1 \dout.en (.A(PD_B),
     .X(DOUT_EN));
+ // trim lines only while powered up
+ sg13g2_nor2b_1 _6_ (.A(PD),
+    .B_N(TRIM[0]),
+    .Y(TR[0]));
+ sg13g2_nor2b_1 _7_ (.A(PD), .B_N(TRIM[1]), .Y(TR[1]));
+ sg13g2_nor2b_1 _8_ (.A(PD), .B_N(TRIM[2]), .Y(TR[2]));
+ sg13g2_nor2b_1 _9_ (.Y(TR[3]),
+    .A(PD),
+    .B_N(TRIM[3]));
 endmodule
