@@ -184,33 +184,59 @@ A minimum-length NMOS leaks 2.3 nA to 3.7 nA per um at ff_hot with 1.32 V across
 
 ## Control logic
 
-`rtl/galia_ctrl.sv` is the decode of RANGE and PD: FAST = RANGE and not PD, SLOW = not RANGE and not PD, PD_B = not PD, FAST_B and SLOW_B the complements, and DOUT_EN = FAST or SLOW, which is not PD. It is combinational, so both feedback sets are off in power-down and no output depends on RANGE while PD is asserted.
+`rtl/galia_ctrl.sv` is the decode of RANGE, PD and the trim code TRIM[3:0].
 
-`make ctrl` runs it through the stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2) with the configuration in `flow/`, into `build/flow/`, and `flow/run.tcl` prints the figures. The SDC puts a virtual clock of 2 ns on the paths, with 0.4 ns of input and of output delay, a kit sg13g2_buf_1 driving each input and 0.2 pF on each output (about the footer and switch gates on PD_B, the heaviest). The flow repairs both Liberty corners (CORNERS = slow fast), lays tracks on the cells' grid, and fills with fill cells alone. The stock power ring needs a core of about 100 um, so the die is 140 um square for 13 cells: synthesis gives six, and the flow adds an input buffer on each input and an sg13g2_buf_8 on each output for the 0.2 pF. `tools/ctrl_spice.tcl` then writes the routed netlist (`6_final.v`) as SPICE of the kit's cells in `build/ctrl/galia_ctrl.spice`, with the pin order of the kit's `sg13g2_stdcell.spice`. That file, not a hand copy, is the galia_ctrl that galia_rx instances in both configurations, and `make netlists` builds it.
+| Output | Logic |
+|---|---|
+| FAST | RANGE and not PD |
+| SLOW | not RANGE and not PD |
+| FAST_B, SLOW_B | not FAST, not SLOW |
+| PD_B | not PD |
+| DOUT_EN | FAST or SLOW, which is not PD |
+| TR[3:0] | TRIM[3:0] while PD is low, 0 while PD is high |
 
-Two command benches of `signoff/galia.toml` judge it at tt alone (no_corners). The second step of ctrl_sim is the self-checking bench of the plan: the RTL runs in Icarus inside ngspice through d_cosim (`bench/galia_ctrl_cosim.sv` gives it one input and one output vector, with the default bridges of 1 ns), around the Verilog-A receiver model with its parameters fitted from the block benches at tt (`tools/model_fit.tcl`). `tools/ctrl_bench.tcl` writes the stimulus, PRBS7 at the selected range's rate and swing (FAST 20 uA p-p at 500 Mb/s, SLOW 4 uA p-p at 100 Mb/s), restarted at each step, and judges DOUT, sliced from the model's output. Its steps take every transition of PD and RANGE once with the other input at each level. A check after PD rises or RANGE moves under it fails if DOUT rises above VDD/2 from 10 ns on, and a check after PD falls or RANGE moves with the receiver on fails on any wrong bit from 300 ns on, the delay found by the checker.
+It is combinational, so both feedback sets and every trim switch are off in power-down, and no output depends on RANGE or TRIM while PD is asserted. Each TR line gates one NMOS switch of galia_bias that shorts a binary group of the beta multiplier's rsil units. The switches sit within 60 mV of VSS, so the TR lines have no complements.
+
+`make ctrl` runs it through the stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2) with the configuration in `flow/`, into `build/flow/`, and `flow/run.tcl` prints the figures. The SDC puts a virtual clock of 2 ns on the paths, with 0.4 ns of input and of output delay, a kit sg13g2_buf_1 driving each input, 0.2 pF on each of the six range outputs (about the footer and switch gates on PD_B, the heaviest) and 0.02 pF on each TR line (four switch gates and their wire, about 20 fF). With 0.2 pF the flow would put an sg13g2_buf_8 on each TR line, which leaks about 37 nA at ff_hot in power-down, and with 0.02 pF it puts an sg13g2_buf_1 there. The flow repairs both Liberty corners (CORNERS = slow fast), lays tracks on the cells' grid, and fills with fill cells alone. The stock power ring needs a core of about 100 um, so the die is 140 um square for 26 cells. Synthesis gives nine, and the flow adds an input buffer on each of the six inputs, an sg13g2_buf_8 on each range output, an sg13g2_buf_1 on each TR line and one more sg13g2_buf_1 on the buffered PD net. `tools/ctrl_spice.tcl` then writes the routed netlist (`6_final.v`) as SPICE of the kit's cells in `build/ctrl/galia_ctrl.spice`, with the pin order of the kit's `sg13g2_stdcell.spice`. Each bit of a port bus becomes a port of its own, so TRIM[3] is the node TRIM3, in either bit order of the declaration. That file, not a hand copy, is the galia_ctrl that galia_rx instances in both configurations, and `make netlists` builds it.
+
+Two command benches of `signoff/galia.toml` judge it at tt alone (no_corners). The second step of ctrl_sim is the self-checking bench of the plan. The RTL runs in Icarus inside ngspice through d_cosim (`bench/galia_ctrl_cosim.sv` gives it the input vector PD, RANGE, TRIM[3:0] and the output vector FAST, FAST_B, SLOW, SLOW_B, PD_B, DOUT_EN, TR[3:0], with the default bridges of 1 ns), around the Verilog-A receiver model with its parameters fitted from the block benches at tt (`tools/model_fit.tcl`). `tools/ctrl_bench.tcl` writes the stimulus, PRBS7 at the selected range's rate and swing (FAST 20 uA p-p at 500 Mb/s, SLOW 4 uA p-p at 100 Mb/s), restarted at each step of PD or RANGE, and judges DOUT, sliced from the model's output, and the four TR lines.
+
+Its 13 steps take every transition of PD and RANGE once with the other input at each level, and TRIM through the codes 8, 10, 0, 6 and 15. Codes 0, 8 and 15 each receive in FAST and in SLOW, and codes 10 and 6 make every pair of TR lines differ at least once, so two swapped lines fail. TRIM moves alone while the receiver runs, with RANGE in power-down and with RANGE while the receiver runs. Every step is followed by one DOUT check and one TR check until the next step.
+
+| Check | Fails if |
+|---|---|
+| DOUT after PD rises or RANGE moves under it | DOUT rises above VDD/2 from 10 ns on |
+| DOUT after PD falls or RANGE moves with the receiver on | any bit is wrong from 300 ns on, the delay found by the checker |
+| DOUT after TRIM alone moves with the receiver on | any bit is wrong from the step on |
+| TR3 to TR0 after every step | a line crosses VDD/2 or sits on the wrong side of it from 10 ns on, against TRIM while PD is low and 0 while PD is high |
+
+The model has no trim input, so its threshold does not follow the code. The bench checks DOUT's bits and the TR lines at each code, not the shift of the threshold that the code makes in the receiver. A record that lacks DOUT or a TR line, or ends before the last check, fails the bench.
 
 | Bench | Does | Prints |
 |---|---|---|
-| ctrl_sim (`tools/ctrl_sim.tcl`) | the reset test `bench/galia_ctrl_reset_tb.sv` in Icarus: PD held asserted from time 0 while RANGE starts undriven, then goes unknown, 0, 1, unknown and undriven again. It runs on the RTL and on the galia_ctrl that the receiver simulates (from `$SIGNOFF_NETLIST`, turned back into Verilog over the kit's cell models). Then the bench around the receiver model (`bench/ctrl_cosim.spice`), 11 checks | unknown_outputs, powerdown_errors, failures, checks |
+| ctrl_sim (`tools/ctrl_sim.tcl`) | the reset test `bench/galia_ctrl_reset_tb.sv` in Icarus. PD is held asserted from time 0 while RANGE starts undriven, then goes unknown, 0, 1, unknown and undriven again, and at each of these TRIM goes undriven, unknown, 0, 8, 15 and 1x0z, 36 steps in all. Every output must be known and at its power-down level, TR 0. It runs on the RTL and on the galia_ctrl that the receiver simulates (from `$SIGNOFF_NETLIST`, turned back into Verilog over the kit's cell models, with TRIM3 to TRIM0 and TR3 to TR0 gathered into the buses of the RTL). Then the bench around the receiver model (`bench/ctrl_cosim.spice`), 13 DOUT checks and 13 TR checks | unknown_outputs, powerdown_errors, failures, checks |
 | ctrl_flow (`flow/run.tcl`) | the whole flow in the run's own folder, then checks that the receiver's galia_ctrl is the netlist it routed | violations, density_violations, setup_slack_ns, hold_slack_ns |
 
-violations adds the detailed router's DRC violations, the nets that break the antenna rule after routing, and the markers of the KLayout DRC of the final GDS (`make drc`, the platform's sg13g2_minimal deck). The same deck's chip-level density and coverage rules (global, or any 800 um square) give 12 markers on this mostly empty die, where the flow's fill reaches about 20% of metal against a 35% minimum; they judge a chip after its fill, so they are printed apart as density_violations and listed on `signoff/pending` (ctrl_density). The slacks are the worst over the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each timed alone in OpenROAD on `6_final.odb` with the flow's extracted `6_final.spef` and a derate of 0.95 early and 1.05 late.
+violations adds the detailed router's DRC violations, the nets that break the antenna rule after routing, and the markers of the KLayout DRC of the final GDS (`make drc`, the platform's sg13g2_minimal deck). The same deck's chip-level density and coverage rules (global, or any 800 um square) give 12 markers on this mostly empty die, where the flow's fill reaches about 20% of metal against a 35% minimum. They judge a chip after its fill, so they are printed apart as density_violations and listed on `signoff/pending` (ctrl_density). The slacks are the worst over the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each timed alone in OpenROAD on `6_final.odb` with the flow's extracted `6_final.spef` and a derate of 0.95 early and 1.05 late.
 
-From `make ctrl` (flow figures) and `signoff sim signoff/galia.toml ctrl_sim` (bench figures), run on the sources of the commit that adds the bench around the model:
+From `make ctrl` (flow figures, the same from `signoff sim signoff/galia.toml ctrl_flow`) and `signoff sim signoff/galia.toml ctrl_sim` (bench figures, around the model fitted on the extracted core) at commit a73ebb9:
 
 | Figure | Value | Row |
 |---|---|---|
 | violations | 0 (router 0, antenna 0, KLayout 0) | ctrl_routed, at most 0 |
 | density_violations | 12 | pending |
-| setup_slack_ns | 0.476 (worst of slow and fast) | ctrl_setup_slack, at least 0 |
-| hold_slack_ns | 1.019 (worst of slow and fast) | ctrl_hold_slack, at least 0 |
+| setup_slack_ns | 0.324 (slow; fast 0.834) | ctrl_setup_slack, at least 0 |
+| hold_slack_ns | 0.960 (fast; slow 1.182) | ctrl_hold_slack, at least 0 |
+| cells | 26, the TR lines driven by sg13g2_buf_1 (output13 to output16) | |
 | unknown_outputs | 0 (RTL 0, routed netlist 0) | ctrl_reset, at most 0 |
-| failures | 0 of 11 checks | ctrl_bench, at most 0 |
+| powerdown_errors | 0 | |
+| failures | 0 of 26 checks (13 DOUT, 13 TR) | ctrl_bench, at most 0 |
 
-The routed netlist leaks more than the schematic's seven minimum cells: in power-down at ff_hot the block alone draws 0.263 uA against their 0.020 uA (ngspice operating point), 0.22 uA of it in the six output sg13g2_buf_8, and the whole receiver's power-down current went from 0.758 uA to 1.001 uA (limit 2 uA). The receiver works on the routed netlist in single runs at add41c0 (`signoff sim`, extracted core): powerdown at ff_hot 1.001 uA; prbs at tt, FAST, 20 uA p-p, 0 errors, wake_ns 18, eye 0.987 UI and 130.7 mV, 1.927 mW; bias_start at ss_hot (ramp_us 0) 77.3 ns against 77.1 ns before.
+The routed netlist leaks more than the schematic's seven minimum cells, which drew 0.020 uA. When it replaced them at add41c0, the block alone drew 0.263 uA in power-down at ff_hot and the whole receiver's power-down current went from 0.758 uA to 1.001 uA. With the trim the block draws 0.328 uA with RANGE high at code 8, 0.224 uA of it in the six output sg13g2_buf_8. The trim path (four input buffers, four sg13g2_nor2b_1 and the four sg13g2_buf_1 on the TR lines) draws 0.057 uA at code 0, 0.063 uA at code 8 and 0.079 uA at code 15. These are ngspice operating points of `build/ctrl/galia_ctrl.spice` alone from `make ctrl` at commit a73ebb9, at the ff_hot corner of signoff's powerdown run, with PD at 1.32 V, ideal sources on the inputs and one supply source for each cell. They simulate the kit's cell netlists without wiring, and the deck is not in the project. The same operating point on the routed netlist of commit 32ee1f2, before the trim (from its own `tclsh flow/run.tcl` in a scratch clone), gives 0.266 uA. The whole receiver draws 1.063 uA with PD asserted at ff_hot (`signoff sim signoff/galia.toml powerdown --corner ff_hot` at commit a73ebb9, extracted core, limit 2 uA), against 1.0015 uA in the CI run of 924268e, about the block's own rise of 0.062 uA.
 
-The planted logic fault, `tests/faults/dout_enable_slip.patch`, takes SLOW_B where SLOW was meant in the output enable, so DOUT_EN becomes PD or RANGE. ctrl_bench fails on DOUT with it: 8 of the 11 checks fail, DOUT reaches 1.2 V in power-down with RANGE high and gives 51 wrong bits of 95 in SLOW (`signoff sim signoff/galia.toml ctrl_sim` on the patched RTL).
+The receiver works on the routed netlist in single runs at add41c0 (`signoff sim`, extracted core), before the trim: powerdown at ff_hot 1.001 uA; prbs at tt, FAST, 20 uA p-p, 0 errors, wake_ns 18, eye 0.987 UI and 130.7 mV, 1.927 mW; bias_start at ss_hot (ramp_us 0) 77.3 ns against 77.1 ns before.
+
+The planted logic fault, `tests/faults/dout_enable_slip.patch`, takes SLOW_B where SLOW was meant in the output enable, so DOUT_EN becomes PD or RANGE. ctrl_bench fails on DOUT with it. On a clone of commit a73ebb9 with the patch applied (`git apply --check` passes) and the unpatched build copied in, `signoff sim signoff/galia.toml ctrl_sim` gives failures 10 of the 26 checks. DOUT reaches 1.2 V in all five power-down checks, and the five SLOW data checks give 149 wrong bits of 275 (51 of 95 in the last). The 13 TR checks pass. The reset test counts 36 power-down errors on the RTL (DOUT_EN high at every step) and no unknown output, so ctrl_reset stays met.
 
 ## Verification
 
