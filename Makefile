@@ -62,12 +62,14 @@ build/layout/galia_core.gds: layout/galia_core.tcl
 	cd build/layout && $(MAGIC) ../../layout/galia_core.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@grep -q "core drawn" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 
-# match the layout against the netlist, extract its capacitance, and keep the
-# kit's gate overlap on its devices
+# match the layout against the netlist, extract its capacitance, keep the
+# kit's gate overlap on its devices, and merge their parallel copies for the
+# netlist that the configurations simulate
 extract: layout netlists
 	signoff extract -D core_netlist= --to build/magic signoff/galia_core.toml galia_core
 	@mkdir -p build/extracted
-	tclsh tools/overlap.tcl build/magic/galia_core.spice build/extracted/galia_core_overlap.spice
+	tclsh tools/overlap.tcl build/magic/galia_core.spice build/extracted/galia_core_unmerged.spice
+	tclsh tools/merge.tcl build/extracted/galia_core_unmerged.spice build/extracted/galia_core_overlap.spice
 
 # regenerate the committed layout picture
 layout-plot: layout

@@ -1,0 +1,4 @@
+* extracted core excerpt with a device size that is no number
+.subckt core IN OUT VSS
+X0 OUT IN VSS VSS sg13_lv_nmos ad=0.57p pd=3.38u as=0.57p ps=3.38u w=3u l=0.3um pre_layout=1
+.ends

@@ -166,7 +166,41 @@ Each inverter column joins its NMOS and PMOS drains with a metal4 riser, and the
 Two things about the kit's flow are handled in the script and in `make extract`:
 
 - Magic writes no EXTBlock layer over an rppd, and without it the kit's rules see no resistor. Each rppd cell carries its EXTBlock as a mask hint, which Magic writes into the GDS.
-- The extracted devices keep the kit's `pre_layout=1`. It adds the gate overlap and contact-to-gate capacitance that Magic does not extract in this kit, about 10 fF in C_F, and signoff's extraction sets `pre_layout=0`. `tools/overlap.tcl` sets it back, and both configurations simulate that netlist (`build/extracted/galia_core_overlap.spice`).
+- The extracted devices keep the kit's `pre_layout=1`. It adds the gate overlap and contact-to-gate capacitance that Magic does not extract in this kit, about 10 fF in C_F, and signoff's extraction sets `pre_layout=0`. `tools/overlap.tcl` sets it back (`build/extracted/galia_core_unmerged.spice`).
+
+Magic writes every finger as a device of its own, 172 MOS against the 46 of the schematic. `tools/merge.tcl`, the last step of `make extract`, writes the netlist that both configurations simulate (`build/extracted/galia_core_overlap.spice`) with 46. Copies of one kit model with the same sizes, gate and bulk, between the same two nets in either order, become one instance with m set to their number and their ad, as, pd and ps averaged, where the drain side of a swapped copy takes its as. That turns 124 copies into 18 instances. The step drops the 20 dummies whose four terminals all sit on one rail, which are the end columns of the inverter rows and the outer devices of PA1's pair. A dummy with a terminal on a signal net loads that net, so it would stay. The step prints these counts and stops on any line that it cannot read. LVS stays on Magic's own extraction, and `signoff sim` matches the merged netlist against the schematic too.
+
+Without mismatch the merged netlist gives the same figures as the unmerged one. The table comes from `signoff sim signoff/galia.toml tia_loop --corner ss_cold --at fast=1 --at idc=0` and `signoff sim signoff/galia.toml prbs --corner tt --at fast=1 --at ipp=20e-6` with `--samples 0` and then `--samples 2`, on the sources of the commit that adds `tools/merge.tcl`, with `-D core_netlist=build/extracted/galia_core_unmerged.spice` for the unmerged column (extracted figures).
+
+| Run | Figure | Unmerged | Merged |
+|---|---|---|---|
+| tia_loop, ss_cold, FAST, idc 0 | pm_deg | 58.39 | 58.39 |
+| | ugf_mhz | 234.21 | 234.21 |
+| | t0_db | 29.969 | 29.969 |
+| | bw_mhz | 360.11 | 360.11 |
+| | zt_kohm | 7.96 | 7.96 |
+| prbs, tt, FAST, 20 uA p-p | errors | 0 | 0 |
+| | wake_ns | 18 | 18 |
+| | eye_width_ui | 0.994 | 0.994 |
+| | eye_height_mv | 137.53 | 137.53 |
+| | latency_ui | 1.16 | 1.16 |
+| | recovery_ui | 0.327 | 0.327 |
+| | onset_ui | 0.322 | 0.322 |
+| | power_mw | 1.9264 | 1.9264 |
+| | supply_current (A) | -0.0016053 | -0.0016053 |
+| prbs, tt, FAST, 20 uA p-p, mismatch sample 1 | errors | 0 | 0 |
+| | wake_ns | 18 | 18 |
+| | eye_width_ui | 0.972 | 0.982 |
+| | eye_height_mv | 139.51 | 135.28 |
+| | latency_ui | 1.16 | 1.16 |
+| | recovery_ui | 0.322 | 0.329 |
+| | onset_ui | 0.324 | 0.319 |
+| | power_mw | 1.9044 | 1.9290 |
+| | supply_current (A) | -0.0015870 | -0.0016075 |
+
+The prbs run at tt printed the same figures in both for its point at 1.32 V too, and so did the prbs run at ss_cold that the CPU times in Verification come from. A mismatch sample differs, because the merged netlist draws once for each instance instead of once for each copy, so the same seed gives other draws to every device. Sample 2 had no errors in either, with eye_height_mv 139.89 unmerged and 138.15 merged.
+
+The kit's mismatch (`sg13g2_moslv_mod_mismatch.lib`, with the values in `sg13g2_moslv_mismatch.lib`) draws the threshold and mobility of an instance as `delvto='agauss(0, sg13g2_lv_nmos_delvto_mm/sqrt(m*l*w*1e12), ...)'` and `factuo='agauss(1, sg13g2_lv_nmos_factuo_mm/sqrt(m*l*w*1e12), ...)'`, and the PMOS from the sg13g2_lv_pmos parameters in the same way. Those scale with m as the mean of m separate copies does. Its width and length draws, `w='agauss(w, sg13g2_lv_nmos_dw_mm, ...)'` and `l='agauss(l, sg13g2_lv_nmos_dl_mm, ...)'`, do not scale with m, so the m copies of a merged instance share one width and one length draw. Their width and length mismatch is then sqrt(m) times that of separate copies, which errs on the pessimistic side (2 nm of length on the 0.13 um footers is 1.5 %).
 
 ### Power-down leakage
 
@@ -229,7 +263,14 @@ The bit checker makes its own PRBS7 from the all-ones seed, finds the eye centre
 
 The kit's rppd makes its thermal noise in .noise: an 8.77 kOhm rppd gave 12.06 nV per root hertz at 27 C, as 4kTR does, so the feedback resistors are counted in the noise figures.
 
-CPU time of one whole-receiver PRBS run on the extracted core at ss_cold, one ngspice thread, on the 8-core development machine: about 61 s to 69 s in FAST and about 47 s in SLOW (schematic core: 31 s and 21 s). The sign-off run makes about 90 such runs, most of them for the three mismatch rows of 20 samples each. The whole of `.ci/run` on a fresh clone of commit 924268e, with the control flow, the model benches and four planted faults, took 1244 s of wall time on that machine; the galia.toml run alone took about 99 CPU-minutes on an earlier commit, so on 2 cores CI should take over an hour, beyond the plan's 120 minutes only if the model benches grew.
+CPU time, user plus system, of one whole-receiver PRBS run on the extracted core at ss_cold, one ngspice thread, on the 8-core development machine while other simulations ran: the deck that `signoff sim signoff/galia.toml prbs --corner ss_cold --at fast=1 --at ipp=20e-6 --samples 0` writes (`--at fast=0 --at ipp=4e-6` for SLOW) on the sources of the commit that adds `tools/merge.tcl`, rerun outside signoff under /usr/bin/time. The unmerged netlist is that of commit 32ee1f2, which `make extract` now keeps as `build/extracted/galia_core_unmerged.spice`.
+
+| Range | Unmerged, 172 MOS | Merged, 46 MOS |
+|---|---|---|
+| FAST, 20 uA p-p | 95.3 s | 49.9 s |
+| SLOW, 4 uA p-p | 64.6 s | 36.3 s |
+
+The schematic core took about 31 s and 21 s. The sign-off run makes about 90 such runs, most of them for the three mismatch rows of 20 samples each. The whole of `.ci/run` on a fresh clone of commit 924268e, with the control flow, the model benches and four planted faults, took 1244 s of wall time on that machine; the galia.toml run alone took about 99 CPU-minutes on an earlier commit, so on 2 cores CI should take over an hour, beyond the plan's 120 minutes only if the model benches grew.
 
 The planted faults are `tests/faults/irep_on_tia_input.patch`, which wires the threshold current to the TIA input and must fail rx_typical, and `tests/faults/out_beside_gate.patch`, which draws the TIA's output line in the inverter rows on metal3 beside its GATE track instead of on metal5 above the row. It passes DRC and LVS, raises the IN-and-GATE-to-OUT coupling from 3.8 fF to 9.9 fF, and lowers tia_bw_fast at ss_cold from 360.1 MHz to 338.0 MHz (extracted, `signoff sim signoff/galia.toml tia_loop --corner ss_cold` at idc = 0, with the FAST rppd of 17.6 um), so the row fails. The third, `tests/faults/irep_fast_fingers.patch`, draws the FAST fingers of the threshold current mirror in galia_bias as 16 instead of 8 and must fail model_prbs (see Model on long patterns).
 
