@@ -16,7 +16,7 @@ RUN := build/sim/$(RANGE)-$(CORNER)-$(TEMP)C-$(VDD)V
 # TEMP and VDD then set the case. SCHEMATIC=1 runs the schematic core, as
 # does a tree where make extract has not run yet.
 CORNER_NAME := $(if $(filter ss ff,$(CORNER)),$(CORNER)_cold,$(CORNER))
-EXTRACTED := build/extracted/galia_core_overlap.spice
+EXTRACTED := build/extracted/galia_core.spice
 SCHEMATIC ?= $(if $(wildcard $(EXTRACTED)),0,1)
 CORE_VARS := $(if $(filter 1,$(SCHEMATIC)),-D core_layout= -D core_netlist=)
 CORE_NAME := $(if $(filter 1,$(SCHEMATIC)),schematic core,extracted core ($(EXTRACTED)))
@@ -71,12 +71,14 @@ build/layout/galia_core.gds: layout/galia_core.tcl
 	cd build/layout && $(MAGIC) ../../layout/galia_core.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@grep -q "core drawn" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 
-# match the layout against the netlist, extract its capacitance, and keep the
-# kit's gate overlap on its devices
+# match the layout against the netlist, extract its capacitance, keep the
+# kit's gate overlap on its devices, and merge their parallel copies for the
+# netlist that the configurations simulate
 extract: layout netlists
 	signoff extract -D core_netlist= --to build/magic signoff/galia_core.toml galia_core
 	@mkdir -p build/extracted
-	tclsh tools/overlap.tcl build/magic/galia_core.spice $(EXTRACTED)
+	tclsh tools/overlap.tcl build/magic/galia_core.spice build/extracted/galia_core_unmerged.spice
+	tclsh tools/merge.tcl build/extracted/galia_core_unmerged.spice $(EXTRACTED)
 
 # regenerate the committed layout picture
 layout-plot: layout
@@ -125,7 +127,7 @@ build/datasheet/operating/figures.csv: bench/tia_op.spice bench/inputs.inc tools
 
 # the datasheet's plots, from their own runs at tt on the extracted core
 datasheet-plots: netlists
-	@test -f build/extracted/galia_core_overlap.spice || { echo "make datasheet-plots: run make layout extract first"; exit 1; }
+	@test -f $(EXTRACTED) || { echo "make datasheet-plots: run make layout extract first"; exit 1; }
 	tclsh tools/datasheet_plots.tcl
 
 # compile the receiver model for ngspice
