@@ -91,12 +91,12 @@ stimulus:
 # whole receiver on PRBS7 at one case, through signoff's bench and bit checker
 sim: netlists model
 	@echo "sim: $(RANGE) at $(CORNER_NAME) process, $(TEMP) C, $(VDD) V, $(IPP) A p-p, on the $(CORE_NAME)"
-	signoff sim $(CORE_VARS) signoff/galia.toml prbs $(CASE) --at ipp=$(IPP) -j 1 --out $(RUN)/prbs
+	signoff sim $(CORE_VARS) signoff/galia.toml prbs $(CASE) --at ipp=$(IPP) --samples 0 -j 1 --out $(RUN)/prbs
 
 # input-referred noise at one case, through signoff's bench and integrator
 noise: netlists model
 	@echo "noise: $(RANGE) at $(CORNER_NAME) process, $(TEMP) C, $(VDD) V, on the $(CORE_NAME)"
-	signoff sim $(CORE_VARS) signoff/galia.toml noise $(CASE) -j 1 --out $(RUN)/noise
+	signoff sim $(CORE_VARS) signoff/galia.toml noise $(CASE) --samples 0 -j 1 --out $(RUN)/noise
 
 # product code tests, the model's among them
 test: model
@@ -152,7 +152,7 @@ model-check: model extract
 
 # every bench of the locked rows at the trim's end codes, at ss_cold and
 # ff_hot, one run each, under build/trim-ends (recorded in doc/trim_ends.rst)
-TRIM_ENDS := --corner ss_cold,ff_hot --at trim=0,15
+TRIM_ENDS := --corner ss_cold,ff_hot --at trim=0,15 --samples 0
 TRIM_JOBS ?= 2
 trim-ends: netlists model
 	@mkdir -p build/trim-ends
