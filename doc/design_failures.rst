@@ -332,6 +332,46 @@ Planted layout fault too small
    extracted, and 338.0 MHz once the FAST rppd became 17.6 um).
 
 
+Trim
+----
+
+Figures lost between analyses
+   The first trim bench measured the FAST threshold, then ran the SLOW sweep
+   and printed both at the end. The FAST figures came out empty, because
+   each analysis starts a new plot and the vectors made with let in the
+   previous one are no longer in reach. The trim PRBS deck lost its
+   measurement window the same way, having set it before the transient.
+   The benches now keep a figure in a shell variable before the next
+   analysis, and set vectors after the analysis that they measure.
+
+A trim fault that the search would hide
+   The first candidate for the planted trim fault, the most significant
+   group drawn with four units in place of eight, was worked through by hand
+   and not simulated. With the group shorted, codes 8 to 15 are as
+   designed, and the codes below 8 all shift by the same four units. The
+   binary search looks for a resistance, not a code, so it would land on a
+   code below 8 with the same resistance as the right one, and no threshold
+   would move. The fault planted instead reverses TRIM's bit order in the decode,
+   which makes the code no longer monotonic in the current. The search then
+   settles on code 14 at the slow corners and the FAST threshold falls to
+   7.9 uA, so trim_fast fails (`signoff sim signoff/galia.toml trim` at
+   every corner on a patched copy of commit 2a56f1d).
+
+Mismatch samples in make sim
+   make sim moved onto `signoff sim`, which ran the 20 mismatch samples of
+   fast_20u_mismatch as well, since that row shares the bench and its point.
+   The targets now pass --samples 0, as make trim-ends does.
+
+FAST bandwidth at the searched code
+   VGF follows the bias current, so the feedback resistance and the FAST
+   bandwidth move with the code. At ss_cold, FAST and idc 0, tia_loop gives
+   370.4 MHz at code 0 and 350.3 MHz at code 15, against 360.1 MHz at
+   code 8 (make trim-ends). The locked row holds at code 8. The searched
+   code at ss_cold is 12, where tia_loop gives 354.7 MHz at idc 0, so a
+   trimmed slow part keeps less margin than the row shows. trim_prbs at ss_cold has no error there, with a 0.919 UI eye
+   (`signoff sim signoff/galia.toml trim_prbs --corner ss_cold`, FAST,
+   20 uA, commit ffaf53c).
+
 Pending items and their attempts
 --------------------------------
 
@@ -415,8 +455,21 @@ PA1 tail headroom (pa1_tail_headroom)
       11.8 to 10.5. The post-amplifier gain at ss_hot is already at the
       plan's 12, so this was dropped.
 
+   3. A wider pair at the same length, which lowers the gate-source voltage
+      at the same current, as an estimate: the decks that `signoff sim` wrote
+      for levels and tia_loop at ss_cold (FAST, idc 0, commit ffaf53c) rerun
+      with the pair's width and junction areas scaled in the extracted
+      netlist. 36 um a side (1.5 times) gave 55.5 mV at the threshold and
+      48 um (twice) 66.6 mV, against 41.4 mV, but tia_bw_fast at ss_cold fell
+      from 360.1 MHz to 339.1 MHz and 321.7 MHz, below its 350 MHz. Dropped.
+      Only the redrawn core, whose OUT wiring the budgets hold to 15 fF in
+      place of 33 fF, leaves room for the wider pair's gate.
+
    With the 17.6 um FAST rppd the TIA output sits 4 mV lower, and the tail
-   is 65 mV at 0 uA, 41 mV at the threshold and 29 mV at 200 uA.
+   is 65 mV at 0 uA, 41 mV at the threshold and 29 mV at 200 uA. With the
+   code that the trim search finds at ss_cold (12), every bias current is
+   about a fifth higher and the tail at the threshold falls to 36.3 mV
+   (trim bench, ss_cold); trim_prbs has no error there.
 
 Wiring budgets (wiring_budgets)
    By net pair (tools/wiring.tcl on Magic's extraction), OUT's 33.2 fF is
@@ -490,7 +543,7 @@ Threshold samples against the seed
    thresholds over the same range as the plot (FAST 9.30 uA to 10.39 uA,
    SLOW 1.88 uA to 2.06 uA), with Spearman rank correlations against the
    sample number of -0.04 (FAST) and -0.28 (SLOW). Of 20 independent
-   samples, |rho| exceeds about 0.44 only 5 % of the time. The prbs bench
+   samples, a correlation beyond plus or minus 0.44 comes 5 % of the time. The prbs bench
    at tt, FAST and 20 uA over the same 20 samples gave +0.02 for
    eye_height_mv.
 

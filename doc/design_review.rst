@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was designed, by reading and hand
 calculation only. A second reading of the plan added C1 to C4, and a third
 reading, of the plan for the drawn core, the model and the control logic,
-added D1 to D5. Each finding
+added D1 to D5, and a fourth, of the plan for the bias trim, the TURBO range
+and the merged extraction, added E1 to E7. Each finding
 below names the failing case, the fix that the design carries, and the row or
 run that covers it. Rows are those of ``signoff/galia.toml`` and the locked
 limits it includes.
@@ -208,20 +209,20 @@ against the plan, and each reading names what covers it.
      - Change
      - Reading
      - Covered by
-   * - E1
+   * - A1
      - galia_tia has no PD port and galia_pa no FAST port, so galia_core has
        16 ports.
      - Nothing inside used them. PD_B drives the TIA's power-down devices and
        FAST_B the post-amplifier's load switches, so no function is lost.
      - powerdown, wakeup_fast, prbs rows; LVS of the drawn core
-   * - E2
+   * - A2
      - galia_pa brings its tail node out on TAIL; PA1's is pa1_tail in
        galia_core, PA2's pa2_tail in galia_rx.
      - The port adds no device and no load. It gives the level bench one name
        for PA1's tail on the schematic and on the extracted core, where it is
        a top-cell label.
      - LVS of the drawn core; the threshold rows on both cores
-   * - E3
+   * - A3
      - galia_ctrl is the routed netlist of the stock flow, with an input
        buffer on each input and an sg13g2_buf_8 on each output for the 0.2 pF
        of the SDC.
@@ -229,11 +230,11 @@ against the plan, and each reading names what covers it.
        power-down current rises from 0.76 uA to about 1.0 uA against 2 uA.
        The decode and its levels are unchanged.
      - the power-down row at ff_hot; ctrl_reset on the routed netlist
-   * - E4
+   * - A4
      - DOUT_EN is written as FAST or SLOW.
      - It equals not PD for every input, as the plan's decode has it.
      - ctrl_reset, ctrl_bench
-   * - E5
+   * - A5
      - The FAST rppd is 17.6 um instead of 16.5 um.
      - It brings the FAST transimpedance at tt to 7.03 kOhm, the plan's
        figure, and lowers tia_bw_fast at ss_cold from 369.6 MHz to 360.1 MHz,
@@ -241,7 +242,7 @@ against the plan, and each reading names what covers it.
        row.
      - tia_bw_fast, tia_pm, the threshold rows and prbs at ss_cold and
        ff_hot; Design failures, Pending items and their attempts
-   * - E6
+   * - A6
      - The benches around the model slice its differential output at zero in
        place of the buffer, and FAST and EN switch the model through a tanh
        about 20 mV wide.
@@ -249,3 +250,96 @@ against the plan, and each reading names what covers it.
        events, so a smooth switch is the model's only way to change range.
      - tests/model_fit.test.tcl (the model's EN and range inputs);
        ctrl_bench
+   * - A7
+     - galia_ctrl passes TR[3:0] to the bias without complement lines.
+     - The trim switches are NMOS whose source and drain stay within 60 mV
+       of VSS, so a complement would drive nothing, and each unused output
+       would add a buffer that leaks in power-down.
+     - ctrl_reset and ctrl_bench (TR low in power-down, TR equal to TRIM
+       otherwise); pd_current at ff_hot
+   * - A8
+     - The trim segments are 15 identical rsil units of 31.2 um in series
+       groups of 1, 2, 4 and 8, in place of two of the eight 112.5 um
+       segments, each group shorted by a 40 um NMOS switch.
+     - Identical units keep the binary ratios exact with the resistors'
+       heads counted, and seven units equal the two segments they replace,
+       so code 8 gives the untrimmed resistance (FAST threshold 9.745 uA
+       against 9.758 uA at tt). The switch's 19 Ohm at ss_cold is 4 % of a
+       unit.
+     - trim_fast and trim_slow at every corner; every locked row at code 8;
+       make trim-ends at codes 0 and 15
+
+Fourth reading
+--------------
+
+The plan for the bias trim, the TURBO range and the merged extraction was
+read against the specification, the landed schematics, the control logic and
+the datasheet's operating points, without simulation. E5 to E7 belong to the
+trim, which is built. E1 to E4 belong to the TURBO range, which is not built
+yet, so nothing covers them so far and they stand on the pending list with
+the range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 32 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - serious
+     - With TURBO high and PD low the decode of the time gives DOUT_EN =
+       FAST or SLOW = 0, so DOUT stays low, and FAST_B high leaves the SLOW
+       load in the post-amplifier.
+     - DOUT_EN = not PD, and a line FT (FAST or TURBO) drives the load
+       switches and the bias fingers that FAST and TURBO share.
+     - not built yet (TURBO range, pending)
+   * - E2
+     - serious
+     - In TURBO the post-amplifier's pole, its load against about 77 fF,
+       stays near 650 MHz whatever its tail current, and TIA, PA1 and PA2
+       give about 0.43 GHz.
+     - A TURBO load of about 1.9 kOhm, with a tail of about 430 uA.
+     - not built yet (TURBO range, pending)
+   * - E3
+     - serious
+     - At ss_cold the inverter's output resistance cuts the loop gain to
+       about 4, so a closed-loop 2.5 kOhm gives about 650 MHz against
+       700 MHz.
+     - TURBO takes about 2 kOhm with R_F sized including r_o, and the
+       schematic must show 885 MHz with the budget loads before the redraw.
+     - not built yet (TURBO range, pending)
+   * - E4
+     - serious
+     - The off TURBO set adds about 15 fF to IN and 0.5 fF to C_F, which
+       takes FAST at ss_cold from 360 MHz to about 345 MHz.
+     - The FAST sizing counts the off TURBO set, checked on the schematic
+       with the budget loads before the redraw.
+     - not built yet (TURBO range, pending)
+   * - E5
+     - minor
+     - The current goes as 1/R, so binary segments in series give steps from
+       2.7 % to 4.6 %, and a four-step search at 10 uA ends up to a whole
+       step below the nearest code.
+     - The test current is 10.2 uA, 10 uA raised by half a step, so the
+       code found is the nearest. The steps were measured over every code
+       (2.8 % to 4.8 % in the FAST threshold at tt).
+     - trim_fast, trim_fast_mismatch, trim_slow, trim_slow_mismatch at every
+       corner (bench trim)
+   * - E6
+     - minor
+     - At ss_cold the searched code raises every bias current by about a
+       fifth, and PA1's tail node falls below its 41 mV at code 8.
+     - The trim bench prints PA1's tail node at the searched code (36 mV at
+       ss_cold, code 12), and FAST PRBS7 runs at the searched code.
+     - trim_prbs at every corner; tail_thr_mv of the trim bench;
+       pa1_tail_headroom on the pending list
+   * - E7
+     - minor
+     - The flow puts an sg13g2_buf_8 on each control output for the SDC's
+       0.2 pF, about 37 nA each at ff_hot in power-down.
+     - The SDC gives the TR lines a load of 0.02 pF, so the flow drives them
+       with sg13g2_buf_1, and the leakage table counts the trim path.
+     - pd_current at ff_hot; make trim-ends (powerdown at codes 0 and 15)

@@ -2,7 +2,7 @@
 
 GALIA is a two-rate optical receiver front end for IHP SG13G2. It reads an on-chip photodiode and hands NRZ bits to the digital core of a duty-cycled sensor chip. FAST receives 500 Mb/s from 20 uA p-p upwards, and SLOW receives 100 Mb/s from 4 uA p-p upwards. It runs from 1.08 V to 1.32 V on sg13_lv devices, over -40 C to 85 C, and gives correct bits within 300 ns of power-down release.
 
-The front end is an inverter transimpedance amplifier (TIA) with active feedback: a triode PMOS gated from the bias and an rppd set the small-signal gain, and a diode-connected NMOS compresses large inputs. The slicing threshold comes from a replica TIA, built from the same cell and fed half the range's minimum swing (10 uA FAST, 2 uA SLOW) from the bias. Its filtered output is the reference of the post-amplifier, so the threshold sits mid-eye and follows process, supply and temperature without a trim. Nothing is AC coupled, so no offset loop has to settle after power-down.
+The front end is an inverter transimpedance amplifier (TIA) with active feedback: a triode PMOS gated from the bias and an rppd set the small-signal gain, and a diode-connected NMOS compresses large inputs. The slicing threshold comes from a replica TIA, built from the same cell and fed half the range's minimum swing (10 uA FAST, 2 uA SLOW) from the bias. Its filtered output is the reference of the post-amplifier, so the threshold sits mid-eye and follows process, supply and temperature. A four-bit trim of the bias current, found once at test, takes out most of the corner spread that remains. Nothing is AC coupled, so no offset loop has to settle after power-down.
 
 ```
             VDD (photodiode cathode)
@@ -18,8 +18,21 @@ The front end is an inverter transimpedance amplifier (TIA) with active feedback
                                 +---------+          +----+-----+- IBPA1, IBPA2, IBBUF
      galia_bias (beta multiplier, rsil) --> IREP, IBPA1, IBPA2, IBBUF, IBVG
      galia_vgen (replica of the inverter and feedback PMOS) --> VGF, VGS
-     RANGE, PD --> galia_ctrl --> FAST, SLOW, PD_B and complements, DOUT_EN
+     RANGE, PD, TRIM --> galia_ctrl --> FAST, SLOW, PD_B and complements, DOUT_EN, TR
 ```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| IN | analog input | photodiode anode, the photocurrent flows into the pin |
+| DOUT | output | NRZ data, high for light, low while PD is asserted |
+| RANGE | input | 1 selects FAST (500 Mb/s), 0 selects SLOW (100 Mb/s) |
+| PD | input | 1 powers the receiver down |
+| TRIM[3:0] | input | bias trim code, binary, 8 nominal, static while the receiver runs; TRIM3 is the most significant bit |
+| VDD, VSS | supply | 1.08 V to 1.32 V |
+
+The datasheet (`doc/datasheet.md`, Using it) gives the trim procedure at test: at 27 C and 1.2 V in FAST, with 10.2 uA of DC photocurrent, search the code from the most significant bit down and keep each bit with which DOUT reads high. Every row of the specification is met untrimmed, at code 8.
 
 ## Results
 
@@ -124,20 +137,21 @@ Leaf cells are xschem schematics in `xschem/`, each device with the reason for i
 | galia_vgen | VGF and VGS generator, a quarter-size inverter replica with diode PMOS units of the feedback devices | IBVG VGF VGS PD_B VDD VSS |
 | galia_pa | resistively loaded NMOS pair, tail mirrored from IBN, SLOW load switched in | INP INN OUTP OUTN IBN FAST_B VDD VSS TAIL |
 | galia_buf | differential to single-ended stage, NAND with EN, inverter | INP INN DOUT EN IBN VDD VSS |
-| galia_bias | beta multiplier on rsil with start-up and PD, range-switched PMOS outputs | PD PD_B FAST FAST_B IBVG IREP IBPA1 IBPA2 IBBUF VDD VSS |
-| galia_ctrl | decode of RANGE and PD, `rtl/galia_ctrl.sv` routed by the stock ORFS flow (13 kit cells) | PD RANGE PD_B FAST FAST_B SLOW SLOW_B DOUT_EN VDD VSS |
+| galia_bias | beta multiplier on rsil with binary trim units, start-up and PD, range-switched PMOS outputs | PD PD_B FAST FAST_B TR3 TR2 TR1 TR0 IBVG IREP IBPA1 IBPA2 IBBUF VDD VSS |
+| galia_ctrl | decode of RANGE, PD and TRIM, `rtl/galia_ctrl.sv` routed by the stock ORFS flow (26 kit cells) | PD RANGE TRIM3 TRIM2 TRIM1 TRIM0 PD_B FAST FAST_B SLOW SLOW_B DOUT_EN TR3 TR2 TR1 TR0 VDD VSS |
 | galia_core | TIA, replica TIA, galia_rcf, PA1, drawn in `layout/galia_core.tcl` | IN GATE RGATE RIN OUTP OUTN VGF VGS IBPA1 FAST FAST_B SLOW SLOW_B PD_B VDD VSS |
-| galia_rx_open | the whole receiver with both TIA loops open, for the loop benches | IN GATE RIN RGATE DOUT RANGE PD VDD VSS |
-| galia_rx | galia_rx_open with IN joined to GATE and RIN to RGATE | IN DOUT RANGE PD VDD VSS |
+| galia_rx_open | the whole receiver with both TIA loops open, for the loop benches | IN GATE RIN RGATE DOUT RANGE PD TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS |
+| galia_rx | galia_rx_open with IN joined to GATE and RIN to RGATE | IN DOUT RANGE PD TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS |
 
-Four changes from the cell table of the architecture:
+Five changes from the cell table of the architecture:
 
 - The VGF and VGS generator is its own leaf cell, galia_vgen, fed by IBVG from galia_bias. It replicates the TIA inverter and the feedback PMOS, so it is designed and sized with the TIA.
 - galia_core has no IREP port. The threshold current enters at RIN, which is already a port, and galia_rx_open joins IREP to RIN, so one net never carries two port names.
 - In power-down GATE and RGATE are pulled to VDD, not VSS. OUT then follows IN to VDD through the SLOW rppd, no well of a feedback PMOS is forward-biased, and the footer alone cuts the inverter's path.
 - galia_tia has no PD port and galia_pa no FAST port, since nothing inside used them, so galia_core has 16 ports. The TIA's power-down devices take PD_B, and the post-amplifier's load switches take FAST_B. galia_pa brings its tail node out on TAIL, which only the level bench reads.
+- galia_ctrl passes TR[3:0] to the bias without complement lines. The trim switches are NMOS whose source and drain stay within 60 mV of VSS, so a complement would drive nothing, and each output would add a buffer that leaks in power-down.
 
-The control decode is FAST = RANGE and not PD, SLOW = not RANGE and not PD, PD_B = DOUT_EN = not PD, so both feedback sets are off in power-down apart from the SLOW rppd.
+The control decode is FAST = RANGE and not PD, SLOW = not RANGE and not PD, PD_B = DOUT_EN = not PD and TR = TRIM and not PD, so both feedback sets and every trim switch are off in power-down apart from the SLOW rppd.
 
 | Bias output | FAST | SLOW | Into |
 |---|---|---|---|
@@ -145,6 +159,26 @@ The control decode is FAST = RANGE and not PD, SLOW = not RANGE and not PD, PD_B
 | IBPA1, IBPA2 | 20 uA | 5 uA | a diode NMOS in galia_pa, mirrored 14 times to the tail |
 | IBBUF | 20 uA | 20 uA | a diode NMOS in galia_buf |
 | IBVG | 10 uA | 10 uA | a diode NMOS in galia_vgen |
+
+These are the currents at code 8. Every one of them follows the trim code, and so do VGF and VGS.
+
+### Bias trim
+
+The beta multiplier's current is the PTAT voltage of its 1:8 pair over its rsil, so the trim changes the resistor. Six 112.5 um segments stay fixed, and 15 identical units of 31.2 um (446 Ohm each, 3.57 % of the resistance at code 8) follow them to VSS in series groups of 1, 2, 4 and 8. A 40 um NMOS switch of minimum length shorts each group when its TR line is high. Seven units equal the two segments that they replace, so code 8 keeps the untrimmed resistance, and the FAST threshold at tt moved from 9.758 uA to 9.745 uA with the trim in place (levels bench, extracted core). The whole string sits between VSS and about 60 mV, so the switches have the full gate drive, and at ss_cold their on-resistance is about 19 Ohm, 4 % of a unit.
+
+The current goes as the inverse of the resistance, so a step moves the FAST threshold by 2.8 % at the low codes and by 4.8 % at the high ones, and the span is -23 % (7.52 uA, code 0) to +35 % (13.11 uA, code 15) of its value at code 8 (levels bench at tt over every code, extracted core, commit ffaf53c). The bias starts at both end codes, and every bench of the locked rows runs there at ss_cold and ff_hot (`make trim-ends`, recorded in `doc/trim_ends.rst`).
+
+The trim bench (`bench/trim.spice`, with the search in `bench/trim_search.inc`) does what a production test does, in one deck that keeps its mismatch sample: at the corner's process it searches the code at 27 C and 1.2 V in FAST with 10.2 uA of DC photocurrent, 10 uA raised by half a step so that the code found is the nearest one, then measures the FAST and SLOW thresholds with that code at the corner's own temperature and supply. It prints the code, both thresholds, PA1's tail node at 0 uA and at the FAST threshold, and the lowest voltage on the bias resistor during the search, which shows that every operating point found the bias running. `bench/trim_prbs.spice` runs the same search and then FAST PRBS7 at 20 uA p-p with the code found.
+
+| Corner | Code found | FAST threshold | SLOW threshold | PA1 tail at the FAST threshold |
+|---|---|---|---|---|
+| tt | 9 | 10.108 uA | 2.021 uA | 147.6 mV |
+| ss_cold | 12 | 9.653 uA | 1.930 uA | 36.3 mV |
+| ss_hot | 12 | 9.642 uA | 1.927 uA | 92.3 mV |
+| ff_cold | 4 | 10.141 uA | 2.027 uA | 218.7 mV |
+| ff_hot | 4 | 9.536 uA | 1.908 uA | 308.1 mV |
+
+These come from `signoff sim signoff/galia.toml trim` at every corner at commit ffaf53c (extracted core); the results table holds the CI run's figures and the mismatch rows.
 
 The kit's MOS model computes as, ad, ps and pd from w and ng when the netlist leaves them at zero, as the xschem symbols do, so every schematic simulation carries junction capacitance. A 16 um NMOS gets about 3 fF of drain junction that way.
 
@@ -216,6 +250,8 @@ The limit is 2 uA at ff_hot. The table shares it out by block, from block benche
 | galia_bias | 0.071 uA | the core branch through MC2 and MN2, and the distribution diode |
 | PA1 and PA2 | 0.16 uA | the stacked tail mirrors |
 | galia_buf | 0.11 uA | the tail and the clamped mirror |
+| galia_ctrl, routed | 0.33 uA | the six sg13g2_buf_8 on the range outputs (0.22 uA); the trim path draws 0.06 uA (an operating point of the routed netlist, see Control logic) |
+| trim switches | none to speak of | open in power-down, with no voltage across the resistor string |
 
 A minimum-length NMOS leaks 2.3 nA to 3.7 nA per um at ff_hot with 1.32 V across it in this kit, and a 1 um long one about 23 nA per um, so the long devices are the leaky ones.
 
@@ -287,6 +323,10 @@ Benches are plain ngspice decks in `bench/`. Each instantiates the whole receive
 | levels | sweeps the DC input from 0 to 200 uA | TIA, replica and reference levels, PA1's tail node, crossing_ua |
 | powerdown | PD asserted, supply current from a transient | idd_ua |
 | bias_start | PD release, or a 10 us supply ramp with PD low | settle_ns, irep_ua |
+| trim | searches the trim code at 27 C and 1.2 V (`bench/trim_search.inc`), then sweeps the DC input in FAST and in SLOW with that code at the corner | trim_code, fast_ua, slow_ua, tail_0u_mv, tail_thr_mv, search_bias_mv |
+| trim_prbs | the same search, then the prbs bench's run with the code found | trim_code, and what prbs prints |
+
+Every bench drives TRIM through kit buffers from the parameter trim, 8 unless a row or `--at trim=N` sets another.
 
 The bit checker makes its own PRBS7 from the all-ones seed, finds the eye centre from DOUT's crossings and the latency from the pattern, and never inverts the polarity. wake_ns is the start of the first correct zero after the last wrong bit, so a receiver stuck at one during wake-up cannot pass on the pattern's opening ones. eye_height_mv is twice the smaller margin between the reference and the TIA output's inner eye edges, at the best sampling phase, so it shows threshold placement as well as opening. recovery_ui is the latest time, from the boundary that ends a one, at which the TIA output rises back through the reference, and onset_ui the same after a zero, both over the PRBS part. The loop step reports a loop that never reaches 0 dB as 180 degrees with its DC loop gain, and says so.
 
@@ -301,7 +341,7 @@ CPU time, user plus system, of one whole-receiver PRBS run on the extracted core
 
 The schematic core took about 31 s and 21 s. The sign-off run makes about 90 such runs, most of them for the three mismatch rows of 20 samples each. The whole of `.ci/run` on a fresh clone of commit 924268e, with the control flow, the model benches and four planted faults, took 1244 s of wall time on that machine; the galia.toml run alone took about 99 CPU-minutes on an earlier commit, so on 2 cores CI should take over an hour, beyond the plan's 120 minutes only if the model benches grew.
 
-The planted faults are `tests/faults/irep_on_tia_input.patch`, which wires the threshold current to the TIA input and must fail rx_typical, and `tests/faults/out_beside_gate.patch`, which draws the TIA's output line in the inverter rows on metal3 beside its GATE track instead of on metal5 above the row. It passes DRC and LVS, raises the IN-and-GATE-to-OUT coupling from 3.8 fF to 9.9 fF, and lowers tia_bw_fast at ss_cold from 360.1 MHz to 338.0 MHz (extracted, `signoff sim signoff/galia.toml tia_loop --corner ss_cold` at idc = 0, with the FAST rppd of 17.6 um), so the row fails. The third, `tests/faults/irep_fast_fingers.patch`, draws the FAST fingers of the threshold current mirror in galia_bias as 16 instead of 8 and must fail model_prbs (see Model on long patterns).
+The planted faults are `tests/faults/irep_on_tia_input.patch`, which wires the threshold current to the TIA input and must fail rx_typical, and `tests/faults/out_beside_gate.patch`, which draws the TIA's output line in the inverter rows on metal3 beside its GATE track instead of on metal5 above the row. It passes DRC and LVS, raises the IN-and-GATE-to-OUT coupling from 3.8 fF to 9.9 fF, and lowers tia_bw_fast at ss_cold from 360.1 MHz to 338.0 MHz (extracted, `signoff sim signoff/galia.toml tia_loop --corner ss_cold` at idc = 0, with the FAST rppd of 17.6 um), so the row fails. The third, `tests/faults/irep_fast_fingers.patch`, draws the FAST fingers of the threshold current mirror in galia_bias as 16 instead of 8 and must fail model_prbs (see Model on long patterns). The fourth, `tests/faults/trim_bit_order.patch`, reverses TRIM's bit order in the decode of `rtl/galia_ctrl.sv`, so the code is no longer monotonic in the bias current and the search settles on code 14 at both ss corners, where the FAST threshold falls to 7.90 uA and trim_fast fails (`signoff sim signoff/galia.toml trim` at every corner on a patched copy of commit 2a56f1d; tt 9.37 uA, ff_cold 9.80 uA and ff_hot 9.20 uA stay within the row).
 
 `doc/crossings.rst` records one run of the receiver, the TIA loop and the bias outside CI at crossings of the ranges that the corners do not pair (slow and cold at 1.32 V, fast and hot at 1.08 V, passives against transistors, and the kit's sf and fs corners).
 
@@ -310,7 +350,8 @@ The planted faults are `tests/faults/irep_on_tia_input.patch`, which wires the t
 These figures meet every row but fall short of the plan's aims. They are on `signoff/pending` under keys of the project's own, with the runs that gave them, and Design failures (Pending items and their attempts) records what was tried for each.
 
 - After a 200 uA one in FAST, the TIA output reaches the reference 0.59 UI into the next bit at ss_cold (extracted, recovery_ui of the prbs bench), against an aim of 0.35 UI. At 20 uA the same figure is already 0.48 UI there. fast_200u has no error at ss_cold or ff_hot, but DOUT's eye is only about 0.54 UI wide at ss_cold, the thinnest margin left.
-- PA1's tail node sits at 29 mV to 65 mV at ss_cold in FAST (41 mV at the threshold, extracted), against the plan's 0.1 V, so the tail device leaves saturation when both inputs are low. PA1 plus PA2 gain 12.2 at ss_hot in the post-amplifier's own bench (schematic), against the plan's 12.
+- PA1's tail node sits at 29 mV to 65 mV at ss_cold in FAST (41 mV at the threshold, extracted), against the plan's 0.1 V, so the tail device leaves saturation when both inputs are low. With the code that the trim finds at ss_cold (12) it falls to 36 mV at the threshold, and trim_prbs still has no error there. A wider pair would raise it but costs tia_bw_fast more than the drawn core's wiring leaves.
+- The FAST bandwidth at ss_cold follows the trim code through VGF: 370.4 MHz at code 0, 360.1 MHz at code 8 and 350.3 MHz at code 15 (tia_loop, idc 0, `make trim-ends`). A slow part trims to code 12, where the FAST bandwidth at ss_cold is 354.7 MHz at idc 0 and rises with the DC input (`signoff sim signoff/galia.toml tia_loop --corner ss_cold --at fast=1 --at trim=12`, idc 0 to 20 uA, commit 2a56f1d, extracted core). The redrawn core is where this margin must come back. PA1 plus PA2 gain 12.2 at ss_hot in the post-amplifier's own bench (schematic), against the plan's 12.
 - The extracted wiring misses the plan's budgets (table above): OUT carries 33 fF against 15 fF and the coupling from IN and GATE to OUT is 3.8 fF against 1 fF. The bandwidth rows are met with it.
 - The TIA inverter's current is set by nothing but its own trip point, so it spreads by about ten times from ss_cold to ff_hot.
 

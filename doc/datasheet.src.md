@@ -1,6 +1,6 @@
 # GALIA datasheet
 
-GALIA is a two-rate optical receiver front end for IHP SG13G2. It reads an on-chip photodiode and gives you NRZ bits for a digital core. In FAST it receives 500 Mb/s from 20 uA p-p of photocurrent upwards, and in SLOW it receives 100 Mb/s from 4 uA p-p upwards with higher sensitivity. The slicing threshold comes from a replica of the transimpedance amplifier (TIA), fed half the range's minimum swing, so it sits mid-eye and follows process, supply and temperature with no trim. Nothing is AC coupled, and DOUT carries correct bits within 300 ns of power-down release.
+GALIA is a two-rate optical receiver front end for IHP SG13G2. It reads an on-chip photodiode and gives you NRZ bits for a digital core. In FAST it receives 500 Mb/s from 20 uA p-p of photocurrent upwards, and in SLOW it receives 100 Mb/s from 4 uA p-p upwards with higher sensitivity. The slicing threshold comes from a replica of the transimpedance amplifier (TIA), fed half the range's minimum swing, so it sits mid-eye and follows process, supply and temperature. A four-bit trim of the bias current, set once at test, takes out most of what remains of the corner spread. Nothing is AC coupled, and DOUT carries correct bits within 300 ns of power-down release.
 
 The signal path is an inverter TIA with active feedback, a two-stage resistively loaded differential post-amplifier (PA1 and PA2), and a CMOS output buffer. A beta-multiplier bias with start-up feeds every block and the replica's threshold current (10 uA FAST, 2 uA SLOW).
 
@@ -12,9 +12,10 @@ The signal path is an inverter TIA with active feedback, a two-stage resistively
 | DOUT | output | NRZ data, high for light, low while PD is asserted |
 | RANGE | input | 1 selects FAST (500 Mb/s), 0 selects SLOW (100 Mb/s) |
 | PD | input | 1 powers the receiver down |
+| TRIM[3:0] | input | bias trim code, binary, 8 nominal, static while the receiver runs |
 | VDD, VSS | supply | 1.08 V to 1.32 V |
 
-Connect the photodiode's cathode to a positive supply and its anode to IN. DOUT is meant to drive a standard cell input (the benches load it with an sg13g2_buf_1 and 20 fF). RANGE and PD are CMOS levels from standard cells.
+Connect the photodiode's cathode to a positive supply and its anode to IN. DOUT is meant to drive a standard cell input (the benches load it with an sg13g2_buf_1 and 20 fF). RANGE, PD and TRIM are CMOS levels from standard cells.
 
 ## Operating conditions
 
@@ -36,6 +37,12 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C)
 Hold PD high until the supply is up, then release it. The wake-up budget gives the bias 150 ns to settle, the replica filter the next 100 ns and the signal path 50 ns, so bits on DOUT are correct from 300 ns after release at the latest. A change of RANGE with the receiver on is shown only on the receiver model (the control bench, correct bits 300 ns after the change); no transistor bench shows it yet, so assert PD while you change the range. DOUT is held low whenever PD is high, and the receiver then draws at most 2 uA.
 
 Choose SLOW if your signal can be as small as 4 uA p-p and 100 Mb/s is fast enough, and FAST otherwise.
+
+### Trimming the threshold
+
+Every bias current, and with it the replica's threshold current, follows TRIM. Code 8 is the nominal one, and every row of the specification is met with it untrimmed. A step is 3.57 % of the bias resistance at code 8. Because the current goes as the inverse of the resistance, the FAST threshold moves by 2.8 % a step at the low codes and by 4.8 % at the high ones, and spans -23 % (code 0) to +35 % (code 15) of its value at code 8 (levels bench at tt over every code, extracted core, commit ffaf53c). In power-down TRIM has no effect, so it may be unknown then.
+
+To trim a part at test, hold it at 27 C and 1.2 V in FAST with PD low and a DC photocurrent of 10.2 uA into IN, which is 10 uA raised by half a step. Then search the code from the most significant bit down: set the bit under test, keep it if DOUT reads high, and clear it otherwise. After four steps the code is the one whose FAST threshold lies nearest 10 uA. Store it in your digital core and drive TRIM with it whenever the receiver is on. The same code serves SLOW. The trim bench does exactly this at the corner's process and each mismatch sample, then measures the thresholds at the corner's own temperature and supply (rows trim_fast, trim_slow and their mismatch rows, and trim_prbs).
 
 ## Results
 
