@@ -19,30 +19,40 @@ cload dout 0 20f
 
 .include bench/trim_search.inc
 
+* The threshold is where DOUT changes state, so PA1's and PA2's offsets count
+* as they do in the search. Where the TIA output crosses the reference, as
+* the levels bench measures it, is printed beside it.
 .control
 * FAST threshold at the corner's temperature and supply
-dc vsignal 0 20 0.05
+dc vsignal 0 20 0.02
+let half = $corner_vdd / 2
+meas dc fast_switch when v(dout)=half
 let crossing = v(xrx.xopen.xcore.out) - v(xrx.xopen.xcore.ref)
 meas dc fast_crossing when crossing=0
 let tail = v(xrx.xopen.xcore.pa1_tail)
 let tail_0u = tail[0] * 1000
-let tail_thr = tail[200] * 1000
+let tail_thr = tail[500] * 1000
 
 * keep the figures, since the next sweep starts a new plot
-set fast_ua = "$&fast_crossing"
+set fast_ua = "$&fast_switch"
+set fast_out_ua = "$&fast_crossing"
 set tail_0u_mv = "$&tail_0u"
 set tail_thr_mv = "$&tail_thr"
 
 * SLOW threshold with the same code
 alterparam fast = 0
 reset
-dc vsignal 0 4 0.01
+dc vsignal 0 4 0.004
+let half = $corner_vdd / 2
+meas dc slow_switch when v(dout)=half
 let crossing = v(xrx.xopen.xcore.out) - v(xrx.xopen.xcore.ref)
 meas dc slow_crossing when crossing=0
 
 * report
 echo "fast_ua = $fast_ua"
-echo "slow_ua = $&slow_crossing"
+echo "fast_out_ua = $fast_out_ua"
+echo "slow_ua = $&slow_switch"
+echo "slow_out_ua = $&slow_crossing"
 echo "tail_0u_mv = $tail_0u_mv"
 echo "tail_thr_mv = $tail_thr_mv"
 .endc
