@@ -344,6 +344,16 @@ Figures lost between analyses
    The benches now keep a figure in a shell variable before the next
    analysis, and set vectors after the analysis that they measure.
 
+Trimmed threshold measured before the post-amplifier
+   The trim bench first measured the trimmed threshold where the TIA output
+   crosses the reference, as the levels bench does, while the search decides
+   on DOUT. Over 20 mismatch samples at tt the figure spread from 9.22 uA to
+   10.38 uA, about the size of PA1's offset, although a search run on each
+   sample's own mismatch should land within half a step of 10 uA. The bench
+   now measures the input current at which DOUT changes state, which is the
+   threshold that the data sees, and the same samples give 9.85 uA to
+   10.19 uA. The TIA crossing is still printed (fast_out_ua, slow_out_ua).
+
 A trim fault that the search would hide
    The first candidate for the planted trim fault, the most significant
    group drawn with four units in place of eight, was worked through by hand

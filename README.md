@@ -168,17 +168,17 @@ The beta multiplier's current is the PTAT voltage of its 1:8 pair over its rsil,
 
 The current goes as the inverse of the resistance, so a step moves the FAST threshold by 2.8 % at the low codes and by 4.8 % at the high ones, and the span is -23 % (7.52 uA, code 0) to +35 % (13.11 uA, code 15) of its value at code 8 (levels bench at tt over every code, extracted core, commit ffaf53c). The bias starts at both end codes, and every bench of the locked rows runs there at ss_cold and ff_hot (`make trim-ends`, recorded in `doc/trim_ends.rst`).
 
-The trim bench (`bench/trim.spice`, with the search in `bench/trim_search.inc`) does what a production test does, in one deck that keeps its mismatch sample: at the corner's process it searches the code at 27 C and 1.2 V in FAST with 10.2 uA of DC photocurrent, 10 uA raised by half a step so that the code found is the nearest one, then measures the FAST and SLOW thresholds with that code at the corner's own temperature and supply. It prints the code, both thresholds, PA1's tail node at 0 uA and at the FAST threshold, and the lowest voltage on the bias resistor during the search, which shows that every operating point found the bias running. `bench/trim_prbs.spice` runs the same search and then FAST PRBS7 at 20 uA p-p with the code found.
+The trim bench (`bench/trim.spice`, with the search in `bench/trim_search.inc`) does what a production test does, in one deck that keeps its mismatch sample: at the corner's process it searches the code at 27 C and 1.2 V in FAST with 10.2 uA of DC photocurrent, 10 uA raised by half a step so that the code found is the nearest one, then measures the FAST and SLOW thresholds with that code at the corner's own temperature and supply, where DOUT changes state. It prints the code, both thresholds, PA1's tail node at 0 uA and at the FAST threshold, and the lowest voltage on the bias resistor during the search, which shows that every operating point found the bias running. `bench/trim_prbs.spice` runs the same search and then FAST PRBS7 at 20 uA p-p with the code found.
 
 | Corner | Code found | FAST threshold | SLOW threshold | PA1 tail at the FAST threshold |
 |---|---|---|---|---|
-| tt | 9 | 10.108 uA | 2.021 uA | 147.6 mV |
-| ss_cold | 12 | 9.653 uA | 1.930 uA | 36.3 mV |
-| ss_hot | 12 | 9.642 uA | 1.927 uA | 92.3 mV |
-| ff_cold | 4 | 10.141 uA | 2.027 uA | 218.7 mV |
-| ff_hot | 4 | 9.536 uA | 1.908 uA | 308.1 mV |
+| tt | 9 | 10.17 uA | 2.026 uA | 147.6 mV |
+| ss_cold | 12 | 9.63 uA | 1.930 uA | 36.3 mV |
+| ss_hot | 12 | 9.67 uA | 1.930 uA | 92.3 mV |
+| ff_cold | 4 | 10.23 uA | 2.035 uA | 218.7 mV |
+| ff_hot | 4 | 9.81 uA | 1.938 uA | 308.1 mV |
 
-These come from `signoff sim signoff/galia.toml trim` at every corner at commit ffaf53c (extracted core); the results table holds the CI run's figures and the mismatch rows.
+The thresholds are the DC input currents at which DOUT changes state, in steps of 0.02 uA (FAST) and 0.004 uA (SLOW), so the offsets of PA1, PA2 and the buffer count as they do in the search. These come from `signoff sim signoff/galia.toml trim` at every corner at commit 0579878 (extracted core). Over 20 mismatch samples at tt the search finds codes 7 to 10 and the trimmed FAST threshold lies between 9.85 uA and 10.19 uA, while the TIA output crosses the reference anywhere from 9.22 uA to 10.38 uA (fast_out_ua); the difference is mostly PA1's offset. the results table holds the CI run's figures and the mismatch rows.
 
 The kit's MOS model computes as, ad, ps and pd from w and ng when the netlist leaves them at zero, as the xschem symbols do, so every schematic simulation carries junction capacitance. A 16 um NMOS gets about 3 fF of drain junction that way.
 
@@ -323,7 +323,7 @@ Benches are plain ngspice decks in `bench/`. Each instantiates the whole receive
 | levels | sweeps the DC input from 0 to 200 uA | TIA, replica and reference levels, PA1's tail node, crossing_ua |
 | powerdown | PD asserted, supply current from a transient | idd_ua |
 | bias_start | PD release, or a 10 us supply ramp with PD low | settle_ns, irep_ua |
-| trim | searches the trim code at 27 C and 1.2 V (`bench/trim_search.inc`), then sweeps the DC input in FAST and in SLOW with that code at the corner | trim_code, fast_ua, slow_ua, tail_0u_mv, tail_thr_mv, search_bias_mv |
+| trim | searches the trim code at 27 C and 1.2 V (`bench/trim_search.inc`), then sweeps the DC input in FAST and in SLOW with that code at the corner | trim_code, fast_ua and slow_ua (where DOUT switches), fast_out_ua and slow_out_ua (where the TIA output crosses the reference), tail_0u_mv, tail_thr_mv, search_bias_mv |
 | trim_prbs | the same search, then the prbs bench's run with the code found | trim_code, and what prbs prints |
 
 Every bench drives TRIM through kit buffers from the parameter trim, 8 unless a row or `--at trim=N` sets another.
