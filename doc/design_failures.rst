@@ -364,8 +364,8 @@ A trim fault that the search would hide
    would move. The fault planted instead reverses TRIM's bit order in the decode,
    which makes the code no longer monotonic in the current. The search then
    settles on code 14 at the slow corners and the FAST threshold falls to
-   7.9 uA, so trim_fast fails (`signoff sim signoff/galia.toml trim` at
-   every corner on a patched copy of commit 2a56f1d).
+   7.89 uA, so trim_fast fails (`signoff sim signoff/galia.toml trim` at
+   every corner on a patched copy of commit 0579878).
 
 Mismatch samples in make sim
    make sim moved onto `signoff sim`, which ran the 20 mismatch samples of

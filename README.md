@@ -341,7 +341,7 @@ CPU time, user plus system, of one whole-receiver PRBS run on the extracted core
 
 The schematic core took about 31 s and 21 s. The sign-off run makes about 90 such runs, most of them for the three mismatch rows of 20 samples each. The whole of `.ci/run` on a fresh clone of commit 924268e, with the control flow, the model benches and four planted faults, took 1244 s of wall time on that machine; the galia.toml run alone took about 99 CPU-minutes on an earlier commit, so on 2 cores CI should take over an hour, beyond the plan's 120 minutes only if the model benches grew.
 
-The planted faults are `tests/faults/irep_on_tia_input.patch`, which wires the threshold current to the TIA input and must fail rx_typical, and `tests/faults/out_beside_gate.patch`, which draws the TIA's output line in the inverter rows on metal3 beside its GATE track instead of on metal5 above the row. It passes DRC and LVS, raises the IN-and-GATE-to-OUT coupling from 3.8 fF to 9.9 fF, and lowers tia_bw_fast at ss_cold from 360.1 MHz to 338.0 MHz (extracted, `signoff sim signoff/galia.toml tia_loop --corner ss_cold` at idc = 0, with the FAST rppd of 17.6 um), so the row fails. The third, `tests/faults/irep_fast_fingers.patch`, draws the FAST fingers of the threshold current mirror in galia_bias as 16 instead of 8 and must fail model_prbs (see Model on long patterns). The fourth, `tests/faults/trim_bit_order.patch`, reverses TRIM's bit order in the decode of `rtl/galia_ctrl.sv`, so the code is no longer monotonic in the bias current and the search settles on code 14 at both ss corners, where the FAST threshold falls to 7.90 uA and trim_fast fails (`signoff sim signoff/galia.toml trim` at every corner on a patched copy of commit 2a56f1d; tt 9.37 uA, ff_cold 9.80 uA and ff_hot 9.20 uA stay within the row).
+The planted faults are `tests/faults/irep_on_tia_input.patch`, which wires the threshold current to the TIA input and must fail rx_typical, and `tests/faults/out_beside_gate.patch`, which draws the TIA's output line in the inverter rows on metal3 beside its GATE track instead of on metal5 above the row. It passes DRC and LVS, raises the IN-and-GATE-to-OUT coupling from 3.8 fF to 9.9 fF, and lowers tia_bw_fast at ss_cold from 360.1 MHz to 338.0 MHz (extracted, `signoff sim signoff/galia.toml tia_loop --corner ss_cold` at idc = 0, with the FAST rppd of 17.6 um), so the row fails. The third, `tests/faults/irep_fast_fingers.patch`, draws the FAST fingers of the threshold current mirror in galia_bias as 16 instead of 8 and must fail model_prbs (see Model on long patterns). The fourth, `tests/faults/trim_bit_order.patch`, reverses TRIM's bit order in the decode of `rtl/galia_ctrl.sv`, so the code is no longer monotonic in the bias current and the search settles on code 14 at both ss corners, where the FAST threshold falls to 7.89 uA and trim_fast fails (`signoff sim signoff/galia.toml trim` at every corner on a patched copy of commit 0579878; tt 9.45 uA, ff_cold 9.90 uA and ff_hot 9.49 uA stay within the row).
 
 `doc/crossings.rst` records one run of the receiver, the TIA loop and the bias outside CI at crossings of the ranges that the corners do not pair (slow and cold at 1.32 V, fast and hot at 1.08 V, passives against transistors, and the kit's sf and fs corners).
 
