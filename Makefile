@@ -30,7 +30,8 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 # the control logic: its RTL through the stock ORFS flow, and the routed netlist
 export FLOW_HOME ?= /opt/orfs/flow
 FLOW_FINAL := build/flow/results/ihp-sg13g2/galia_ctrl/base/6_final.v
-FLOW_SOURCES := rtl/galia_ctrl.sv $(wildcard flow/*)
+# the flow's own files, not the scripts in flow/tools that read its results
+FLOW_SOURCES := rtl/galia_ctrl.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl)
 
 .PHONY: all netlists ctrl stimulus sim noise test layout extract layout-plot model model-fit model-check datasheet datasheet-operating datasheet-plots signoff-schematic trim-ends clean
 
@@ -49,15 +50,15 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 ctrl:
 	rm -rf build/flow
 	tclsh flow/run.tcl build/flow
-	tclsh tools/ctrl_spice.tcl $(FLOW_FINAL) build/ctrl/galia_ctrl.spice
+	tclsh flow/tools/ctrl_spice.tcl $(FLOW_FINAL) build/ctrl/galia_ctrl.spice
 
 $(FLOW_FINAL): $(FLOW_SOURCES)
 	rm -rf build/flow
 	tclsh flow/run.tcl build/flow
 
 # the routed control logic as SPICE of the kit's cells, which galia_rx instances
-build/ctrl/galia_ctrl.spice: $(FLOW_FINAL) tools/ctrl_spice.tcl
-	tclsh tools/ctrl_spice.tcl $< $@
+build/ctrl/galia_ctrl.spice: $(FLOW_FINAL) flow/tools/ctrl_spice.tcl
+	tclsh flow/tools/ctrl_spice.tcl $< $@
 
 # the core's own netlist with its leaf cells, for the layout match
 build/xschem/galia_core.spice: spice/galia_core.spice build/xschem/galia_tia.spice build/xschem/galia_rcf.spice build/xschem/galia_pa.spice
@@ -77,12 +78,12 @@ build/layout/galia_core.gds: layout/galia_core.tcl
 extract: layout netlists
 	signoff extract -D core_netlist= --to build/magic signoff/galia_core.toml galia_core
 	@mkdir -p build/extracted
-	tclsh tools/overlap.tcl build/magic/galia_core.spice build/extracted/galia_core_unmerged.spice
-	tclsh tools/merge.tcl build/extracted/galia_core_unmerged.spice $(EXTRACTED)
+	tclsh layout/tools/overlap.tcl build/magic/galia_core.spice build/extracted/galia_core_unmerged.spice
+	tclsh layout/tools/merge.tcl build/extracted/galia_core_unmerged.spice $(EXTRACTED)
 
 # regenerate the committed layout picture
 layout-plot: layout
-	$$PYTHON_EXE tools/layout_plot.py build/layout/galia_core.gds doc/galia_core_layout.png
+	$$PYTHON_EXE doc/tools/layout_plot.py build/layout/galia_core.gds doc/galia_core_layout.png
 
 # regenerate the committed PRBS7 stimulus
 stimulus:
@@ -107,7 +108,7 @@ test: model
 # DATASHEET_OPTIONS passes more options to the generator
 datasheet: build/datasheet/operating/figures.csv
 	@test -f build/magic/galia_core.spice || { echo "make datasheet: no build/magic/galia_core.spice, run make extract first"; exit 1; }
-	tclsh tools/datasheet.tcl $(if $(DATASHEET_RUN),-extracted-run "$(DATASHEET_RUN)") $(if $(SCHEMATIC_RUN),-schematic-run "$(SCHEMATIC_RUN)") $(DATASHEET_OPTIONS)
+	tclsh doc/tools/datasheet.tcl $(if $(DATASHEET_RUN),-extracted-run "$(DATASHEET_RUN)") $(if $(SCHEMATIC_RUN),-schematic-run "$(SCHEMATIC_RUN)") $(DATASHEET_OPTIONS)
 
 # every spec row on the schematic core, for the schematic column of the
 # results; the tree must hold no uncommitted change, and the commit goes
@@ -122,13 +123,13 @@ signoff-schematic: netlists model
 # TIA operating points of the hand noise model, schematic core at every corner
 datasheet-operating: build/datasheet/operating/figures.csv
 
-build/datasheet/operating/figures.csv: bench/tia_op.spice bench/inputs.inc tools/operating.tcl $(NETLISTS) spice/galia_rx.spice spice/galia_core.spice spice/photodiode.spice
-	tclsh tools/operating.tcl
+build/datasheet/operating/figures.csv: bench/tia_op.spice bench/inputs.inc doc/tools/operating.tcl $(NETLISTS) spice/galia_rx.spice spice/galia_core.spice spice/photodiode.spice
+	tclsh doc/tools/operating.tcl
 
 # the datasheet's plots, from their own runs at tt on the extracted core
 datasheet-plots: netlists
 	@test -f $(EXTRACTED) || { echo "make datasheet-plots: run make layout extract first"; exit 1; }
-	tclsh tools/datasheet_plots.tcl
+	tclsh doc/tools/datasheet_plots.tcl
 
 # compile the receiver model for ngspice
 model: build/model/galia_rx.osdi
@@ -148,7 +149,7 @@ model-fit: model extract
 # smallest error-free current, recorded in doc/model_check.rst
 MODEL_JOBS ?= 3
 model-check: model extract
-	tclsh tools/model_check.tcl -j $(MODEL_JOBS)
+	tclsh model/tools/model_check.tcl -j $(MODEL_JOBS)
 
 # every bench of the locked rows at the trim's end codes, at ss_cold and
 # ff_hot, one run each, under build/trim-ends (recorded in doc/trim_ends.rst)

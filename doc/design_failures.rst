@@ -419,7 +419,7 @@ PA1 tail headroom (pa1_tail_headroom)
    is 65 mV at 0 uA, 41 mV at the threshold and 29 mV at 200 uA.
 
 Wiring budgets (wiring_budgets)
-   By net pair (tools/wiring.tcl on Magic's extraction), OUT's 33.2 fF is
+   By net pair (layout/tools/wiring.tcl on Magic's extraction), OUT's 33.2 fF is
    7.1 fF to VSS, 5.6 fF to VDD, 5.2 fF to the replica output, 2.5 fF to
    REF, 2.0 fF to IN, 1.9 fF to the inverter's foot, 1.9 fF to the FAST
    rppd's switch end and 1.8 fF to GATE. The metal5 buses between the blocks
@@ -434,7 +434,7 @@ Wiring budgets (wiring_budgets)
       bandwidth and 200 uA recovery on the extracted core). Adopted, OUT
       33.2 fF.
    3. The bus order, with the replica output 0.6 um further from OUT and
-      REF 0.3 um higher (make layout extract, then tools/wiring.tcl): OUT
+      REF 0.3 um higher (make layout extract, then layout/tools/wiring.tcl): OUT
       fell from 33.21 fF to 33.06 fF, but the replica output rose from
       28.98 fF to 33.41 fF and its coupling from RIN and RGATE from 5.19 fF
       to 10.57 fF, since it then ran beside the RIN bus. Dropped. Meeting

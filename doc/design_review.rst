@@ -141,7 +141,7 @@ limits it includes.
        pre_layout=0 drops about 10 fF of C_F with nothing in its place, no
        extraction gives the feedback PMOS wells on IN and RIN, and no budget
        bounded the coupling from IN and GATE to OUT.
-     - The extracted devices keep pre_layout=1 (``tools/overlap.tcl`` in
+     - The extracted devices keep pre_layout=1 (``layout/tools/overlap.tcl`` in
        ``make extract``). Estimated n-well loads on IN and RIN sit at the
        level above the core, for the schematic and the extracted core alike.
        The budget loads were tried on the schematic before drawing, and the
@@ -167,8 +167,8 @@ limits it includes.
        at table gives every combination of its values, the FAST and SLOW
        points are two rows on the one bench.
      - model_prbs and model_prbs_slow (the model_prbs bench,
-       ``tools/model_prbs.tcl``), tests/model_prbs.test.tcl for its checker,
-       and the fault ``tests/faults/irep_fast_fingers.patch`` aimed at
+       ``model/tools/model_prbs.tcl``), tests/model_prbs.test.tcl for its
+       checker, and the fault ``tests/faults/irep_fast_fingers.patch`` aimed at
        model_prbs. On a patched copy model_prbs reads 64 errors at ff_cold
        and 2 at ff_hot while model_bw stays between -2.9 % and 3.6 % at every
        corner (extracted core, model figures, ``signoff sim`` of model_fit and
@@ -191,8 +191,9 @@ limits it includes.
        enable input, so a bench in Icarus would check only a truth table.
      - The control bench runs in ngspice with the logic in Icarus through
        d_cosim around a model with FAST and enable inputs.
-     - ctrl_bench (ctrl_sim.failures, the d_cosim step of tools/ctrl_sim.tcl)
-       and the planted logic fault, which fails it on DOUT
+     - ctrl_bench (ctrl_sim.failures, the d_cosim step of
+       flow/tools/ctrl_sim.tcl) and the planted logic fault, which fails it
+       on DOUT
 
 Changes to the architecture
 ---------------------------

@@ -1,6 +1,6 @@
 # Control bench plan tests
 
-source [file join $root tools ctrl_bench.tcl]
+source [file join $root flow tools ctrl_bench.tcl]
 
 # Every PD and RANGE transition, with the other input at each level
 set seen {}

@@ -1,6 +1,6 @@
 # Routed netlist converter tests
 
-source [file join $root tools ctrl_spice.tcl]
+source [file join $root flow tools ctrl_spice.tcl]
 
 # Write text into the scratch folder and return its path
 proc scratch_file {name text} {

@@ -1,6 +1,6 @@
 # Hand noise model tests
 
-source [file join $root tools handnoise.tcl]
+source [file join $root doc tools handnoise.tcl]
 
 # Check each term on round inputs worked out by hand: at 300 K, 4kT is
 # 1.65678e-20 J, so 1 kOhm and B = 1/0.56 GHz give 4kT/R I2 B = 1.65678e-14 A^2

@@ -1,6 +1,6 @@
 # Parallel copy merge tests
 
-source [file join $root tools merge.tcl]
+source [file join $root layout tools merge.tcl]
 
 # Read a written netlist's lines
 proc merge_lines {path} {

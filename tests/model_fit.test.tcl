@@ -1,6 +1,6 @@
 # Model fit tests
 
-source [file join $root tools model_fit.tcl]
+source [file join $root model tools model_fit.tcl]
 set folder [file join $scratch model_fit]
 file mkdir $folder
 
@@ -53,7 +53,7 @@ fails "garbled response fails" {
 fails "one pole refuses a second-order section" {fit::one_pole $frequencies $section 1e9 0.01} "*does not fit one pole*"
 fails "garbled DC transfer fails" {fit::limit {0 1 2} {0 x 2} 1.0} "*no number*"
 fails "falling frequencies fail" {fit::second_order {1e6 1e5 1e7} {{1 0} {1 0} {1 0}} 1e9} "*does not rise*"
-set code [catch {exec env -u SIGNOFF_HEADER tclsh [file join $root tools model_fit.tcl] 2>@1} message]
+set code [catch {exec env -u SIGNOFF_HEADER tclsh [file join $root model tools model_fit.tcl] 2>@1} message]
 result "fit exits non-zero outside signoff without options" [expr {$code == 1 && [string match "*no value for*" $message]}] "($message)"
 
 # Run the compiled model with round parameters

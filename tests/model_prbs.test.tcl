@@ -1,6 +1,6 @@
 # Model PRBS checker tests
 
-source [file join $root tools model_prbs.tcl]
+source [file join $root model tools model_prbs.tcl]
 
 # Build a record of 20 samples per UI, delayed by a number of samples
 proc record {bits delay level} {
@@ -48,6 +48,6 @@ result "inverted output counts errors" [expr {[dict get $found errors] > 50}] "(
 fails "short record fails" {modelprbs::count [lrange $samples 0 1000] $bits 20 20 127 6} "*record ends*"
 
 # The command refuses a pattern it does not know
-set code [catch {exec env MODEL_PRBS_PATTERN=9 tclsh [file join $root tools model_prbs.tcl] -header x -netlist x \
+set code [catch {exec env MODEL_PRBS_PATTERN=9 tclsh [file join $root model tools model_prbs.tcl] -header x -netlist x \
     -dir [file join $scratch model_prbs] -corner tt -vdd 1.2 -range fast -ipp 20e-6 2>@1} message]
 result "unknown pattern exits non-zero" [expr {$code == 1 && [string match "*PRBS9*" $message]}] "($message)"

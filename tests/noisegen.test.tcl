@@ -1,6 +1,6 @@
 # Noise current generator tests
 
-source [file join $root tools noisegen.tcl]
+source [file join $root model tools noisegen.tcl]
 
 # Fit a white density of 10 pA per root hertz
 set fit [noisegen::spectrum [file join $cases noise_white.spectrum] 1e6 1e9]
@@ -34,7 +34,7 @@ result "another seed differs" [expr {[noisegen::samples 1e-22 1e-40 1e-10 50 3] 
 # Refuse damaged or short input
 fails "garbled spectrum fails" {noisegen::spectrum [file join $cases noise_garbled.spectrum] 1e6 1e9} "*no number*"
 fails "band with too few points fails" {noisegen::spectrum [file join $cases noise_white.spectrum] 1.01e6 1.02e6} "*spectrum points*"
-set code [catch {exec tclsh [file join $root tools noisegen.tcl] -raw [file join $cases noise_garbled.spectrum] -high 1e9 -step 1e-10 -stop 1e-8 -out [file join $scratch garbled.noise] 2>@1} message]
+set code [catch {exec tclsh [file join $root model tools noisegen.tcl] -raw [file join $cases noise_garbled.spectrum] -high 1e9 -step 1e-10 -stop 1e-8 -out [file join $scratch garbled.noise] 2>@1} message]
 result "generator exits non-zero on a garbled file" [expr {$code == 1}] "($message)"
 
 # PRBS15 for the model's long patterns: a full period, balanced, and periodic

@@ -1,6 +1,6 @@
 # Gate overlap step tests
 
-source [file join $root tools overlap.tcl]
+source [file join $root layout tools overlap.tcl]
 
 # Set every MOS back on pre_layout=1 and leave the rest alone
 set target [file join $scratch overlap_core.spice]

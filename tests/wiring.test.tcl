@@ -1,6 +1,6 @@
 # Wiring capacitance tests
 
-source [file join $root tools wiring.tcl]
+source [file join $root layout tools wiring.tcl]
 
 # Sum each net's capacitors, with mixed units and both orders of a pair
 set pairs [wiring::load [file join $cases wiring_core.spice]]

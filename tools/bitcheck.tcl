@@ -1,9 +1,9 @@
 #!/usr/bin/env tclsh
 # PRBS7 bit checker
 
-set here [file dirname [file normalize [info script]]]
-source [file join $here raw.tcl]
-source [file join $here prbs7.tcl]
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools raw.tcl]
+source [file join $root tools prbs7.tcl]
 
 namespace eval bitcheck {
     variable longestLag 8

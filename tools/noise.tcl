@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # Input-referred noise integrator
 
-set here [file dirname [file normalize [info script]]]
-source [file join $here raw.tcl]
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools raw.tcl]
 
 namespace eval noise {}
 

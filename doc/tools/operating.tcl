@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # TIA operating points for the hand noise model
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root tools limits.tcl]
 source [file join $root tools provenance.tcl]
 
@@ -55,6 +55,6 @@ set channel [open [file join $folder figures.csv] w]
 puts $channel [join $lines \n]
 close $channel
 set channel [open [file join $folder run_name] w]
-puts $channel "tools/operating.tcl at commit [provenance::describe $state]"
+puts $channel "doc/tools/operating.tcl at commit [provenance::describe $state]"
 close $channel
 puts "operating: [expr {[llength $lines] - 1}] operating points in [file join $folder figures.csv]"

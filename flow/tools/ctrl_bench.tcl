@@ -1,10 +1,10 @@
 #!/usr/bin/env tclsh
 # Control logic bench around the receiver model
 
-set here [file dirname [file normalize [info script]]]
-source [file join $here raw.tcl]
-source [file join $here prbs7.tcl]
-source [file join $here bitcheck.tcl]
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root tools raw.tcl]
+source [file join $root tools prbs7.tcl]
+source [file join $root tools bitcheck.tcl]
 
 namespace eval ctrl_bench {
     variable settle 300.0
@@ -164,7 +164,7 @@ proc ctrl_bench::stimulus {path vdd} {
     lappend current [format %gn $stop] $level
 
     set channel [open $path w]
-    puts $channel "* Control bench stimulus, written by tools/ctrl_bench.tcl"
+    puts $channel "* Control bench stimulus, written by flow/tools/ctrl_bench.tcl"
     puts $channel ".tran 0.05n [format %g $stop]n"
     dict for {name source} $sources {
         lassign $source node points

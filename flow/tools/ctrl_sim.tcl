@@ -1,9 +1,9 @@
 #!/usr/bin/env tclsh
 # Control logic benches
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root tools ctrl_spice.tcl]
-source [file join $root tools ctrl_bench.tcl]
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root flow tools ctrl_spice.tcl]
+source [file join $root flow tools ctrl_bench.tcl]
 set work [file normalize [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "$root/build/ctrl/sim"}]]
 set netlist [expr {[info exists env(SIGNOFF_NETLIST)] ? $env(SIGNOFF_NETLIST) : "$root/build/ctrl/galia_ctrl.spice"}]
 set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
@@ -79,7 +79,7 @@ proc around_model {} {
 
     # fit the model from the block benches
     set parameters [file join $folder model_params.spice]
-    if {[catch {exec tclsh [file join $root tools model_fit.tcl] -header $header -netlist $netlist \
+    if {[catch {exec tclsh [file join $root model tools model_fit.tcl] -header $header -netlist $netlist \
             -dir [file join $folder fit] -corner $corner -vdd $vdd -range fast -out $parameters -compare 0 2>@1} output]} {
         fail "model fit: $output"
     }

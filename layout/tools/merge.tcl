@@ -230,7 +230,7 @@ proc merge::parallel {source target {rails {VDD VSS}}} {
             if {[string match -nocase .subckt* [string trim $value]]} {
                 set header [lindex $output end]
                 set output [lreplace $output end end \
-                    "* parallel MOS copies merged and rail-tied dummies dropped (tools/merge.tcl)" $header]
+                    "* parallel MOS copies merged and rail-tied dummies dropped (layout/tools/merge.tcl)" $header]
             }
             continue
         }

@@ -187,7 +187,7 @@ proc ctrl_spice::to_spice {text {source ""}} {
         if {![dict exists $used $port]} { error "port $port connects to no cell" }
     }
     set head [list "* $module, routed by the stock ORFS flow (flow/)" \
-        "* written by tools/ctrl_spice.tcl[expr {$source eq "" ? "" : " from $source"}]: $count cells" \
+        "* written by flow/tools/ctrl_spice.tcl[expr {$source eq "" ? "" : " from $source"}]: $count cells" \
         ".subckt $module $ports $supplies"]
     return [join [concat $head $lines [list ".ends $module"]] \n]\n
 }
@@ -308,7 +308,7 @@ proc ctrl_spice::main {argv} {
         return
     }
     if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh tools/ctrl_spice.tcl ROUTED.v OUT.spice\n       tclsh tools/ctrl_spice.tcl -check ROUTED.v NETLIST.spice"
+        puts stderr "usage: tclsh flow/tools/ctrl_spice.tcl ROUTED.v OUT.spice\n       tclsh flow/tools/ctrl_spice.tcl -check ROUTED.v NETLIST.spice"
         exit 2
     }
     lassign $argv routed target
