@@ -6,6 +6,25 @@ set folder [file join $scratch datasheet]
 file delete -force $folder
 file mkdir $folder
 
+# Run a generator on the case inputs with more options, and return its exit
+# code, its messages and the datasheet that it wrote
+proc run_generator {script name options} {
+    global folder cases
+    set output [file join $folder $name.md]
+    file delete -force $output
+    set code [catch {exec tclsh $script \
+        -operating [file join $cases datasheet_operating] -netlist [file join $cases wiring_core.spice] \
+        -plots [file join $folder none.tsv] -config [file join $cases datasheet.toml] \
+        -pending [file join $cases datasheet_pending] -output $output {*}$options 2>@1} message]
+    set text ""
+    if {[file exists $output]} {
+        set channel [open $output]
+        set text [read $channel]
+        close $channel
+    }
+    return [list $code $message $text]
+}
+
 # Run the generator on a copy of the case run, after changing its values.csv
 proc generate {name edit {extra {}}} {
     global generator folder cases
@@ -18,18 +37,8 @@ proc generate {name edit {extra {}}} {
     set channel [open $path w]
     puts $channel [join [apply [list lines $edit] $lines] \n]
     close $channel
-    set output [file join $folder $name.md]
-    set code [catch {exec tclsh $generator -extracted $run -extracted-run "case run $name" -schematic "" \
-        -operating [file join $cases datasheet_operating] -netlist [file join $cases wiring_core.spice] \
-        -plots [file join $folder none.tsv] -config [file join $cases datasheet.toml] \
-        -pending [file join $cases datasheet_pending] -output $output {*}$extra 2>@1} message]
-    set text ""
-    if {[file exists $output]} {
-        set channel [open $output]
-        set text [read $channel]
-        close $channel
-    }
-    return [list $code $message $text]
+    return [run_generator $generator $name \
+        [concat [list -extracted $run -extracted-run "case run $name" -schematic ""] $extra]]
 }
 
 # Write the datasheet from a whole case run
@@ -121,20 +130,8 @@ proc pair {name extracted_commit schematic_commit {extra {}}} {
             close $channel
         }
     }
-    set output [file join $folder $name.md]
-    file delete -force $output
-    set code [catch {exec tclsh $generator -extracted [file join $folder $name-extracted] \
-        -schematic [file join $folder $name-schematic] \
-        -operating [file join $cases datasheet_operating] -netlist [file join $cases wiring_core.spice] \
-        -plots [file join $folder none.tsv] -config [file join $cases datasheet.toml] \
-        -pending [file join $cases datasheet_pending] -output $output {*}$extra 2>@1} message]
-    set text ""
-    if {[file exists $output]} {
-        set channel [open $output]
-        set text [read $channel]
-        close $channel
-    }
-    return [list $code $message $text]
+    return [run_generator $generator $name [concat [list -extracted [file join $folder $name-extracted] \
+        -schematic [file join $folder $name-schematic]] $extra]]
 }
 set first [string repeat 1 40]
 set second [string repeat 2 40]
@@ -177,20 +174,9 @@ set channel [open [file join $run report.json] w]
 puts $channel "{\n \"name\": \"galia\",\n \"verdict\": \"OPEN\",\n \"inputs\": {\"signoff/galia.limits.toml\": \"$hash\"}\n}"
 close $channel
 proc in_repo {name {extra {}}} {
-    global repo run folder cases
-    set output [file join $folder $name.md]
-    set code [catch {exec tclsh [file join $repo doc tools datasheet.tcl] -extracted $run -schematic "" \
-        -operating [file join $cases datasheet_operating] -netlist [file join $cases wiring_core.spice] \
-        -plots [file join $folder none.tsv] -config [file join $cases datasheet.toml] \
-        -pending [file join $cases datasheet_pending] -source [file join $::root doc datasheet.src.md] \
-        -output $output {*}$extra 2>@1} message]
-    set text ""
-    if {[file exists $output]} {
-        set channel [open $output]
-        set text [read $channel]
-        close $channel
-    }
-    return [list $code $message $text]
+    global repo run
+    return [run_generator [file join $repo doc tools datasheet.tcl] $name [concat [list -extracted $run -schematic "" \
+        -source [file join $::root doc datasheet.src.md]] $extra]]
 }
 lassign [in_repo clean] code message text
 result "run named by a clean tree's commit" [expr {$code == 0 && [string match "*whose 1 source inputs match commit $short (verdict OPEN)*" $text]}] "($message)"

@@ -72,7 +72,7 @@ set responses {}
 for {set k 0} {$k <= 80} {incr k} {
     set f [expr {1e6 * pow(10, $k / 20.0)}]
     lappend frequencies $f
-    lappend responses [loopgain::div {7000.0 0.0} [list 1.0 [expr {$f / 100e6}]]]
+    lappend responses [response::ratio {7000.0 0.0} [list 1.0 [expr {$f / 100e6}]]]
 }
 lassign [loopgain::bandwidth $frequencies $responses] corner low
 near "closed-loop bandwidth of one pole" [expr {$corner / 1e6}] 99 101

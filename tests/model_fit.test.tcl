@@ -28,7 +28,7 @@ for {set decade 0} {$decade <= 40} {incr decade} {
     if {$f <= 80e6} {
         lappend flat {4.0 0.0}
     } else {
-        lappend flat [fit::ratio {4.0 0.0} [list 1.0 [expr {$f / 700e6}]]]
+        lappend flat [response::ratio {4.0 0.0} [list 1.0 [expr {$f / 700e6}]]]
     }
 }
 set figures [fit::one_pole $flatFrequencies $flat 80e6]
@@ -55,6 +55,20 @@ fails "garbled DC transfer fails" {fit::limit {0 1 2} {0 x 2} 1.0} "*no number*"
 fails "falling frequencies fail" {fit::second_order {1e6 1e5 1e7} {{1 0} {1 0} {1 0}} 1e9} "*does not rise*"
 set code [catch {exec env -u SIGNOFF_HEADER tclsh [file join $root model tools model_fit.tcl] 2>@1} message]
 result "fit exits non-zero outside signoff without options" [expr {$code == 1 && [string match "*no value for*" $message]}] "($message)"
+
+# Read a command line as model_fit and model_prbs do: the environment over
+# the defaults and the arguments over both, so any two swapped lose a value
+set ::env(GALIA_TEST_B) environment-b
+set ::env(GALIA_TEST_C) environment-c
+set options [modelfit::options {-a default-a -b default-b -c default-c -d ""} {-b GALIA_TEST_B -c GALIA_TEST_C} {-c argument-c} {-d}]
+result "defaults, environment and arguments in order" [expr {$options eq {-a default-a -b environment-b -c argument-c -d {}}}] "(got $options)"
+fails "missing value names its option" {modelfit::options {-a "" -b x} {} {}} "no value for -a *"
+fails "unknown option lists the known ones" {modelfit::options {-a 1 -b 2} {} {-z 3}} "unknown option '-z' (use -a, -b)"
+unset ::env(GALIA_TEST_B) ::env(GALIA_TEST_C)
+result "range given as 1.0 is fast" [expr {[modelfit::range 1.0] eq "fast"}]
+result "range given as 0 is slow" [expr {[modelfit::range 0] eq "slow"}]
+result "range named slow stays slow" [expr {[modelfit::range slow] eq "slow"}]
+fails "range of 2 fails" {modelfit::range 2} "range '2' is neither fast (1) nor slow (0)"
 
 # Run the compiled model with round parameters
 set osdi [file join $root build model galia_rx.osdi]

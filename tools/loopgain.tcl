@@ -3,46 +3,26 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools raw.tcl]
+source [file join $root tools response.tcl]
 
 namespace eval loopgain {}
-
-# Complex arithmetic on {re im} pairs
-proc loopgain::mul {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
-}
-
-proc loopgain::div {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set d [expr {$br * $br + $bi * $bi}]
-    if {$d == 0} {
-        error "division by zero in the loop gain"
-    }
-    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
-}
-
-proc loopgain::magnitude {a} {
-    lassign $a re im
-    return [expr {hypot($re, $im)}]
-}
 
 # Combine the two injections. The probe's voltage source has its plus side on
 # y (amplifier input) and its minus side on x (return side); the current source
 # injects into x. Tv = -v(x)/v(y) from the voltage run and Ti = i_x/i_y from the
 # current run, where i_y = -i(probe) flows into y; T = (Tv Ti - 1)/(Tv + Ti + 2).
 proc loopgain::combine {xs ys currents} {
+    set zero "division by zero in the loop gain"
     set gains {}
     foreach x $xs y $ys current $currents {
         lassign $x xr xi
         lassign $current cr ci
-        set tv [loopgain::div [list [expr {-$xr}] [expr {-$xi}]] $y]
-        set ti [loopgain::div [list [expr {1.0 + $cr}] $ci] [list [expr {-$cr}] [expr {-$ci}]]]
-        lassign [loopgain::mul $tv $ti] pr pi
+        set tv [response::ratio [list [expr {-$xr}] [expr {-$xi}]] $y $zero]
+        set ti [response::ratio [list [expr {1.0 + $cr}] $ci] [list [expr {-$cr}] [expr {-$ci}]] $zero]
+        lassign [response::product $tv $ti] pr pi
         lassign $tv vr vi
         lassign $ti ir ii
-        lappend gains [loopgain::div [list [expr {$pr - 1.0}] $pi] [list [expr {$vr + $ir + 2.0}] [expr {$vi + $ii}]]]
+        lappend gains [response::ratio [list [expr {$pr - 1.0}] $pi] [list [expr {$vr + $ir + 2.0}] [expr {$vi + $ii}]] $zero]
     }
     return $gains
 }
@@ -50,10 +30,9 @@ proc loopgain::combine {xs ys currents} {
 # Phase margin of a loop gain over frequency. Returns a dict with pm_deg (the
 # worst over every 0 dB crossing), ugf_mhz (at that crossing), t0_db and note.
 proc loopgain::margin {frequencies gains} {
-    set pi [expr {acos(-1)}]
     set first [lindex $gains 0]
     lassign $first re0 im0
-    set t0 [loopgain::magnitude $first]
+    set t0 [response::magnitude $first]
     if {$t0 <= 0} {
         error "loop gain is zero at [format %g [lindex $frequencies 0]] Hz"
     }
@@ -64,25 +43,14 @@ proc loopgain::margin {frequencies gains} {
     }
 
     # Unwrap the phase from the lowest frequency
-    set phases {}
-    set previous ""
-    foreach gain $gains {
-        lassign $gain re im
-        set phase [expr {atan2($im, $re) * 180.0 / $pi}]
-        if {$previous ne ""} {
-            while {$phase - $previous > 180.0} { set phase [expr {$phase - 360.0}] }
-            while {$phase - $previous < -180.0} { set phase [expr {$phase + 360.0}] }
-        }
-        lappend phases $phase
-        set previous $phase
-    }
+    set phases [response::phases $gains]
 
     # Visit every crossing of 0 dB, interpolating in log frequency
     set worst ""
     set crossing 0.0
     for {set index 1} {$index < [llength $gains]} {incr index} {
-        set m1 [expr {20.0 * log10([loopgain::magnitude [lindex $gains [expr {$index - 1}]]])}]
-        set m2 [expr {20.0 * log10([loopgain::magnitude [lindex $gains $index]])}]
+        set m1 [expr {20.0 * log10([response::magnitude [lindex $gains [expr {$index - 1}]]])}]
+        set m2 [expr {20.0 * log10([response::magnitude [lindex $gains $index]])}]
         if {($m1 >= 0) == ($m2 >= 0)} {
             continue
         }
@@ -109,21 +77,10 @@ proc loopgain::margin {frequencies gains} {
         t0_db [format %.3f $t0db] note ""]
 }
 
-# Closed-loop -3 dB frequency and low-frequency magnitude of a response.
+# Closed-loop -3 dB frequency and low-frequency magnitude of a response
 proc loopgain::bandwidth {frequencies responses} {
-    set low [loopgain::magnitude [lindex $responses 0]]
-    set limit [expr {$low / sqrt(2.0)}]
-    for {set index 1} {$index < [llength $responses]} {incr index} {
-        set m2 [loopgain::magnitude [lindex $responses $index]]
-        if {$m2 < $limit} {
-            set m1 [loopgain::magnitude [lindex $responses [expr {$index - 1}]]]
-            set f1 [lindex $frequencies [expr {$index - 1}]]
-            set f2 [lindex $frequencies $index]
-            set share [expr {log($m1 / $limit) / log($m1 / $m2)}]
-            return [list [expr {$f1 * pow($f2 / $f1, $share)}] $low]
-        }
-    }
-    error "the closed-loop response does not fall 3 dB by [format %g [lindex $frequencies end]] Hz"
+    return [list [response::corner $frequencies $responses "closed-loop response"] \
+        [response::magnitude [lindex $responses 0]]]
 }
 
 # Read the two runs and return every figure.

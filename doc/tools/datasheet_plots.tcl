@@ -3,6 +3,7 @@
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root tools raw.tcl]
+source [file join $root tools response.tcl]
 source [file join $root tools loopgain.tcl]
 source [file join $root tools prbs7.tcl]
 source [file join $root tools provenance.tcl]
@@ -273,16 +274,8 @@ foreach fast {1 0} {
     set gains [loopgain::combine $xs $ys $currents]
     dict set margins $fast [loopgain::margin $frequencies $gains]
     set lines {}
-    set previous ""
-    foreach frequency $frequencies gain $gains {
-        lassign $gain re im
-        set phase [expr {atan2($im, $re) * 180.0 / $pi}]
-        if {$previous ne ""} {
-            while {$phase - $previous > 180.0} { set phase [expr {$phase - 360.0}] }
-            while {$phase - $previous < -180.0} { set phase [expr {$phase + 360.0}] }
-        }
-        set previous $phase
-        lappend lines [format "%.6g %.3f %.3f" $frequency [expr {20.0 * log10([loopgain::magnitude $gain])}] $phase]
+    foreach frequency $frequencies gain $gains phase [response::phases $gains] {
+        lappend lines [format "%.6g %.3f %.3f" $frequency [expr {20.0 * log10([response::magnitude $gain])}] $phase]
     }
     write_data loop_$fast.dat $lines
 }

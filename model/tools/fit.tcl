@@ -1,5 +1,8 @@
 # Least-squares fits of stage responses
 
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root tools response.tcl]
+
 namespace eval fit {}
 
 # Solve a small dense system by Gaussian elimination with partial pivoting
@@ -124,28 +127,13 @@ proc fit::levenberg {model parameters {iterations 200}} {
     error "the fit did not settle in $iterations iterations"
 }
 
-# Complex helpers on {re im} pairs
-proc fit::ratio {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set d [expr {$br * $br + $bi * $bi}]
-    if {$d == 0} {
-        error "zero response"
-    }
-    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
-}
-
-proc fit::magnitude {a} {
-    return [expr {hypot([lindex $a 0], [lindex $a 1])}]
-}
-
 # Residuals of a model response against data: log magnitude of their ratio
 # in nepers, and with phase set its angle in radians
 proc fit::log_residuals {models data phase} {
     set residuals {}
     foreach model $models value $data {
-        set quotient [fit::ratio $model $value]
-        lappend residuals [expr {log([fit::magnitude $quotient])}]
+        set quotient [response::ratio $model $value]
+        lappend residuals [expr {log([response::magnitude $quotient])}]
         if {$phase} {
             lappend residuals [expr {atan2([lindex $quotient 1], [lindex $quotient 0])}]
         }
@@ -158,7 +146,7 @@ proc fit::second_order_response {frequencies zt fn q} {
     set values {}
     foreach f $frequencies {
         set x [expr {$f / $fn}]
-        lappend values [fit::ratio [list $zt 0.0] [list [expr {1.0 - $x * $x}] [expr {$x / $q}]]]
+        lappend values [response::ratio [list $zt 0.0] [list [expr {1.0 - $x * $x}] [expr {$x / $q}]]]
     }
     return $values
 }
@@ -167,7 +155,7 @@ proc fit::second_order_response {frequencies zt fn q} {
 proc fit::one_pole_response {frequencies gain fp} {
     set values {}
     foreach f $frequencies {
-        lappend values [fit::ratio [list $gain 0.0] [list 1.0 [expr {$f / $fp}]]]
+        lappend values [response::ratio [list $gain 0.0] [list 1.0 [expr {$f / $fp}]]]
     }
     return $values
 }
@@ -200,26 +188,9 @@ proc fit::check_response {frequencies responses} {
     }
 }
 
-# Unwrapped phase in degrees
-proc fit::phases {responses} {
-    set pi [expr {acos(-1)}]
-    set phases {}
-    set previous ""
-    foreach value $responses {
-        set phase [expr {atan2([lindex $value 1], [lindex $value 0]) * 180.0 / $pi}]
-        if {$previous ne ""} {
-            while {$phase - $previous > 180.0} { set phase [expr {$phase - 360.0}] }
-            while {$phase - $previous < -180.0} { set phase [expr {$phase + 360.0}] }
-        }
-        lappend phases $phase
-        set previous $phase
-    }
-    return $phases
-}
-
 # Frequency at which the unwrapped phase first falls through a level, in log frequency
 proc fit::phase_crossing {frequencies responses level} {
-    set phases [fit::phases $responses]
+    set phases [response::phases $responses]
     for {set index 1} {$index < [llength $phases]} {incr index} {
         set p1 [lindex $phases [expr {$index - 1}]]
         set p2 [lindex $phases $index]
@@ -230,21 +201,6 @@ proc fit::phase_crossing {frequencies responses level} {
         }
     }
     error "the phase never falls through $level degrees"
-}
-
-# Frequency at which the magnitude first falls 3 dB below the first point
-proc fit::corner {frequencies responses} {
-    set limit [expr {[fit::magnitude [lindex $responses 0]] / sqrt(2.0)}]
-    for {set index 1} {$index < [llength $responses]} {incr index} {
-        set m2 [fit::magnitude [lindex $responses $index]]
-        if {$m2 < $limit} {
-            set m1 [fit::magnitude [lindex $responses [expr {$index - 1}]]]
-            set f1 [lindex $frequencies [expr {$index - 1}]]
-            set f2 [lindex $frequencies $index]
-            return [expr {$f1 * pow($f2 / $f1, log($m1 / $limit) / log($m1 / $m2))}]
-        }
-    }
-    error "the response does not fall 3 dB by [format %g [lindex $frequencies end]] Hz"
 }
 
 # Points up to a frequency
@@ -271,8 +227,8 @@ proc fit::second_order {frequencies responses high {worst 0.05}} {
     }
 
     # start from the -90 degree point, where |H| = Z_T Q
-    set zt [fit::magnitude [lindex $values 0]]
-    set q [expr {min(max([fit::magnitude [fit::interpolate $frequencies $responses $fn]] / $zt, 0.2), 5.0)}]
+    set zt [response::magnitude [lindex $values 0]]
+    set q [expr {min(max([response::magnitude [fit::interpolate $frequencies $responses $fn]] / $zt, 0.2), 5.0)}]
     lassign [fit::levenberg [list fit::second_order_residuals $kept $values] \
         [list [expr {log($zt)}] [expr {log($fn)}] [expr {log($q)}]]] parameters cost
     set rms [expr {sqrt($cost / (2.0 * [llength $kept]))}]
@@ -308,9 +264,9 @@ proc fit::one_pole {frequencies responses high {worst 0.05}} {
 
     # A stage that stays flat over the band shows no pole there, so the band
     # is widened to the stage's own -1 dB point
-    set gain [fit::magnitude [lindex $responses 0]]
+    set gain [response::magnitude [lindex $responses 0]]
     foreach f $frequencies value $responses {
-        if {[fit::magnitude $value] < 0.891 * $gain} {
+        if {[response::magnitude $value] < 0.891 * $gain} {
             set high [expr {max($high, $f)}]
             break
         }
@@ -319,7 +275,7 @@ proc fit::one_pole {frequencies responses high {worst 0.05}} {
     if {[llength $kept] < 4} {
         error "only [llength $kept] points in the band of the fit"
     }
-    set gain [fit::magnitude [lindex $values 0]]
+    set gain [response::magnitude [lindex $values 0]]
     lassign [fit::levenberg [list fit::one_pole_residuals $kept $values] \
         [list [expr {log($gain)}] [expr {log($high)}]]] parameters cost
     set rms [expr {sqrt($cost / [llength $kept])}]

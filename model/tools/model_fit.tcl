@@ -3,6 +3,7 @@
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root tools raw.tcl]
+source [file join $root tools response.tcl]
 source [file join $root tools loopgain.tcl]
 source [file join $root model tools fit.tcl]
 
@@ -260,7 +261,7 @@ proc modelfit::fit_range {folder range options} {
     # TIA with photodiode and PA1 as load; the output falls for light
     lassign [modelfit::ac [file join $folder tia_ac.raw] tia_out] frequencies tia
     set tia [modelfit::scale $tia -1e6]
-    set band [expr {[dict get $options -span] * [fit::corner $frequencies $tia]}]
+    set band [expr {[dict get $options -span] * [response::corner $frequencies $tia]}]
     set section [fit::second_order $frequencies $tia $band]
     set zt [dict get $section zt]
 
@@ -286,7 +287,7 @@ proc modelfit::fit_range {folder range options} {
     lassign [modelfit::ac [file join $folder tia_ac.raw] pa1_out] frequencies pa1Out
     set transfer {}
     foreach y $pa1Out u $pa1In {
-        lappend transfer [fit::ratio $y $u]
+        lappend transfer [response::ratio $y $u]
     }
     set pole1 [fit::one_pole $frequencies $transfer $band]
     set limit1 [fit::limit $outputs $pa1 [dict get $pole1 gain] 0.1]
@@ -387,13 +388,11 @@ proc modelfit::run {options} {
     return $figures
 }
 
-# Command line; signoff's environment gives the defaults
-proc modelfit::main {arguments} {
-    variable root
-    set environment [dict create -header SIGNOFF_HEADER -netlist SIGNOFF_NETLIST -dir SIGNOFF_DIR \
-        -corner SIGNOFF_CORNER -vdd SIGNOFF_VDD -range SIGNOFF_FAST -trim SIGNOFF_TRIM]
-    set options [dict create -header "" -netlist "" -dir "" -corner "" -vdd "" -range "" -out "" -trim 8 \
-        -osdi [file join $root build model galia_rx.osdi] -compare 1 -span 1.0]
+# Read a command line over its defaults, where the variables of signoff's
+# environment named in environment come before the defaults and the
+# arguments before both; every option but the optional ones needs a value
+proc modelfit::options {defaults environment arguments {optional {}}} {
+    set options $defaults
     dict for {key name} $environment {
         if {[info exists ::env($name)]} {
             dict set options $key $::env($name)
@@ -406,25 +405,40 @@ proc modelfit::main {arguments} {
         dict set options $key $value
     }
     dict for {key value} $options {
-        if {$value eq "" && $key ne "-out"} {
+        if {$value eq "" && $key ni $optional} {
             error "no value for $key (give it, or run under signoff)"
         }
     }
+    return $options
+}
+
+# Name a range given as fast or slow, or as 1 or 0 in any form of a number
+# (--at gives fast as 1.0 or 0.0)
+proc modelfit::range {range} {
+    if {[string is double -strict $range] && ($range == 0 || $range == 1)} {
+        return [expr {$range == 1 ? "fast" : "slow"}]
+    }
+    if {$range ni {fast slow}} {
+        error "range '$range' is neither fast (1) nor slow (0)"
+    }
+    return $range
+}
+
+# Command line; signoff's environment gives the defaults
+proc modelfit::main {arguments} {
+    variable root
+    set options [modelfit::options \
+        [dict create -header "" -netlist "" -dir "" -corner "" -vdd "" -range "" -out "" -trim 8 \
+            -osdi [file join $root build model galia_rx.osdi] -compare 1 -span 1.0] \
+        [dict create -header SIGNOFF_HEADER -netlist SIGNOFF_NETLIST -dir SIGNOFF_DIR \
+            -corner SIGNOFF_CORNER -vdd SIGNOFF_VDD -range SIGNOFF_FAST -trim SIGNOFF_TRIM] \
+        $arguments {-out}]
     set code [dict get $options -trim]
     if {![string is double -strict $code] || $code != int($code) || $code < 0 || $code > 15} {
         error "trim code '$code' is not a whole number from 0 to 15"
     }
     set modelfit::trim [expr {int($code)}]
-    set range [dict get $options -range]
-    if {[string is double -strict $range]} {
-        set range [expr {$range == 1 ? 1 : $range == 0 ? 0 : $range}]
-        dict set options -range $range
-    }
-    switch -- $range {
-        1 - fast { dict set options -range fast }
-        0 - slow { dict set options -range slow }
-        default { error "range '[dict get $options -range]' is neither fast (1) nor slow (0)" }
-    }
+    dict set options -range [modelfit::range [dict get $options -range]]
     set figures [modelfit::run $options]
     dict for {name value} $figures {
         puts "$name = $value"

@@ -238,36 +238,14 @@ proc modelprbs::run {options} {
 # Command line; signoff's environment gives the defaults
 proc modelprbs::main {arguments} {
     set root $::modelfit::root
-    set environment [dict create -header SIGNOFF_HEADER -netlist SIGNOFF_NETLIST -dir SIGNOFF_DIR \
-        -corner SIGNOFF_CORNER -vdd SIGNOFF_VDD -range SIGNOFF_FAST -ipp SIGNOFF_IPP \
-        -pattern MODEL_PRBS_PATTERN -search MODEL_PRBS_SEARCH]
-    set options [dict create -header "" -netlist "" -dir "" -corner "" -vdd "" -range "" -ipp "" \
-        -pattern 7 -search 0 -seed 1 -osdi [file join $root build model galia_rx.osdi]]
-    dict for {key name} $environment {
-        if {[info exists ::env($name)]} {
-            dict set options $key $::env($name)
-        }
-    }
-    foreach {key value} $arguments {
-        if {![dict exists $options $key]} {
-            error "unknown option '$key' (use [join [dict keys $options] {, }])"
-        }
-        dict set options $key $value
-    }
-    dict for {key value} $options {
-        if {$value eq ""} {
-            error "no value for $key (give it, or run under signoff)"
-        }
-    }
-    # --at gives fast as 1.0 or 0.0
-    set range [dict get $options -range]
-    if {[string is double -strict $range] && ($range == 0 || $range == 1)} {
-        set range [expr {$range == 1 ? "fast" : "slow"}]
-    }
-    if {$range ni {fast slow}} {
-        error "range '$range' is neither fast (1) nor slow (0)"
-    }
-    dict set options -range $range
+    set options [modelfit::options \
+        [dict create -header "" -netlist "" -dir "" -corner "" -vdd "" -range "" -ipp "" \
+            -pattern 7 -search 0 -seed 1 -osdi [file join $root build model galia_rx.osdi]] \
+        [dict create -header SIGNOFF_HEADER -netlist SIGNOFF_NETLIST -dir SIGNOFF_DIR \
+            -corner SIGNOFF_CORNER -vdd SIGNOFF_VDD -range SIGNOFF_FAST -ipp SIGNOFF_IPP \
+            -pattern MODEL_PRBS_PATTERN -search MODEL_PRBS_SEARCH] \
+        $arguments]
+    dict set options -range [modelfit::range [dict get $options -range]]
     if {[dict get $options -pattern] ni {7 15}} {
         error "pattern PRBS[dict get $options -pattern] is neither PRBS7 nor PRBS15"
     }

@@ -99,7 +99,7 @@ You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, Open
 |---|---|
 | `make sim` | runs the whole receiver on PRBS7 and prints errors, wake-up time, eye width and height, and supply power. `RANGE=fast` or `slow`, `CORNER=tt`, `ss` or `ff`, `TEMP` and `VDD` choose the case (FAST at the typical corner by default), `IPP` the peak-to-peak current |
 | `make noise RANGE=slow` | integrates the input-referred noise current from .noise, to 350 MHz (FAST) or 70 MHz (SLOW) |
-| `make test` | compiles the model, then runs the tests of the bit checker, the noise integrator, the loop-gain step, the model fit and the model, the model PRBS checker, the noise current generator, the control bench plan, the routed-netlist converter, the hand noise model, the datasheet generator, the README results generator and the run records |
+| `make test` | compiles the model, then runs the tests of the bit checker, the noise integrator, the loop-gain step and the frequency-response helpers that it shares with the model fit, the model fit and the model, the model PRBS checker, the noise current generator, the control bench plan, the routed-netlist converter, the hand noise model, the datasheet generator, the README results generator and the run records |
 | `make ctrl` | runs the control logic through the stock ORFS flow into `build/flow/` and prints its violations and worst slacks, then writes the routed netlist as SPICE (`build/ctrl/galia_ctrl.spice`) |
 | `make stimulus` | rewrites the PRBS7 stimulus in `spice/` from `tools/prbs.tcl` |
 | `make layout` | draws the core in Magic from `layout/galia_core.tcl` into `build/layout/` |
@@ -450,7 +450,7 @@ The planted circuit fault `tests/faults/irep_fast_fingers.patch` draws the FAST 
 | bench/ | ngspice decks |
 | layout/ | the Magic script of the core |
 | layout/tools/ | the extraction steps, gate overlap (`overlap.tcl`) and merge of parallel copies (`merge.tcl`), and the wiring measurement (`wiring.tcl`) |
-| tools/ | the measurements that the benches call, bit checker (`bitcheck.tcl`), noise integrator (`noise.tcl`) and loop-gain step (`loopgain.tcl`), with the raw-file reader (`raw.tcl`), the PRBS7 pattern and its stimulus generator (`prbs7.tcl`, `prbs.tcl`), the reader of a configuration's corners and rows (`limits.tcl`), the run records (`provenance.tcl`) and the bench runner of the operating points (`runbench.tcl`) |
+| tools/ | the measurements that the benches call, bit checker (`bitcheck.tcl`), noise integrator (`noise.tcl`) and loop-gain step (`loopgain.tcl`), with the raw-file reader (`raw.tcl`), the frequency-response helpers that the loop-gain step, the model fit and the datasheet plots share (`response.tcl`), the PRBS7 pattern and its stimulus generator (`prbs7.tcl`, `prbs.tcl`), the reader of a configuration's corners and rows (`limits.tcl`), the run records (`provenance.tcl`) and the bench runner of the operating points (`runbench.tcl`) |
 | signoff/ | the sign-off configurations of the receiver and of the drawn core, the copied locked limits, the pending list |
 | tests/ | product code tests, own inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | datasheet and its source and plots, design review, design failures, crossings, the layout picture |
