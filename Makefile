@@ -120,10 +120,11 @@ signoff-schematic: netlists model
 	tclsh tools/provenance.tcl record build/signoff/galia-schematic -expect $$commit || exit 1; \
 	exit $$status
 
-# TIA operating points of the hand noise model, schematic core at every corner
+# TIA operating points of the hand noise model, signoff sim of the tia_op
+# bench on the schematic core at every corner
 datasheet-operating: build/datasheet/operating/figures.csv
 
-build/datasheet/operating/figures.csv: bench/tia_op.spice bench/inputs.inc doc/tools/operating.tcl $(NETLISTS) spice/galia_rx.spice spice/galia_core.spice spice/photodiode.spice
+build/datasheet/operating/figures.csv: bench/tia_op.spice bench/inputs.inc doc/tools/operating.tcl $(NETLISTS) build/model/galia_rx.osdi spice/galia_rx.spice spice/galia_core.spice spice/photodiode.spice signoff/galia.toml signoff/galia.limits.toml
 	tclsh doc/tools/operating.tcl
 
 # the datasheet's plots, from their own runs at tt on the extracted core

@@ -5,8 +5,10 @@ The five sign-off corners pair slow transistors with cold, low supply and
 worst-case passives, and fast ones with the opposite. The cases below cross
 those pairings: slow and cold at the highest supply, fast and hot at the
 lowest, and passives against transistors, with the kit's mixed corners sf and
-fs. Each was run once outside CI with ``tools/runbench.tcl`` on the whole
-receiver at commit a55d36e (schematic, leaf cells netlisted from xschem).
+fs. Each was run once outside CI on the whole receiver at commit a55d36e
+(schematic, leaf cells netlisted from xschem) with ``tools/runbench.tcl``,
+the project's own bench runner of that time, which has since been removed
+in favour of ``signoff sim``.
 
 The PRBS runs use ``bench/prbs.spice`` with the bit checker: 20 uA p-p in
 FAST and 4 uA p-p in SLOW.

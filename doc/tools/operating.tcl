@@ -18,22 +18,44 @@ file mkdir $folder
 # Take the tree's commit before the runs; the datasheet's own outputs are no input
 set state [provenance::state $root {doc/datasheet.md doc/datasheet_*.png doc/datasheet_plots.tsv}]
 
-# Run the bench at every corner of the limits, both ranges
+# Run the bench through signoff at every corner of the limits, both ranges.
+# It reads device parameters by instance name (@n...[gm]), and signoff
+# renumbers the devices of an extracted core, so it runs on the schematic.
 set lines [list "corner,range,temp,[join $names ,]"]
 foreach corner [dict get [limits::read [file join $root signoff galia.toml]] corners] {
     foreach fast {1 0} {
         set name [dict get $corner name]
         set range [expr {$fast ? "fast" : "slow"}]
         set run [file join $folder $name-$range]
-        puts "operating: $name $range"
-        if {[catch {exec tclsh [file join $root tools runbench.tcl] -bench tia_op \
-                -corner [dict get $corner process] -temp [dict get $corner temp] \
-                -vdd [dict get $corner vdd] -param fast=$fast -folder $run} output]} {
-            puts stderr "operating: $name $range failed: $output"
+        puts "operating: signoff sim tia_op at $name, $range"
+        set here [pwd]
+        cd $root
+        set status [catch {exec signoff sim signoff/galia.toml tia_op --corner $name --at fast=$fast \
+            --schematic --samples 0 -j 1 --out $run 2>@1} output]
+        cd $here
+        if {$status} {
+            puts stderr "operating: signoff sim at $name $range failed: $output"
             exit 1
         }
+
+        # Require signoff's line of this point, then read the figures from
+        # the run's log, where ngspice prints them to six digits
+        if {![regexp -line "^tia_op $name fast=(\\S+): " $output -> printed]
+                || ![string is double -strict $printed] || $printed != $fast} {
+            puts stderr "operating: signoff printed no figures of tia_op at $name $range:\n$output"
+            exit 1
+        }
+        set logs [glob -nocomplain -directory [file join $run spec tia_op] -types f */run.log]
+        if {[llength $logs] != 1} {
+            puts stderr "operating: expected one run log under $run/spec/tia_op, found [llength $logs]"
+            exit 1
+        }
+        set log [lindex $logs 0]
+        set channel [open $log]
+        set text [read $channel]
+        close $channel
         set figures [dict create]
-        foreach line [split $output \n] {
+        foreach line [split $text \n] {
             if {[regexp {^(\w+) = (\S+)$} $line -> key value]} {
                 dict set figures $key $value
             }
@@ -41,7 +63,7 @@ foreach corner [dict get [limits::read [file join $root signoff galia.toml]] cor
         set row [list $name $range [dict get $corner temp]]
         foreach key $names {
             if {![dict exists $figures $key] || ![string is double -strict [dict get $figures $key]]} {
-                puts stderr "operating: $name $range printed no number for $key, see $run/ngspice.log"
+                puts stderr "operating: $name $range printed no number for $key, see $log"
                 exit 1
             }
             lappend row [dict get $figures $key]

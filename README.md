@@ -89,7 +89,7 @@ Wiring capacitance of Magic's extraction (`magic/galia_core.spice`), each net's 
 
 ## Datasheet
 
-The user guide with pins, operating conditions, the results of each source (extracted, schematic, model) and the sensitivity is `doc/datasheet.md`. `make datasheet` rewrites it from `doc/datasheet.src.md` and the latest runs in `build/signoff/` (the whole receiver in `build/signoff/galia`, the schematic core in `build/signoff/galia-schematic` if you made one). Name the run that it reads with `DATASHEET_RUN="CI run of commit X"`, or the generator names it from the commit recorded beside the run (see Using it). It sets an extracted and a schematic run side by side only when both come from one commit, and it names every file by its path inside the project, never by an absolute path. It also runs the TIA's operating point at every corner for the hand noise model (`make datasheet-operating`, a few seconds each). `make datasheet-plots` makes the plots in `doc/` from their own runs at tt on the extracted core, names the commit of the tree in every caption, refuses a tree with uncommitted changes, and needs gnuplot (Debian package gnuplot-nox). CI runs `make datasheet` on its own run, to check the generator, but not the plots.
+The user guide with pins, operating conditions, the results of each source (extracted, schematic, model) and the sensitivity is `doc/datasheet.md`. `make datasheet` rewrites it from `doc/datasheet.src.md` and the latest runs in `build/signoff/` (the whole receiver in `build/signoff/galia`, the schematic core in `build/signoff/galia-schematic` if you made one). Name the run that it reads with `DATASHEET_RUN="CI run of commit X"`, or the generator names it from the commit recorded beside the run (see Using it). It sets an extracted and a schematic run side by side only when both come from one commit, and it names every file by its path inside the project, never by an absolute path. It also runs the TIA's operating point at every corner for the hand noise model (`make datasheet-operating`, `signoff sim` of the tia_op bench on the schematic core, a few seconds each). `make datasheet-plots` makes the plots in `doc/` from their own runs at tt on the extracted core, names the commit of the tree in every caption, refuses a tree with uncommitted changes, and needs gnuplot (Debian package gnuplot-nox). CI runs `make datasheet` on its own run, to check the generator, but not the plots.
 
 ## Using it
 
@@ -287,6 +287,7 @@ Benches are plain ngspice decks in `bench/`. Each instantiates the whole receive
 | levels | sweeps the DC input from 0 to 200 uA | TIA, replica and reference levels, PA1's tail node, crossing_ua |
 | powerdown | PD asserted, supply current from a transient | idd_ua |
 | bias_start | PD release, or a 10 us supply ramp with PD low | settle_ns, irep_ua |
+| tia_op | finds the threshold current, then the TIA's operating point there, for the hand noise model; no row judges it, and it reads the inverter's device parameters, so it runs with `--schematic` (`doc/tools/operating.tcl`) | threshold_ua, rf_kohm, gm_us, gds_us, cgg_ff, id_ua |
 
 The bit checker makes its own PRBS7 from the all-ones seed, finds the eye centre from DOUT's crossings and the latency from the pattern, and never inverts the polarity. wake_ns is the start of the first correct zero after the last wrong bit, so a receiver stuck at one during wake-up cannot pass on the pattern's opening ones. eye_height_mv is twice the smaller margin between the reference and the TIA output's inner eye edges, at the best sampling phase, so it shows threshold placement as well as opening. recovery_ui is the latest time, from the boundary that ends a one, at which the TIA output rises back through the reference, and onset_ui the same after a zero, both over the PRBS part. The loop step reports a loop that never reaches 0 dB as 180 degrees with its DC loop gain, and says so.
 
@@ -450,7 +451,7 @@ The planted circuit fault `tests/faults/irep_fast_fingers.patch` draws the FAST 
 | bench/ | ngspice decks |
 | layout/ | the Magic script of the core |
 | layout/tools/ | the extraction steps, gate overlap (`overlap.tcl`) and merge of parallel copies (`merge.tcl`), and the wiring measurement (`wiring.tcl`) |
-| tools/ | the measurements that the benches call, bit checker (`bitcheck.tcl`), noise integrator (`noise.tcl`) and loop-gain step (`loopgain.tcl`), with the raw-file reader (`raw.tcl`), the frequency-response helpers that the loop-gain step, the model fit and the datasheet plots share (`response.tcl`), the PRBS7 pattern and its stimulus generator (`prbs7.tcl`, `prbs.tcl`), the reader of a configuration's corners and rows (`limits.tcl`), the run records (`provenance.tcl`) and the bench runner of the operating points (`runbench.tcl`) |
+| tools/ | the measurements that the benches call, bit checker (`bitcheck.tcl`), noise integrator (`noise.tcl`) and loop-gain step (`loopgain.tcl`), with the raw-file reader (`raw.tcl`), the frequency-response helpers that the loop-gain step, the model fit and the datasheet plots share (`response.tcl`), the PRBS7 pattern and its stimulus generator (`prbs7.tcl`, `prbs.tcl`), the reader of a configuration's corners and rows (`limits.tcl`) and the run records (`provenance.tcl`) |
 | signoff/ | the sign-off configurations of the receiver and of the drawn core, the copied locked limits, the pending list |
 | tests/ | product code tests, own inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | datasheet and its source and plots, design review, design failures, crossings, the layout picture |
