@@ -84,6 +84,13 @@ set code [catch {exec tclsh $generator -extracted [file join $folder schematic] 
     -pending [file join $cases datasheet_pending] -output [file join $folder schematic.md] 2>@1} message]
 result "schematic core given as extracted fails" [expr {$code == 1 && [string match "*simulated the schematic core*" $message]}] "($message)"
 
+# Refuse to write a datasheet without the whole receiver's run
+set code [catch {exec tclsh $generator -extracted [file join $folder no_such_run] -schematic "" \
+    -operating [file join $cases datasheet_operating] -netlist [file join $cases wiring_core.spice] \
+    -plots [file join $folder none.tsv] -config [file join $cases datasheet.toml] \
+    -pending [file join $cases datasheet_pending] -output [file join $folder missing.md] 2>@1} message]
+result "missing whole-receiver run fails" [expr {$code == 1 && [string match "*no sign-off run of the whole receiver*" $message] && ![file exists [file join $folder missing.md]]}] "($message)"
+
 # Pick up a model row once its bench prints it
 lassign [generate model {linsert $lines 5 "model_bw,tt fast=1,3.2,%,schematic"}] code message text
 result "model row read when present" [regexp {`model_bw`[^\n]*\| FAST \| 3.2 \| 3.2 \| 3.2 \| % \| -10 to 10 \| model \|} $text] "($message)"

@@ -322,6 +322,11 @@ proc datasheet::table {specs values kind source pending} {
 proc datasheet::results {which options specs corners pending} {
     set folder [dict get $options -$which]
     if {$folder eq "" || ![file exists [file join $folder spec values.csv]]} {
+        # The datasheet stands on the whole receiver's run, so without it
+        # there is nothing to write; the schematic run is optional
+        if {$which eq "extracted"} {
+            error "no sign-off run of the whole receiver in [datasheet::relative $folder] (no spec/values.csv); `signoff run signoff/galia.toml` makes one"
+        }
         set reason [dict get {
             extracted "no sign-off run of the whole receiver was found; `signoff run signoff/galia.toml` makes one in build/signoff/galia"
             schematic "no run with the schematic core was given; it is not part of CI, to keep CI within 30 minutes on 8 cores, and `make signoff-schematic` makes one in build/signoff/galia-schematic"
