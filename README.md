@@ -110,8 +110,9 @@ You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, Open
 
 | Command | Does |
 |---|---|
-| `make sim` | runs the whole receiver on PRBS7 and prints errors, wake-up time, eye width and height, and supply power. `RANGE=fast` or `slow`, `CORNER=tt`, `ss` or `ff`, `TEMP` and `VDD` choose the case (FAST at the typical corner by default), `IPP` the peak-to-peak current |
-| `make noise RANGE=slow` | integrates the input-referred noise current from .noise, to 350 MHz (FAST) or 70 MHz (SLOW) |
+| `make sim` | runs the whole receiver on PRBS7 through `signoff sim` of the prbs bench and prints errors, wake-up time, eye width and height, and supply power. `RANGE=fast` or `slow`, `CORNER=tt`, `ss` or `ff` (or a corner's name, such as `ss_hot`), `TEMP` and `VDD` choose the case (FAST at the typical corner by default), `IPP` the peak-to-peak current |
+| `make noise RANGE=slow` | integrates the input-referred noise current from .noise through `signoff sim` of the noise bench, to 350 MHz (FAST) or 70 MHz (SLOW) |
+| `make trim-ends` | runs every bench of the locked rows at trim codes 0 and 15, at ss_cold and ff_hot, into `build/trim-ends/` (recorded in `doc/trim_ends.rst`) |
 | `make test` | compiles the model, then runs the tests of the bit checker, the noise integrator, the loop-gain step and the frequency-response helpers that it shares with the model fit, the model fit and the model, the model PRBS checker, the noise current generator, the control bench plan, the routed-netlist converter, the hand noise model, the datasheet generator, the README results generator and the run records |
 | `make ctrl` | runs the control logic through the stock ORFS flow into `build/flow/` and prints its violations and worst slacks, then writes the routed netlist as SPICE (`build/ctrl/galia_ctrl.spice`) |
 | `make stimulus` | rewrites the PRBS7 stimulus in `spice/` from `tools/prbs.tcl` |
@@ -122,7 +123,7 @@ You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, Open
 | `make datasheet-plots` | reruns the datasheet's plots at tt and rewrites them in `doc/` |
 | `make signoff-schematic` | runs every spec row on the schematic core into `build/signoff/galia-schematic` and records the commit beside it (about 15 minutes on 8 cores) |
 
-Runs go to `build/`. `make sim` and `make noise` build the leaf netlists first. After `make netlists layout extract`, `signoff run signoff/galia.toml` judges every row of the whole receiver on the extracted core, `signoff run signoff/galia_core.toml` judges the drawn core alone (DRC, LVS, extraction and its phase margin). `make signoff-schematic` runs the same rows on the schematic core (`signoff run -D core_layout= -D core_netlist= --only spec --out build/signoff/galia-schematic signoff/galia.toml`), where the datasheet and `doc/tools/results.tcl -schematic` look for it. `tclsh doc/tools/results.tcl` rewrites the results tables above from the runs in `build/signoff/`.
+Runs go to `build/`. `make sim` and `make noise` build the leaf netlists first, run without mismatch samples on the corner's process and passives at the TEMP and VDD you give, and say which core they simulate: the extracted core once `make extract` has run, else the schematic core, which `SCHEMATIC=1` also selects. After `make netlists layout extract`, `signoff run signoff/galia.toml` judges every row of the whole receiver on the extracted core, `signoff run signoff/galia_core.toml` judges the drawn core alone (DRC, LVS, extraction and its phase margin). `make signoff-schematic` runs the same rows on the schematic core (`signoff run -D core_layout= -D core_netlist= --only spec --out build/signoff/galia-schematic signoff/galia.toml`), where the datasheet and `doc/tools/results.tcl -schematic` look for it. `tclsh doc/tools/results.tcl` rewrites the results tables above from the runs in `build/signoff/`.
 
 signoff keeps no record of the commit that a run was made at, so the project writes one beside the run, in the file `commit` of its folder. `tclsh tools/provenance.tcl record FOLDER` writes it right after a run. It refuses a tree with uncommitted changes, and it checks that every committed input listed in the run's report is still the file that the run read. `make signoff-schematic` does this for its run. `doc/tools/results.tcl` and `doc/tools/datasheet.tcl` read these records, or a commit given with `-extracted-commit`, `-schematic-commit` or `-core-commit`, and fail when the runs that they combine come from different commits, unless you give `-allow-mixed-commits 1`. The tables then say so. CI runs `.ci/run`, which builds every netlist from source, compiles the model, draws and extracts the core, checks the generated stimulus, runs `make test`, runs signoff on both configurations, builds the datasheet from that run, and prints `signoff/pending`. The schematic-core run is not in CI, to keep CI within 30 minutes on 8 cores; its column of the results comes from the run that the table names.
 
