@@ -106,3 +106,11 @@ result "one commit, short and whole" [expr {[provenance::differ [list extracted 
 result "two commits named" [expr {[provenance::differ [list extracted $first schematic $second]] eq "the extracted run at commit 1111111, the schematic run at commit 2222222"}]
 result "two commits named, other order" [expr {[provenance::differ [list extracted $second schematic $first]] eq "the extracted run at commit 2222222, the schematic run at commit 1111111"}]
 result "third run of another commit found" [expr {[provenance::differ [list extracted $first schematic $first core $second]] ne ""}]
+
+# Refuse an empty commit record, but read a missing one as none
+set empty [file join $::root build tests provenance_empty]
+file mkdir $empty
+close [open [file join $empty commit] w]
+result "empty commit record fails" [catch {provenance::recorded $empty}]
+file delete [file join $empty commit]
+result "missing commit record reads as none" [expr {[provenance::recorded $empty] eq ""}]

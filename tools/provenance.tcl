@@ -110,15 +110,25 @@ proc provenance::require_clean {state what {allow 0}} {
     error "the tree at commit [dict get $state short] has uncommitted changes ([join $shown {; }]), so $what would not name the files that made it; commit them first"
 }
 
-# Read the commit recorded beside a run, or "" if it has none
-proc provenance::recorded {folder} {
-    set path [file join $folder commit]
+# Read a short record left in a run's folder, trimmed, or "" if it has none
+proc provenance::note {folder name} {
+    set path [file join $folder $name]
     if {![file exists $path]} {
         return ""
     }
     set channel [open $path]
     set text [string trim [read $channel]]
     close $channel
+    return $text
+}
+
+# Read the commit recorded beside a run, or "" if it has none
+proc provenance::recorded {folder} {
+    set path [file join $folder commit]
+    if {![file exists $path]} {
+        return ""
+    }
+    set text [provenance::note $folder commit]
     if {![regexp {^[0-9a-f]{40}$} $text]} {
         error "$path holds '$text', not a commit"
     }

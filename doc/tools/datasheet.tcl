@@ -205,14 +205,7 @@ proc datasheet::run_name {which options} {
 
 # Read the name left in a run's folder as run_name, or ""
 proc datasheet::left_name {folder} {
-    set path [file join $folder run_name]
-    if {![file exists $path]} {
-        return ""
-    }
-    set channel [open $path]
-    set name [string trim [read $channel]]
-    close $channel
-    return $name
+    return [provenance::note $folder run_name]
 }
 
 # Name a file by its path inside the project, never by an absolute path
