@@ -285,6 +285,14 @@ Faults that voided a run
    is now 16 fingers, which every corner fits and which fails model_prbs with
    64 errors at ff_cold and 2 at ff_hot.
 
+Fault patch on a changed line
+   The first CI run with the trim ended in SIGNOFF FAIL on the faults check,
+   with every row met: the IREP-on-input patch no longer applied, because
+   the bias instance that it edits in spice/galia_rx.spice had gained the
+   TR lines. The patch is remade as the same slip on the new line, and with
+   it rx_typical reads 88 errors at tt (`signoff sim signoff/galia.toml prbs
+   --corner tt`, FAST, 20 uA, on the patched tree at commit 6bbff3c).
+
 Layout
 ------
 
