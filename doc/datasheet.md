@@ -2,7 +2,7 @@
 
 # GALIA datasheet
 
-GALIA is a two-rate optical receiver front end for IHP SG13G2. It reads an on-chip photodiode and gives you NRZ bits for a digital core. In FAST it receives 500 Mb/s from 20 uA p-p of photocurrent upwards, and in SLOW it receives 100 Mb/s from 4 uA p-p upwards with higher sensitivity. The slicing threshold comes from a replica of the transimpedance amplifier (TIA), fed half the range's minimum swing, so it sits mid-eye and follows process, supply and temperature with no trim. Nothing is AC coupled, and DOUT carries correct bits within 300 ns of power-down release.
+GALIA is a two-rate optical receiver front end for IHP SG13G2. It reads an on-chip photodiode and gives you NRZ bits for a digital core. In FAST it receives 500 Mb/s from 20 uA p-p of photocurrent upwards, and in SLOW it receives 100 Mb/s from 4 uA p-p upwards with higher sensitivity. The slicing threshold comes from a replica of the transimpedance amplifier (TIA), fed half the range's minimum swing, so it sits mid-eye and follows process, supply and temperature. A four-bit trim of the bias current, set once at test, takes out most of what remains of the corner spread. Nothing is AC coupled, and DOUT carries correct bits within 300 ns of power-down release.
 
 The signal path is an inverter TIA with active feedback, a two-stage resistively loaded differential post-amplifier (PA1 and PA2), and a CMOS output buffer. A beta-multiplier bias with start-up feeds every block and the replica's threshold current (10 uA FAST, 2 uA SLOW).
 
@@ -14,9 +14,10 @@ The signal path is an inverter TIA with active feedback, a two-stage resistively
 | DOUT | output | NRZ data, high for light, low while PD is asserted |
 | RANGE | input | 1 selects FAST (500 Mb/s), 0 selects SLOW (100 Mb/s) |
 | PD | input | 1 powers the receiver down |
+| TRIM[3:0] | input | bias trim code, binary, 8 nominal, static while the receiver runs |
 | VDD, VSS | supply | 1.08 V to 1.32 V |
 
-Connect the photodiode's cathode to a positive supply and its anode to IN. DOUT is meant to drive a standard cell input (the benches load it with an sg13g2_buf_1 and 20 fF). RANGE and PD are CMOS levels from standard cells.
+Connect the photodiode's cathode to a positive supply and its anode to IN. DOUT is meant to drive a standard cell input (the benches load it with an sg13g2_buf_1 and 20 fF). RANGE, PD and TRIM are CMOS levels from standard cells.
 
 ## Operating conditions
 
@@ -39,13 +40,19 @@ Hold PD high until the supply is up, then release it. The wake-up budget gives t
 
 Choose SLOW if your signal can be as small as 4 uA p-p and 100 Mb/s is fast enough, and FAST otherwise.
 
+### Trimming the threshold
+
+Every bias current, and with it the replica's threshold current, follows TRIM. Code 8 is the nominal one, and every row of the specification is met with it untrimmed. A step is 3.57 % of the bias resistance at code 8. Because the current goes as the inverse of the resistance, the FAST threshold moves by 2.8 % a step at the low codes and by 4.8 % at the high ones, and spans -23 % (code 0) to +35 % (code 15) of its value at code 8 (levels bench at tt over every code, extracted core, commit ffaf53c). In power-down TRIM has no effect, so it may be unknown then.
+
+To trim a part at test, hold it at 27 C and 1.2 V in FAST with PD low and a DC photocurrent of 10.2 uA into IN, which is 10 uA raised by half a step. Then search the code from the most significant bit down: set the bit under test, keep it if DOUT reads high, and clear it otherwise. After four steps the code is the one whose FAST threshold lies nearest 10 uA. Store it in your digital core and drive TRIM with it whenever the receiver is on. The same code serves SLOW. The trim bench does exactly this at the corner's process and each mismatch sample, then measures the thresholds at the corner's own temperature and supply (rows trim_fast, trim_slow and their mismatch rows, and trim_prbs).
+
 ## Results
 
 Every figure below is the worst, typical and best value that a sign-off run found over its corners and at-points, in the unit of the row and against the specification's limit. Typical is the value at tt, or the range of values at tt where a row holds at several DC inputs or mismatch samples there. A row that has no figure yet is printed as not run, with its reason from the pending list. Figures marked extracted come from the drawn core, extracted with its wiring capacitance, inside the whole receiver. Figures marked schematic come from the core's schematic. The noise figures are estimates from .noise, because ngspice devices are silent in transient.
 
 ### Extracted core
 
-From the CI run of commit 924268e on a clean clone (verdict PASS), with the core extracted and every other block a schematic.
+From the CI run of commit 3b51ee1 on a clean clone (verdict PASS), with the core extracted and every other block a schematic.
 
 | Row | Range | Min | Typical (tt) | Max | Unit | Limit | Figure |
 |---|---|---|---|---|---|---|---|
@@ -59,27 +66,32 @@ From the CI run of commit 924268e on a clean clone (verdict PASS), with the core
 | `fast_noise` FAST input-referred noise current integrated to 350 MHz, estimate from .noise | FAST | 42.05 | 46.45 | 54.08 | nA rms | at most 500 | estimate from .noise, extracted |
 | `wakeup_fast` FAST, PD release to the first of all following correct bits | FAST | 18 | 18 | 30 | ns | at most 300 | extracted |
 | `wakeup_slow` SLOW, PD release to the first of all following correct bits | SLOW | 10 | 10 | 30 | ns | at most 300 | extracted |
-| `tia_pm` TIA loop phase margin at 0 and 200 uA DC input, both ranges | FAST | 58.39 | 67.02 to 77.57 | 109.7 | degrees | at least 50 | extracted |
-| `tia_pm` TIA loop phase margin at 0 and 200 uA DC input, both ranges | SLOW | 78.55 | 89.39 to 89.94 | 180 | degrees | at least 50 | extracted |
+| `tia_pm` TIA loop phase margin at 0 and 200 uA DC input, both ranges | FAST | 58.39 | 67.03 to 77.57 | 109.7 | degrees | at least 50 | extracted |
+| `tia_pm` TIA loop phase margin at 0 and 200 uA DC input, both ranges | SLOW | 78.55 | 89.39 to 89.95 | 180 | degrees | at least 50 | extracted |
 | `replica_pm` replica TIA loop phase margin with its threshold current, both ranges | FAST | 71.93 | 80.35 | 87.06 | degrees | at least 50 | extracted |
 | `replica_pm` replica TIA loop phase margin with its threshold current, both ranges | SLOW | 94.58 | 98.82 | 101.1 | degrees | at least 50 | extracted |
-| `bias_startup` bias reference within 5% of its final value after PD release (ramp_us 0) or after a supply ramp (ramp_us 10) |  | 0 | 0 to 64.93 | 77.44 | ns | at most 150 | extracted |
-| `power_fast` supply power, FAST, receiving PRBS7 | FAST | 1.926 | 1.926 | 1.926 | mW | at most 6 | extracted |
-| `pd_current` supply current with PD asserted |  | 1.001 | not at tt | 1.001 | uA | at most 2 | extracted |
-| `slow_noise` SLOW input-referred noise current integrated to 70 MHz, estimate from .noise | SLOW | 7.301 | 9.102 | 10.93 | nA rms | at most 200 (stretch) | estimate from .noise, extracted |
+| `bias_startup` bias reference within 5% of its final value after PD release (ramp_us 0) or after a supply ramp (ramp_us 10) |  | 0 | 0 to 64.88 | 77.21 | ns | at most 150 | extracted |
+| `power_fast` supply power, FAST, receiving PRBS7 | FAST | 1.925 | 1.925 | 1.925 | mW | at most 6 | extracted |
+| `pd_current` supply current with PD asserted |  | 1.063 | not at tt | 1.063 | uA | at most 2 | extracted |
+| `slow_noise` SLOW input-referred noise current integrated to 70 MHz, estimate from .noise | SLOW | 7.302 | 9.101 | 10.93 | nA rms | at most 200 (stretch) | estimate from .noise, extracted |
 | `fast_400u` FAST, PRBS7 at 500 Mb/s, 400 uA p-p, bit errors at every corner | FAST | 0 | 0 | 0 | bits | at most 0 (stretch) | extracted |
 | `tia_pm_sweep` TIA loop phase margin over the DC input, both ranges | FAST | 58.25 | 62.21 to 77.57 | 109.7 | degrees | at least 50 | extracted |
 | `tia_pm_sweep` TIA loop phase margin over the DC input, both ranges | SLOW | 66.91 | 68.43 to 93.79 | 180 | degrees | at least 50 | extracted |
-| `tia_bw_fast` FAST closed-loop -3 dB bandwidth of the TIA with the photodiode, 0 to 20 uA DC input | FAST | 360.1 | 463.4 to 470.8 | 542.1 | MHz | at least 350 | extracted |
-| `tia_bw_slow` SLOW closed-loop -3 dB bandwidth of the TIA with the photodiode, 0 to 4 uA DC input | SLOW | 82.36 | 83.41 to 96.87 | 105 | MHz | at least 70 | extracted |
-| `threshold_fast` FAST input current at which the TIA output crosses the reference, 10 uA plus or minus 20 % | FAST | 8.224 | 9.758 | 11.71 | uA | 8 to 12 | extracted |
-| `threshold_slow` SLOW input current at which the TIA output crosses the reference, 2 uA plus or minus 20 % | SLOW | 1.641 | 1.95 | 2.336 | uA | 1.6 to 2.4 | extracted |
+| `tia_bw_fast` FAST closed-loop -3 dB bandwidth of the TIA with the photodiode, 0 to 20 uA DC input | FAST | 360.1 | 463.5 to 470.8 | 542 | MHz | at least 350 | extracted |
+| `tia_bw_slow` SLOW closed-loop -3 dB bandwidth of the TIA with the photodiode, 0 to 4 uA DC input | SLOW | 82.36 | 83.41 to 96.86 | 104.9 | MHz | at least 70 | extracted |
+| `threshold_fast` FAST input current at which the TIA output crosses the reference, 10 uA plus or minus 20 % | FAST | 8.22 | 9.745 | 11.68 | uA | 8 to 12 | extracted |
+| `threshold_slow` SLOW input current at which the TIA output crosses the reference, 2 uA plus or minus 20 % | SLOW | 1.64 | 1.947 | 2.33 | uA | 1.6 to 2.4 | extracted |
 | `extracted_core_prbs` FAST, PRBS7 at 500 Mb/s, 20 uA p-p, bit errors at every corner, with the extracted core | FAST | 0 | 0 | 0 | bits | at most 0 | extracted |
 | `fast_20u_ss_cold_high` FAST, PRBS7 at 500 Mb/s, 20 uA p-p, bit errors, ss at -40 C and 1.32 V | FAST | 0 | not at tt | 0 | bits | at most 0 | extracted |
+| `trim_fast` FAST threshold with the code that the trim search finds, 10 uA plus or minus 10 % |  | 9.63 | 10.17 | 10.23 | uA | 9 to 11 | extracted |
+| `trim_fast_mismatch` FAST threshold with the searched code under mismatch, 10 uA plus or minus 10 % |  | 9.849 | 9.849 to 10.19 | 10.19 | uA | 9 to 11 | extracted |
+| `trim_slow` SLOW threshold with the code searched in FAST, 2 uA plus or minus 10 % |  | 1.93 | 2.026 | 2.035 | uA | 1.8 to 2.2 | extracted |
+| `trim_slow_mismatch` SLOW threshold with the code searched in FAST under mismatch, 2 uA plus or minus 10 % |  | 1.91 | 1.91 to 2.058 | 2.058 | uA | 1.8 to 2.2 | extracted |
+| `trim_prbs` FAST, PRBS7 at 500 Mb/s, 20 uA p-p, bit errors with the searched trim code | FAST | 0 | 0 | 0 | bits | at most 0 | extracted |
 
 ### Schematic core
 
-From a sign-off run of the schematic core at commit 7ee1008, made by hand (verdict FAIL), with the core schematic and every other block a schematic.
+From make signoff-schematic at commit 3b51ee1 (verdict PARTIAL), with the core schematic and every other block a schematic.
 
 | Row | Range | Min | Typical (tt) | Max | Unit | Limit | Figure |
 |---|---|---|---|---|---|---|---|
@@ -93,46 +105,51 @@ From a sign-off run of the schematic core at commit 7ee1008, made by hand (verdi
 | `fast_noise` FAST input-referred noise current integrated to 350 MHz, estimate from .noise | FAST | 40.38 | 45.1 | 52.88 | nA rms | at most 500 | estimate from .noise, schematic |
 | `wakeup_fast` FAST, PD release to the first of all following correct bits | FAST | 10 | 14 | 30 | ns | at most 300 | schematic |
 | `wakeup_slow` SLOW, PD release to the first of all following correct bits | SLOW | 10 | 10 | 30 | ns | at most 300 | schematic |
-| `tia_pm` TIA loop phase margin at 0 and 200 uA DC input, both ranges | FAST | 57.21 | 65.3 to 75.92 | 111.8 | degrees | at least 50 | schematic |
+| `tia_pm` TIA loop phase margin at 0 and 200 uA DC input, both ranges | FAST | 57.21 | 65.31 to 75.92 | 111.8 | degrees | at least 50 | schematic |
 | `tia_pm` TIA loop phase margin at 0 and 200 uA DC input, both ranges | SLOW | 78.14 | 88.2 to 90.48 | 180 | degrees | at least 50 | schematic |
 | `replica_pm` replica TIA loop phase margin with its threshold current, both ranges | FAST | 69.04 | 75.55 | 80.96 | degrees | at least 50 | schematic |
 | `replica_pm` replica TIA loop phase margin with its threshold current, both ranges | SLOW | 90.36 | 93.66 | 95.6 | degrees | at least 50 | schematic |
-| `bias_startup` bias reference within 5% of its final value after PD release (ramp_us 0) or after a supply ramp (ramp_us 10) |  | 0 | 0 to 64.93 | 77.44 | ns | at most 150 | schematic |
-| `power_fast` supply power, FAST, receiving PRBS7 | FAST | 1.926 | 1.926 | 1.926 | mW | at most 6 | schematic |
-| `pd_current` supply current with PD asserted |  | 1.001 | not at tt | 1.001 | uA | at most 2 | schematic |
-| `slow_noise` SLOW input-referred noise current integrated to 70 MHz, estimate from .noise | SLOW | 7.255 | 9.071 | 10.91 | nA rms | at most 200 (stretch) | estimate from .noise, schematic |
+| `bias_startup` bias reference within 5% of its final value after PD release (ramp_us 0) or after a supply ramp (ramp_us 10) |  | 0 | 0 to 64.88 | 77.21 | ns | at most 150 | schematic |
+| `power_fast` supply power, FAST, receiving PRBS7 | FAST | 1.925 | 1.925 | 1.925 | mW | at most 6 | schematic |
+| `pd_current` supply current with PD asserted |  | 1.063 | not at tt | 1.063 | uA | at most 2 | schematic |
+| `slow_noise` SLOW input-referred noise current integrated to 70 MHz, estimate from .noise | SLOW | 7.255 | 9.07 | 10.9 | nA rms | at most 200 (stretch) | estimate from .noise, schematic |
 | `fast_400u` FAST, PRBS7 at 500 Mb/s, 400 uA p-p, bit errors at every corner | FAST | 0 | 0 | 0 | bits | at most 0 (stretch) | schematic |
 | `tia_pm_sweep` TIA loop phase margin over the DC input, both ranges | FAST | 56.99 | 61.55 to 75.92 | 111.8 | degrees | at least 50 | schematic |
-| `tia_pm_sweep` TIA loop phase margin over the DC input, both ranges | SLOW | 65.36 | 68.67 to 92.59 | 180 | degrees | at least 50 | schematic |
-| `tia_bw_fast` FAST closed-loop -3 dB bandwidth of the TIA with the photodiode, 0 to 20 uA DC input | FAST | 455.1 | 594.4 to 615 | 713.4 | MHz | at least 350 | schematic |
-| `tia_bw_slow` SLOW closed-loop -3 dB bandwidth of the TIA with the photodiode, 0 to 4 uA DC input | SLOW | 110.7 | 110.7 to 129.5 | 138.6 | MHz | at least 70 | schematic |
-| `threshold_fast` FAST input current at which the TIA output crosses the reference, 10 uA plus or minus 20 % | FAST | 8.224 | 9.758 | 11.71 | uA | 8 to 12 | schematic |
-| `threshold_slow` SLOW input current at which the TIA output crosses the reference, 2 uA plus or minus 20 % | SLOW | 1.641 | 1.95 | 2.336 | uA | 1.6 to 2.4 | schematic |
+| `tia_pm_sweep` TIA loop phase margin over the DC input, both ranges | SLOW | 65.36 | 68.67 to 92.58 | 180 | degrees | at least 50 | schematic |
+| `tia_bw_fast` FAST closed-loop -3 dB bandwidth of the TIA with the photodiode, 0 to 20 uA DC input | FAST | 455.1 | 594.5 to 615 | 713.4 | MHz | at least 350 | schematic |
+| `tia_bw_slow` SLOW closed-loop -3 dB bandwidth of the TIA with the photodiode, 0 to 4 uA DC input | SLOW | 110.7 | 110.7 to 129.4 | 138.6 | MHz | at least 70 | schematic |
+| `threshold_fast` FAST input current at which the TIA output crosses the reference, 10 uA plus or minus 20 % | FAST | 8.22 | 9.745 | 11.68 | uA | 8 to 12 | schematic |
+| `threshold_slow` SLOW input current at which the TIA output crosses the reference, 2 uA plus or minus 20 % | SLOW | 1.64 | 1.947 | 2.33 | uA | 1.6 to 2.4 | schematic |
 | `extracted_core_prbs` FAST, PRBS7 at 500 Mb/s, 20 uA p-p, bit errors at every corner, with the extracted core | FAST | 0 | 0 | 0 | bits | at most 0 | schematic |
 | `fast_20u_ss_cold_high` FAST, PRBS7 at 500 Mb/s, 20 uA p-p, bit errors, ss at -40 C and 1.32 V | FAST | 0 | not at tt | 0 | bits | at most 0 | schematic |
+| `trim_fast` FAST threshold with the code that the trim search finds, 10 uA plus or minus 10 % |  | 9.63 | 10.17 | 10.23 | uA | 9 to 11 | schematic |
+| `trim_fast_mismatch` FAST threshold with the searched code under mismatch, 10 uA plus or minus 10 % |  | 9.809 | 9.809 to 10.19 | 10.19 | uA | 9 to 11 | schematic |
+| `trim_slow` SLOW threshold with the code searched in FAST, 2 uA plus or minus 10 % |  | 1.93 | 2.026 | 2.038 | uA | 1.8 to 2.2 | schematic |
+| `trim_slow_mismatch` SLOW threshold with the code searched in FAST under mismatch, 2 uA plus or minus 10 % |  | 1.914 | 1.914 to 2.102 | 2.102 | uA | 1.8 to 2.2 | schematic |
+| `trim_prbs` FAST, PRBS7 at 500 Mb/s, 20 uA p-p, bit errors with the searched trim code | FAST | 0 | 0 | 0 | bits | at most 0 | schematic |
 
 ### Model
 
 The Verilog-A model of the signal path is judged on its bandwidth against the transistors and on PRBS7 with the .noise spectrum injected.
 
-From the CI run of commit 924268e on a clean clone.
+From the CI run of commit 3b51ee1 on a clean clone.
 
 | Row | Range | Min | Typical (tt) | Max | Unit | Limit | Figure |
 |---|---|---|---|---|---|---|---|
-| `model_bw` FAST bandwidth of the Verilog-A model against the transistors (extracted core once drawn) | FAST | -3.098 | -0.315 | 4.461 | % | -10 to 10 | model |
+| `model_bw` FAST bandwidth of the Verilog-A model against the transistors (extracted core once drawn) | FAST | -3.097 | -0.309 | 4.466 | % | -10 to 10 | model |
 | `model_prbs` FAST, PRBS7 errors of the receiver model at 20 uA p-p with the .noise spectrum injected | FAST | 0 | 0 | 0 | bits | at most 0 | model |
 | `model_prbs_slow` SLOW, PRBS7 errors of the receiver model at 4 uA p-p with the .noise spectrum injected | SLOW | 0 | 0 | 0 | bits | at most 0 | model |
 
 ### Control logic
 
-From the CI run of commit 924268e on a clean clone.
+From the CI run of commit 3b51ee1 on a clean clone.
 
 | Row | Range | Min | Typical (tt) | Max | Unit | Limit | Figure |
 |---|---|---|---|---|---|---|---|
 | `ctrl_bench` self-checking bench of the control logic around the receiver model |  | 0 | 0 | 0 | checks | at most 0 | logic |
 | `ctrl_reset` Icarus reset test, outputs unknown while PD is asserted |  | 0 | 0 | 0 | outputs | at most 0 | logic |
-| `ctrl_setup_slack` worst setup slack of the routed control block, slow and fast corners |  | 0.4762 | 0.4762 | 0.4762 | ns | at least 0 | logic |
-| `ctrl_hold_slack` worst hold slack of the routed control block, slow and fast corners |  | 1.019 | 1.019 | 1.019 | ns | at least 0 | logic |
+| `ctrl_setup_slack` worst setup slack of the routed control block, slow and fast corners |  | 0.3242 | 0.3242 | 0.3242 | ns | at least 0 | logic |
+| `ctrl_hold_slack` worst hold slack of the routed control block, slow and fast corners |  | 0.9603 | 0.9603 | 0.9603 | ns | at least 0 | logic |
 | `ctrl_routed` routing and DRC violations of the routed control block |  | 0 | 0 | 0 | violations | at most 0 | logic |
 
 ## Sensitivity
@@ -156,18 +173,18 @@ The inputs of the hand model are estimates taken as follows:
 | gamma | 1, a value usual for short-channel devices, not fitted to the kit |
 | T | the corner's temperature |
 
-The operating points are from tools/operating.tcl at commit 924268e, on the schematic core. The .noise column is from the CI run of commit 924268e on a clean clone, on the extracted core.
+The operating points are from doc/tools/operating.tcl at commit 3b51ee1, on the schematic core. The .noise column is from the CI run of commit 3b51ee1 on a clean clone, on the extracted core.
 
 | Corner | Range | g_m | C_gg | C_T | R_F | B | T |
 |---|---|---|---|---|---|---|---|
-| tt | FAST | 5.016 mS | 67.28 fF | 323.2 fF | 7.528 kOhm | 500 Mb/s | 300.1 K |
+| tt | FAST | 5.016 mS | 67.28 fF | 323.2 fF | 7.529 kOhm | 500 Mb/s | 300.1 K |
 | tt | SLOW | 5.028 mS | 67.3 fF | 323.2 fF | 39.23 kOhm | 100 Mb/s | 300.1 K |
-| ss_cold | FAST | 2.552 mS | 57.64 fF | 313.5 fF | 8.245 kOhm | 500 Mb/s | 233.1 K |
+| ss_cold | FAST | 2.552 mS | 57.64 fF | 313.5 fF | 8.246 kOhm | 500 Mb/s | 233.1 K |
 | ss_cold | SLOW | 2.568 mS | 57.77 fF | 313.7 fF | 44.39 kOhm | 100 Mb/s | 233.1 K |
 | ss_hot | FAST | 2.732 mS | 59.15 fF | 315 fF | 8.445 kOhm | 500 Mb/s | 358.1 K |
 | ss_hot | SLOW | 2.746 mS | 59.23 fF | 315.1 fF | 44.28 kOhm | 100 Mb/s | 358.1 K |
 | ff_cold | FAST | 8.706 mS | 74.48 fF | 330.4 fF | 6.688 kOhm | 500 Mb/s | 233.1 K |
-| ff_cold | SLOW | 8.717 mS | 74.48 fF | 330.4 fF | 34.65 kOhm | 100 Mb/s | 233.1 K |
+| ff_cold | SLOW | 8.717 mS | 74.48 fF | 330.4 fF | 34.64 kOhm | 100 Mb/s | 233.1 K |
 | ff_hot | FAST | 6.794 mS | 72.79 fF | 328.7 fF | 6.786 kOhm | 500 Mb/s | 358.1 K |
 | ff_hot | SLOW | 6.806 mS | 72.8 fF | 328.7 fF | 34.13 kOhm | 100 Mb/s | 358.1 K |
 
@@ -176,37 +193,37 @@ Every figure in the next table is an estimate. Currents are in nA rms, and the s
 | Corner | Range | Channel | Feedback | Dark | Hand total | .noise | Ratio | Sensitivity, hand | Sensitivity, .noise | Minimum input |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | FAST | 12.17 | 24.83 | 0.2995 | 27.65 | 46.45 | 1.68 | 0.3894 | 0.654 | 20 |
-| tt | SLOW | 1.088 | 4.864 | 0.134 | 4.986 | 9.102 | 1.826 | 0.0702 | 0.1282 | 4 |
+| tt | SLOW | 1.088 | 4.864 | 0.134 | 4.986 | 9.101 | 1.825 | 0.0702 | 0.1281 | 4 |
 | ss_cold | FAST | 14.59 | 20.91 | 0.2995 | 25.5 | 42.05 | 1.649 | 0.359 | 0.5921 | 20 |
-| ss_cold | SLOW | 1.302 | 4.03 | 0.134 | 4.237 | 7.301 | 1.723 | 0.05966 | 0.1028 | 4 |
+| ss_cold | SLOW | 1.302 | 4.03 | 0.134 | 4.237 | 7.302 | 1.723 | 0.05966 | 0.1028 | 4 |
 | ss_hot | FAST | 17.57 | 25.61 | 0.2995 | 31.06 | 51.6 | 1.662 | 0.4373 | 0.7266 | 20 |
 | ss_hot | SLOW | 1.567 | 5.002 | 0.134 | 5.243 | 8.947 | 1.706 | 0.07382 | 0.126 | 4 |
-| ff_cold | FAST | 8.325 | 23.22 | 0.2995 | 24.67 | 44.21 | 1.792 | 0.3473 | 0.6225 | 20 |
-| ff_cold | SLOW | 0.7441 | 4.562 | 0.134 | 4.624 | 9.304 | 2.012 | 0.06511 | 0.131 | 4 |
-| ff_hot | FAST | 11.62 | 28.57 | 0.2995 | 30.84 | 54.08 | 1.754 | 0.4343 | 0.7615 | 20 |
-| ff_hot | SLOW | 1.038 | 5.697 | 0.134 | 5.792 | 10.93 | 1.887 | 0.08156 | 0.1539 | 4 |
+| ff_cold | FAST | 8.325 | 23.22 | 0.2995 | 24.67 | 44.2 | 1.792 | 0.3473 | 0.6224 | 20 |
+| ff_cold | SLOW | 0.7441 | 4.562 | 0.134 | 4.624 | 9.301 | 2.011 | 0.06511 | 0.131 | 4 |
+| ff_hot | FAST | 11.62 | 28.57 | 0.2995 | 30.84 | 54.08 | 1.754 | 0.4342 | 0.7615 | 20 |
+| ff_hot | SLOW | 1.038 | 5.697 | 0.134 | 5.792 | 10.93 | 1.886 | 0.08155 | 0.1538 | 4 |
 
 ## Plots
 
 ![FAST eye at 20 uA](datasheet_eye_fast.png)
 
-FAST eye of the TIA output against the replica reference at 20 uA p-p, folded over the PRBS7 period that follows the wake-up window. `signoff sim` of the prbs bench at tt, 1.2 V, 27 C, at commit a0dab50 with uncommitted changes, extracted core, the other blocks schematics.
+FAST eye of the TIA output against the replica reference at 20 uA p-p, folded over the PRBS7 period that follows the wake-up window. `signoff sim` of the prbs bench at tt, 1.2 V, 27 C, at commit 3b51ee1, extracted core, the other blocks schematics.
 
 ![Wake-up](datasheet_wakeup.png)
 
-FAST wake-up at 20 uA p-p from PD release (grey) to the start of the bits that stay correct (red, wake_ns = 18 ns against the specification's 300 ns). The reference starts from VDD, where power-down leaves it. Same run as the eye: `signoff sim` of the prbs bench at tt, commit a0dab50 with uncommitted changes, extracted core.
+FAST wake-up at 20 uA p-p from PD release (grey) to the start of the bits that stay correct (red, wake_ns = 18 ns against the specification's 300 ns). The reference starts from VDD, where power-down leaves it. Same run as the eye: `signoff sim` of the prbs bench at tt, commit 3b51ee1, extracted core.
 
 ![TIA loop gain](datasheet_loop.png)
 
-TIA loop gain T from Tian's probe between IN and GATE at zero DC input: phase margin 67.02 degrees at 325 MHz in FAST and 89.94 degrees at 94 MHz in SLOW. `signoff sim` of the tia_loop bench at tt, commit a0dab50 with uncommitted changes, extracted core.
+TIA loop gain T from Tian's probe between IN and GATE at zero DC input: phase margin 67.03 degrees at 325 MHz in FAST and 89.95 degrees at 94 MHz in SLOW. `signoff sim` of the tia_loop bench at tt, commit 3b51ee1, extracted core.
 
 ![Input-referred noise](datasheet_noise.png)
 
-Input-referred noise current density at the threshold current, from .noise to PA2's output (an estimate, because ngspice devices are silent in transient). Integrated to 350 MHz (FAST) and 70 MHz (SLOW), dotted, it gives 46.447 nA and 9.102 nA rms. `signoff sim` of the noise bench at tt, commit a0dab50 with uncommitted changes, extracted core.
+Input-referred noise current density at the threshold current, from .noise to PA2's output (an estimate, because ngspice devices are silent in transient). Integrated to 350 MHz (FAST) and 70 MHz (SLOW), dotted, it gives 46.450 nA and 9.101 nA rms. `signoff sim` of the noise bench at tt, commit 3b51ee1, extracted core.
 
 ![Threshold under mismatch](datasheet_threshold.png)
 
-Input current at which the TIA output crosses the reference, over 20 mismatch samples (fixed seeds 1 to 20), with the nominal 10 uA and 2 uA (grey) and the project's limits of plus or minus 20 % (red). FAST: 9.76 uA without mismatch, 9.3 to 10.4 uA over the samples. SLOW: 1.95 uA, 1.88 to 2.06 uA. `signoff sim` of the levels bench at tt with --samples 20, commit a0dab50 with uncommitted changes, extracted core.
+Input current at which the TIA output crosses the reference, over 20 mismatch samples (fixed seeds 1 to 20), with the nominal 10 uA and 2 uA (grey) and the project's limits of plus or minus 20 % (red). FAST: 9.75 uA without mismatch, 9.22 to 10.1 uA over the samples. SLOW: 1.95 uA, 1.85 to 2.03 uA. `signoff sim` of the levels bench at tt with --samples 20, commit 3b51ee1, extracted core.
 
 ![Core layout](galia_core_layout.png)
 
