@@ -539,8 +539,8 @@ Netlist named by an absolute path
    holds it, and it fails rather than write a document that holds an
    absolute path.
 
-Plots from a tree with uncommitted changes
-   The plots were drawn from a tree with uncommitted changes, which their
+Plots from a tree not yet committed
+   The plots were drawn from a tree whose changes were not committed, which their
    captions said, so no commit held the files that made them. The plot
    script now refuses such a tree unless it is given -allow-dirty 1, and its
    captions name the commit of the tree.

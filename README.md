@@ -107,7 +107,7 @@ Wiring capacitance of Magic's extraction (`build/magic/galia_core.spice`), each 
 
 ## Datasheet
 
-The user guide with pins, operating conditions, the results of each source (extracted, schematic, model) and the sensitivity is `doc/datasheet.md`. `make datasheet` rewrites it from `doc/datasheet.src.md` and the latest runs in `build/signoff/` (the whole receiver in `build/signoff/galia`, the schematic core in `build/signoff/galia-schematic` if you made one). Name the run that it reads with `DATASHEET_RUN="CI run of commit X"`, or the generator names it from the commit recorded beside the run (see Using it). It sets an extracted and a schematic run side by side only when both come from one commit, and it names every file by its path inside the project, never by an absolute path. It also runs the TIA's operating point at every corner for the hand noise model (`make datasheet-operating`, `signoff sim` of the tia_op bench on the schematic core, a few seconds each). `make datasheet-plots` makes the plots in `doc/` from their own runs at tt on the extracted core, names the commit of the tree in every caption, refuses a tree with uncommitted changes, and needs gnuplot (Debian package gnuplot-nox). CI runs `make datasheet` on its own run, to check the generator, but not the plots.
+The user guide with pins, operating conditions, the results of each source (extracted, schematic, model) and the sensitivity is `doc/datasheet.md`. `make datasheet` rewrites it from `doc/datasheet.src.md` and the latest runs in `build/signoff/` (the whole receiver in `build/signoff/galia`, the schematic core in `build/signoff/galia-schematic` if you made one). Name the run that it reads with `DATASHEET_RUN="CI run of commit X"`, or the generator names it from the commit recorded beside the run (see Using it). It sets an extracted and a schematic run side by side only when both come from one commit, and it names every file by its path inside the project, never by an absolute path. It also runs the TIA's operating point at every corner for the hand noise model (`make datasheet-operating`, `signoff sim` of the tia_op bench on the schematic core, a few seconds each). `make datasheet-plots` makes the plots in `doc/` from their own runs at tt on the extracted core, names the commit of the tree in every caption, refuses a tree whose changes are not all committed, and needs gnuplot (Debian package gnuplot-nox). CI runs `make datasheet` on its own run, to check the generator, but not the plots.
 
 ## Using it
 
@@ -130,7 +130,7 @@ You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, Open
 
 Runs go to `build/`. `make sim` and `make noise` build the leaf netlists first, run without mismatch samples on the corner's process and passives at the TEMP and VDD you give, and say which core they simulate: the extracted core once `make extract` has run, else the schematic core, which `SCHEMATIC=1` also selects. After `make netlists layout extract`, `signoff run signoff/galia.toml` judges every row of the whole receiver on the extracted core, `signoff run signoff/galia_core.toml` judges the drawn core alone (DRC, LVS, extraction and its phase margin). `make signoff-schematic` runs the same rows on the schematic core (`signoff run -D core_layout= -D core_netlist= --only spec --out build/signoff/galia-schematic signoff/galia.toml`), where the datasheet and `doc/tools/results.tcl -schematic` look for it. `tclsh doc/tools/results.tcl` rewrites the results tables above from the runs in `build/signoff/`.
 
-signoff keeps no record of the commit that a run was made at, so the project writes one beside the run, in the file `commit` of its folder. `tclsh tools/provenance.tcl record FOLDER` writes it right after a run. It refuses a tree with uncommitted changes, and it checks that every committed input listed in the run's report is still the file that the run read. `make signoff-schematic` does this for its run. `doc/tools/results.tcl` and `doc/tools/datasheet.tcl` read these records, or a commit given with `-extracted-commit`, `-schematic-commit` or `-core-commit`, and fail when the runs that they combine come from different commits, unless you give `-allow-mixed-commits 1`. The tables then say so. CI runs `.ci/run`, which builds every netlist from source, compiles the model, draws and extracts the core, checks the generated stimulus, runs `make test`, runs signoff on both configurations, builds the datasheet from that run, and prints `signoff/pending`. The schematic-core run is not in CI, to keep CI within 30 minutes on 8 cores; its column of the results comes from the run that the table names.
+signoff keeps no record of the commit that a run was made at, so the project writes one beside the run, in the file `commit` of its folder. `tclsh tools/provenance.tcl record FOLDER` writes it right after a run. It refuses a tree whose changes are not all committed, and it checks that every committed input listed in the run's report is still the file that the run read. `make signoff-schematic` does this for its run. `doc/tools/results.tcl` and `doc/tools/datasheet.tcl` read these records, or a commit given with `-extracted-commit`, `-schematic-commit` or `-core-commit`, and fail when the runs that they combine come from different commits, unless you give `-allow-mixed-commits 1`. The tables then say so. CI runs `.ci/run`, which builds every netlist from source, compiles the model, draws and extracts the core, checks the generated stimulus, runs `make test`, runs signoff on both configurations, builds the datasheet from that run, and prints `signoff/pending`. The schematic-core run is not in CI, to keep CI within 30 minutes on 8 cores; its column of the results comes from the run that the table names.
 
 ## Design
 
