@@ -265,6 +265,15 @@ Range from signoff sim's --at read as 1.0
    the model PRBS bench stopped on a range that was neither 1 nor 0. It now
    takes any number equal to 1 or 0. The rows' own at tables give 1 and 0.
 
+Trim code left at 8 by the model PRBS bench
+   Once the receiver had a trim, the model fit took the row's code from
+   SIGNOFF_TRIM, but the model PRBS bench, which fits through the same
+   decks, always drove code 8, so a run with another code would have fitted
+   the wrong receiver without a word. Both commands now take -trim (from
+   SIGNOFF_TRIM, 8 by default) through one procedure that refuses anything
+   but a whole code from 0 to 15, and model_prbs at tt with --at trim=15
+   fits a threshold of 13.113 uA, as the levels bench gives at that code.
+
 Pole fit over a flat band
    At ss_cold on the schematic core, PA1 stayed flat up to the SLOW TIA's
    -3 dB frequency, the top of its pole fit, so the fitted pole ran off to

@@ -70,6 +70,17 @@ result "range given as 0 is slow" [expr {[modelfit::range 0] eq "slow"}]
 result "range named slow stays slow" [expr {[modelfit::range slow] eq "slow"}]
 fails "range of 2 fails" {modelfit::range 2} "range '2' is neither fast (1) nor slow (0)"
 
+# Drive each TRIM bit of the fit's decks from the code, most significant first
+modelfit::set_trim 12.0
+set sources [lrange [modelfit::supplies fast] 3 end]
+result "code 12 drives TRIM3 and TRIM2 high" [expr {$sources eq {{vtrim3 trim3 0 {vdd}} {vtrim2 trim2 0 {vdd}} {vtrim1 trim1 0 0} {vtrim0 trim0 0 0}}}] "(got $sources)"
+modelfit::set_trim 3
+set sources [lrange [modelfit::supplies slow] 3 end]
+result "code 3 drives TRIM1 and TRIM0 high" [expr {$sources eq {{vtrim3 trim3 0 0} {vtrim2 trim2 0 0} {vtrim1 trim1 0 {vdd}} {vtrim0 trim0 0 {vdd}}}}] "(got $sources)"
+fails "code 16 fails" {modelfit::set_trim 16} "trim code '16' is not a whole number from 0 to 15"
+fails "code 2.5 fails" {modelfit::set_trim 2.5} "trim code '2.5' is not a whole number from 0 to 15"
+modelfit::set_trim 8
+
 # Run the compiled model with round parameters
 set osdi [file join $root build model galia_rx.osdi]
 result "compiled model present (make model)" [file exists $osdi]

@@ -424,6 +424,15 @@ proc modelfit::range {range} {
     return $range
 }
 
+# Take the trim code that every deck of the fit drives on TRIM
+proc modelfit::set_trim {code} {
+    variable trim
+    if {![string is double -strict $code] || $code != int($code) || $code < 0 || $code > 15} {
+        error "trim code '$code' is not a whole number from 0 to 15"
+    }
+    set trim [expr {int($code)}]
+}
+
 # Command line; signoff's environment gives the defaults
 proc modelfit::main {arguments} {
     variable root
@@ -433,11 +442,7 @@ proc modelfit::main {arguments} {
         [dict create -header SIGNOFF_HEADER -netlist SIGNOFF_NETLIST -dir SIGNOFF_DIR \
             -corner SIGNOFF_CORNER -vdd SIGNOFF_VDD -range SIGNOFF_FAST -trim SIGNOFF_TRIM] \
         $arguments {-out}]
-    set code [dict get $options -trim]
-    if {![string is double -strict $code] || $code != int($code) || $code < 0 || $code > 15} {
-        error "trim code '$code' is not a whole number from 0 to 15"
-    }
-    set modelfit::trim [expr {int($code)}]
+    modelfit::set_trim [dict get $options -trim]
     dict set options -range [modelfit::range [dict get $options -range]]
     set figures [modelfit::run $options]
     dict for {name value} $figures {

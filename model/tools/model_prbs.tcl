@@ -239,12 +239,13 @@ proc modelprbs::run {options} {
 proc modelprbs::main {arguments} {
     set root $::modelfit::root
     set options [modelfit::options \
-        [dict create -header "" -netlist "" -dir "" -corner "" -vdd "" -range "" -ipp "" \
+        [dict create -header "" -netlist "" -dir "" -corner "" -vdd "" -range "" -ipp "" -trim 8 \
             -pattern 7 -search 0 -seed 1 -osdi [file join $root build model galia_rx.osdi]] \
         [dict create -header SIGNOFF_HEADER -netlist SIGNOFF_NETLIST -dir SIGNOFF_DIR \
-            -corner SIGNOFF_CORNER -vdd SIGNOFF_VDD -range SIGNOFF_FAST -ipp SIGNOFF_IPP \
+            -corner SIGNOFF_CORNER -vdd SIGNOFF_VDD -range SIGNOFF_FAST -ipp SIGNOFF_IPP -trim SIGNOFF_TRIM \
             -pattern MODEL_PRBS_PATTERN -search MODEL_PRBS_SEARCH] \
         $arguments]
+    modelfit::set_trim [dict get $options -trim]
     dict set options -range [modelfit::range [dict get $options -range]]
     if {[dict get $options -pattern] ni {7 15}} {
         error "pattern PRBS[dict get $options -pattern] is neither PRBS7 nor PRBS15"
