@@ -12,6 +12,8 @@ vpd pd_src 0 pwl(0 {pd_high} 20n {pd_high} 20.2n 0)
 vrange range_src 0 pwl(0 {ramp_us > 0 ? 0 : vdd} {t_ramp} {vdd})
 xbpd pd pd_src vdd vss sg13g2_buf_1
 xbrange range range_src vdd vss sg13g2_buf_1
+vturbo turbo_src 0 0
+xbturbo turbo turbo_src vdd vss sg13g2_buf_1
 
 * trim code, 8 unless a row sets another; its bits follow the supply
 .param trim=8
@@ -25,10 +27,10 @@ xbtrim1 trim1 trim1_src vdd vss sg13g2_buf_1
 xbtrim0 trim0 trim0_src vdd vss sg13g2_buf_1
 
 * control, bias and VGF/VGS generator
-xctrl pd range trim3 trim2 trim1 trim0 pd_b fast fast_b slow slow_b dout_en tr3 tr2 tr1 tr0 vdd vss galia_ctrl
-xbias pd pd_b fast fast_b tr3 tr2 tr1 tr0 ibvg irep ibpa1 ibpa2 ibbuf vdd vss galia_bias
+xctrl pd range turbo trim3 trim2 trim1 trim0 pd_b ft ft_b slow slow_b turb turb_b dout_en tr3 tr2 tr1 tr0 vdd vss galia_ctrl
+xbias pd pd_b ft ft_b turb turb_b tr3 tr2 tr1 tr0 ibvg irep ibpa1 ibpa2 ibbuf vdd vss galia_bias
 vmvg ibvg ibvg_load 0
-xvgen ibvg_load vgf vgs pd_b vdd vss galia_vgen
+xvgen ibvg_load vgf vgs vgt pd_b vdd vss galia_vgen
 
 * threshold current into a replica input held at 0.55 V
 vamm irep rin 0

@@ -4,9 +4,12 @@
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
-* range input through a kit buffer
+* range inputs through kit buffers, TURBO low unless a row sets it
+.param turbo=0
 vrangesource rangesource 0 {fast*vdd}
 xrangebuffer range rangesource vbench 0 sg13g2_buf_1
+vturbosource turbosource 0 {turbo*vdd}
+xturbobuffer turbo turbosource vbench 0 sg13g2_buf_1
 
 * power-down input through a kit buffer, its source set by the deck
 xpdbuffer pd pdsource vbench 0 sg13g2_buf_1

@@ -12,15 +12,16 @@ xpd vbench in signal galia_photodiode
 vsignal signal 0 0
 
 * receiver with its output load
-xrx in dout range pd trim3 trim2 trim1 trim0 vdd 0 galia_rx
+xrx in dout range turbo pd trim3 trim2 trim1 trim0 vdd 0 galia_rx
 xload doutload dout vbench 0 sg13g2_buf_1
 cload dout 0 20f
 
 .csparam fast={fast}
+.csparam turbo_range={turbo}
 .control
 * sweep the photocurrent in 1 uA steps, each point starting from the last
 dc vsignal 0 200 1
-let threshold = 2 + 8 * fast
+let threshold = 2 + 8 * fast + (18 - 8 * fast) * turbo_range
 let twice = 2 * threshold
 let tia_in = v(in)
 let tia_out = v(xrx.xopen.xcore.out)

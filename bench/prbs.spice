@@ -2,7 +2,9 @@
 
 .include spice/photodiode.spice
 .include spice/galia_rx.spice
-.if (fast == 1)
+.if (turbo == 1)
+.include spice/prbs7_turbo.spice
+.elseif (fast == 1)
 .include spice/prbs7_fast.spice
 .else
 .include spice/prbs7_slow.spice
@@ -17,7 +19,7 @@ xpd vbench in signal galia_photodiode
 bsignal signal 0 v={ipp*1e6}*v(pattern)
 
 * receiver with its output load
-xrx in dout range pd trim3 trim2 trim1 trim0 vdd 0 galia_rx
+xrx in dout range turbo pd trim3 trim2 trim1 trim0 vdd 0 galia_rx
 xload doutload dout vbench 0 sg13g2_buf_1
 cload dout 0 20f
 

@@ -17,7 +17,7 @@ vprobe rgate rin dc 0 ac {vac}
 iprobe 0 rin dc 0 ac {iac}
 
 * receiver with the TIA loop closed
-xrx in in rin rgate dout range pd trim3 trim2 trim1 trim0 vdd 0 galia_rx_open
+xrx in in rin rgate dout range turbo pd trim3 trim2 trim1 trim0 vdd 0 galia_rx_open
 xload doutload dout vbench 0 sg13g2_buf_1
 cload dout 0 20f
 

@@ -16,8 +16,15 @@ vsignal signal 0 {idc*1e6}
 vprobe gate in dc 0 ac {vac}
 iprobe 0 in dc 0 ac {iac}
 
+* wiring budgets of the drawn core, on the schematic core alone
+.param budget=0
+.param budget_loads={budget}
+.if (budget_loads == 1)
+.include bench/budget.inc
+.endif
+
 * receiver with the replica loop closed
-xrx in gate replica replica dout range pd trim3 trim2 trim1 trim0 vdd 0 galia_rx_open
+xrx in gate replica replica dout range turbo pd trim3 trim2 trim1 trim0 vdd 0 galia_rx_open
 xload doutload dout vbench 0 sg13g2_buf_1
 cload dout 0 20f
 

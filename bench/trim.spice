@@ -13,7 +13,7 @@ xpd vbench in signal galia_photodiode
 vsignal signal 0 {searching*test_ua}
 
 * receiver with its output load
-xrx in dout range pd trim3 trim2 trim1 trim0 vdd 0 galia_rx
+xrx in dout range turbo pd trim3 trim2 trim1 trim0 vdd 0 galia_rx
 xload doutload dout vbench 0 sg13g2_buf_1
 cload dout 0 20f
 

@@ -13,7 +13,7 @@ set_output_delay $io_delay -clock vclk [all_outputs]
 # Driven by a small buffer of the digital core; each range output drives at
 # most about 0.2 pF of footer and switch gates in the receiver
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
-set_load 0.2 [get_ports {PD_B FAST FAST_B SLOW SLOW_B DOUT_EN}]
+set_load 0.2 [get_ports {PD_B FT FT_B SLOW SLOW_B TURB TURB_B DOUT_EN}]
 
 # The trim lines are static and drive four switch gates of the bias resistor
 # (about 20 fF with their wire). A 0.2 pF load here would make the flow put

@@ -218,6 +218,10 @@ proc bitcheck::main {arguments} {
     if {[info exists ::env(SIGNOFF_FAST)]} {
         dict set options -range [expr {$::env(SIGNOFF_FAST) ? "fast" : "slow"}]
     }
+    # TURBO overrides RANGE, as in the receiver
+    if {[info exists ::env(SIGNOFF_TURBO)] && $::env(SIGNOFF_TURBO)} {
+        dict set options -range turbo
+    }
     if {[info exists ::env(SIGNOFF_VDD)]} {
         dict set options -vdd $::env(SIGNOFF_VDD)
     }

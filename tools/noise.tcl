@@ -66,6 +66,10 @@ proc noise::main {arguments} {
     if {[info exists ::env(SIGNOFF_FAST)]} {
         dict set options -band [expr {$::env(SIGNOFF_FAST) ? 350e6 : 70e6}]
     }
+    # TURBO overrides RANGE, as in the receiver
+    if {[info exists ::env(SIGNOFF_TURBO)] && $::env(SIGNOFF_TURBO)} {
+        dict set options -band 700e6
+    }
     foreach {key value} $arguments {
         if {![dict exists $options $key]} {
             error "unknown option '$key' (use -raw, -band)"

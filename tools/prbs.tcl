@@ -37,6 +37,6 @@ proc write_stimulus {range path} {
 
 # Write both ranges
 set folder [expr {$argc > 0 ? [lindex $argv 0] : [file join [file dirname [info script]] .. spice]}]
-foreach range {fast slow} {
+foreach range {turbo fast slow} {
     write_stimulus $range [file join $folder prbs7_$range.spice]
 }

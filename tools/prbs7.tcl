@@ -46,9 +46,10 @@ proc prbs7::pwl {channel name nodes points} {
 # PRBS7 period follows.
 proc prbs7::plan {range} {
     switch -- $range {
+        turbo { set ui 1.0 }
         fast { set ui 2.0 }
         slow { set ui 10.0 }
-        default { error "unknown range '$range' (fast or slow)" }
+        default { error "unknown range '$range' (turbo, fast or slow)" }
     }
     set window 300.0
     set preamble [expr {int(round(400.0 / $ui))}]

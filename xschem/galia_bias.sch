@@ -7,8 +7,10 @@ E {}
 T {Beta-multiplier bias} 0 -560 0 0 0.4 0.4 {}
 C {ipin.sym} 0 -480 0 0 {name=p1 lab=PD}
 C {ipin.sym} 0 -450 0 0 {name=p2 lab=PD_B}
-C {ipin.sym} 0 -420 0 0 {name=p3 lab=FAST}
-C {ipin.sym} 0 -390 0 0 {name=p4 lab=FAST_B}
+C {ipin.sym} 0 -420 0 0 {name=p3 lab=FT}
+C {ipin.sym} 0 -390 0 0 {name=p4 lab=FT_B}
+C {ipin.sym} -150 -420 0 0 {name=p24 lab=TURB}
+C {ipin.sym} -150 -390 0 0 {name=p25 lab=TURB_B}
 C {ipin.sym} -300 -480 0 0 {name=p20 lab=TR3}
 C {ipin.sym} -300 -450 0 0 {name=p21 lab=TR2}
 C {ipin.sym} -300 -420 0 0 {name=p22 lab=TR1}
@@ -69,7 +71,7 @@ C {lab_pin.sym} 1180 -350 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 1140 -320 0 0 {name=l30 lab=pbf}
 C {lab_pin.sym} 1180 -290 0 1 {name=l31 lab=IREP}
 C {lab_pin.sym} 1180 -320 0 1 {name=l32 lab=VDD}
-T {eight fingers added in FAST for 10 uA} 1250 -330 0 0 0.2 0.2 {}
+T {eight fingers added in FAST and TURBO for 10 uA} 1250 -330 0 0 0.2 0.2 {}
 T {Distribution} 1800 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1860 -460 0 0 {name=MX1 l=2u w=5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 -490 0 1 {name=l33 lab=VDD}
@@ -106,7 +108,7 @@ C {lab_pin.sym} 1880 210 0 1 {name=l53 lab=VDD}
 C {lab_pin.sym} 1840 240 0 0 {name=l54 lab=pbdf}
 C {lab_pin.sym} 1880 270 0 1 {name=l55 lab=IBPA1}
 C {lab_pin.sym} 1880 240 0 1 {name=l56 lab=VDD}
-T {15 uA added in FAST} 1950 230 0 0 0.2 0.2 {}
+T {15 uA added in FAST and TURBO} 1950 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1860 380 0 0 {name=MB0 l=2u w=5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 350 0 1 {name=l57 lab=VDD}
 C {lab_pin.sym} 1840 380 0 0 {name=l58 lab=pbd}
@@ -118,7 +120,7 @@ C {lab_pin.sym} 1880 490 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} 1840 520 0 0 {name=l62 lab=pbdf}
 C {lab_pin.sym} 1880 550 0 1 {name=l63 lab=IBPA2}
 C {lab_pin.sym} 1880 520 0 1 {name=l64 lab=VDD}
-T {15 uA added in FAST} 1950 510 0 0 0.2 0.2 {}
+T {15 uA added in FAST and TURBO} 1950 510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1860 660 0 0 {name=MF0 l=2u w=20u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 630 0 1 {name=l65 lab=VDD}
 C {lab_pin.sym} 1840 660 0 0 {name=l66 lab=pbd}
@@ -134,37 +136,37 @@ T {10 uA in both ranges} 1950 790 0 0 0.2 0.2 {}
 T {Range switches} 2500 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2560 -460 0 0 {name=MT1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2580 -490 0 1 {name=l73 lab=pbf}
-C {lab_pin.sym} 2540 -460 0 0 {name=l74 lab=FAST}
+C {lab_pin.sym} 2540 -460 0 0 {name=l74 lab=FT}
 C {lab_pin.sym} 2580 -430 0 1 {name=l75 lab=pb}
 C {lab_pin.sym} 2580 -460 0 1 {name=l76 lab=VSS}
 T {L = 1u for a low Vt, PB is near 0.5 V at ss_cold} 2650 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2560 -320 0 0 {name=MT2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2580 -350 0 1 {name=l77 lab=pb}
-C {lab_pin.sym} 2540 -320 0 0 {name=l78 lab=FAST_B}
+C {lab_pin.sym} 2540 -320 0 0 {name=l78 lab=FT_B}
 C {lab_pin.sym} 2580 -290 0 1 {name=l79 lab=pbf}
 C {lab_pin.sym} 2580 -320 0 1 {name=l80 lab=VDD}
 T {carries the gate line at ff, where PB is near 0.83 V} 2650 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2560 -180 0 0 {name=MT3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2580 -210 0 1 {name=l81 lab=VDD}
-C {lab_pin.sym} 2540 -180 0 0 {name=l82 lab=FAST}
+C {lab_pin.sym} 2540 -180 0 0 {name=l82 lab=FT}
 C {lab_pin.sym} 2580 -150 0 1 {name=l83 lab=pbf}
 C {lab_pin.sym} 2580 -180 0 1 {name=l84 lab=VDD}
 T {parks the FAST fingers at VDD in SLOW} 2650 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2560 -40 0 0 {name=MT4 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2580 -70 0 1 {name=l85 lab=pbdf}
-C {lab_pin.sym} 2540 -40 0 0 {name=l86 lab=FAST}
+C {lab_pin.sym} 2540 -40 0 0 {name=l86 lab=FT}
 C {lab_pin.sym} 2580 -10 0 1 {name=l87 lab=pbd}
 C {lab_pin.sym} 2580 -40 0 1 {name=l88 lab=VSS}
 T {as MT1} 2650 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2560 100 0 0 {name=MT5 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2580 70 0 1 {name=l89 lab=pbd}
-C {lab_pin.sym} 2540 100 0 0 {name=l90 lab=FAST_B}
+C {lab_pin.sym} 2540 100 0 0 {name=l90 lab=FT_B}
 C {lab_pin.sym} 2580 130 0 1 {name=l91 lab=pbdf}
 C {lab_pin.sym} 2580 100 0 1 {name=l92 lab=VDD}
 T {as MT2} 2650 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2560 240 0 0 {name=MT6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2580 210 0 1 {name=l93 lab=VDD}
-C {lab_pin.sym} 2540 240 0 0 {name=l94 lab=FAST}
+C {lab_pin.sym} 2540 240 0 0 {name=l94 lab=FT}
 C {lab_pin.sym} 2580 270 0 1 {name=l95 lab=pbdf}
 C {lab_pin.sym} 2580 240 0 1 {name=l96 lab=VDD}
 T {as MT3} 2650 230 0 0 0.2 0.2 {}
@@ -357,3 +359,65 @@ C {sg13g2_pr/cap_cpara.sym} 6200 200 0 0 {name=C7 model=cparasitic C=10f spicepr
 C {lab_pin.sym} 6200 170 0 0 {name=l947 lab=t3}
 C {lab_pin.sym} 6200 230 0 0 {name=l948 lab=VSS}
 T {wire load of the trim string} 6290 190 0 0 0.2 0.2 {}
+T {TURBO fingers and switches} 1100 1000 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1100 0 0 {name=MR2 l=2u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 1070 0 1 {name=lmr2_d lab=IREP}
+C {lab_pin.sym} 1140 1100 0 0 {name=lmr2_g lab=pbt}
+C {lab_pin.sym} 1180 1130 0 1 {name=lmr2_s lab=VDD}
+C {lab_pin.sym} 1180 1100 0 1 {name=lmr2_b lab=VDD}
+T {ten fingers added in TURBO for 20 uA} 1200 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1860 1100 0 0 {name=MA2 l=2u w=11u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1880 1070 0 1 {name=lma2_d lab=IBPA1}
+C {lab_pin.sym} 1840 1100 0 0 {name=lma2_g lab=pbdt}
+C {lab_pin.sym} 1880 1130 0 1 {name=lma2_s lab=VDD}
+C {lab_pin.sym} 1880 1100 0 1 {name=lma2_b lab=VDD}
+T {11 uA added in TURBO, 31 uA for a PA1 tail of about 430 uA} 1900 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1860 1240 0 0 {name=MB2 l=2u w=11u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1880 1210 0 1 {name=lmb2_d lab=IBPA2}
+C {lab_pin.sym} 1840 1240 0 0 {name=lmb2_g lab=pbdt}
+C {lab_pin.sym} 1880 1270 0 1 {name=lmb2_s lab=VDD}
+C {lab_pin.sym} 1880 1240 0 1 {name=lmb2_b lab=VDD}
+T {the same for PA2} 1900 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 1100 0 0 {name=MT7 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2580 1070 0 1 {name=lmt7_d lab=pbt}
+C {lab_pin.sym} 2540 1100 0 0 {name=lmt7_g lab=TURB}
+C {lab_pin.sym} 2580 1130 0 1 {name=lmt7_s lab=pb}
+C {lab_pin.sym} 2580 1100 0 1 {name=lmt7_b lab=VSS}
+T {as MT1} 2600 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 1240 0 0 {name=MT8 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2580 1210 0 1 {name=lmt8_d lab=pb}
+C {lab_pin.sym} 2540 1240 0 0 {name=lmt8_g lab=TURB_B}
+C {lab_pin.sym} 2580 1270 0 1 {name=lmt8_s lab=pbt}
+C {lab_pin.sym} 2580 1240 0 1 {name=lmt8_b lab=VDD}
+T {as MT2} 2600 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 1380 0 0 {name=MT9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2580 1350 0 1 {name=lmt9_d lab=VDD}
+C {lab_pin.sym} 2540 1380 0 0 {name=lmt9_g lab=TURB}
+C {lab_pin.sym} 2580 1410 0 1 {name=lmt9_s lab=pbt}
+C {lab_pin.sym} 2580 1380 0 1 {name=lmt9_b lab=VDD}
+T {parks the TURBO fingers at VDD outside TURBO} 2600 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3260 1100 0 0 {name=MT10 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3280 1070 0 1 {name=lmt10_d lab=pbdt}
+C {lab_pin.sym} 3240 1100 0 0 {name=lmt10_g lab=TURB}
+C {lab_pin.sym} 3280 1130 0 1 {name=lmt10_s lab=pbd}
+C {lab_pin.sym} 3280 1100 0 1 {name=lmt10_b lab=VSS}
+T {as MT1} 3300 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3260 1240 0 0 {name=MT11 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3280 1210 0 1 {name=lmt11_d lab=pbd}
+C {lab_pin.sym} 3240 1240 0 0 {name=lmt11_g lab=TURB_B}
+C {lab_pin.sym} 3280 1270 0 1 {name=lmt11_s lab=pbdt}
+C {lab_pin.sym} 3280 1240 0 1 {name=lmt11_b lab=VDD}
+T {as MT2} 3300 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3260 1380 0 0 {name=MT12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3280 1350 0 1 {name=lmt12_d lab=VDD}
+C {lab_pin.sym} 3240 1380 0 0 {name=lmt12_g lab=TURB}
+C {lab_pin.sym} 3280 1410 0 1 {name=lmt12_s lab=pbdt}
+C {lab_pin.sym} 3280 1380 0 1 {name=lmt12_b lab=VDD}
+T {as MT9} 3300 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 4660 1100 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 4660 1070 0 0 {name=lc8_a lab=pbt}
+C {lab_pin.sym} 4660 1130 0 0 {name=lc8_b lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 4820 1100 0 0 {name=C9 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 4820 1070 0 0 {name=lc9_a lab=pbdt}
+C {lab_pin.sym} 4820 1130 0 0 {name=lc9_b lab=VSS}
+T {wire loads of the TURBO gate lines, estimated} 4600 1000 0 0 0.2 0.2 {}

@@ -9,7 +9,8 @@ C {ipin.sym} -400 -720 0 0 {name=p2 lab=INN}
 C {opin.sym} -400 -680 0 0 {name=p3 lab=OUTP}
 C {opin.sym} -400 -640 0 0 {name=p4 lab=OUTN}
 C {ipin.sym} -400 -600 0 0 {name=p5 lab=IBN}
-C {ipin.sym} -400 -520 0 0 {name=p7 lab=FAST_B}
+C {ipin.sym} -400 -520 0 0 {name=p7 lab=FT_B}
+C {ipin.sym} -400 -500 0 0 {name=p11 lab=TURB_B}
 C {iopin.sym} -400 -480 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -400 -440 0 0 {name=p9 lab=VSS}
 C {opin.sym} -400 -400 0 0 {name=p10 lab=TAIL}
@@ -67,13 +68,13 @@ C {lab_pin.sym} 1200 -470 0 0 {name=l32 lab=MIDP}
 T {matched to R3} 1230 -510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -500 0 0 {name=M5 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -530 0 1 {name=l33 lab=VDD}
-C {lab_pin.sym} 380 -500 0 0 {name=l34 lab=FAST_B}
+C {lab_pin.sym} 380 -500 0 0 {name=l34 lab=FT_B}
 C {lab_pin.sym} 420 -470 0 1 {name=l35 lab=MIDN}
 C {lab_pin.sym} 420 -500 0 1 {name=l36 lab=VDD}
-T {shorts R3 in FAST, about 200 Ohm with the full gate drive near VDD} 460 -510 0 0 0.2 0.2 {}
+T {shorts R3 in FAST and TURBO, about 200 Ohm with the full gate drive near VDD} 460 -510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -500 0 0 {name=M6 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -530 0 1 {name=l37 lab=VDD}
-C {lab_pin.sym} 1580 -500 0 0 {name=l38 lab=FAST_B}
+C {lab_pin.sym} 1580 -500 0 0 {name=l38 lab=FT_B}
 C {lab_pin.sym} 1620 -470 0 1 {name=l39 lab=MIDP}
 C {lab_pin.sym} 1620 -500 0 1 {name=l40 lab=VDD}
 T {matched to M5} 1660 -510 0 0 0.2 0.2 {}
@@ -85,3 +86,24 @@ C {sg13g2_pr/cap_cmim.sym} 2400 100 0 0 {name=C2 model=cap_cmim w=3.4e-6 l=3.4e-
 C {lab_pin.sym} 2400 70 0 0 {name=l43 lab=INN}
 C {lab_pin.sym} 2400 130 0 0 {name=l44 lab=OUTN}
 T {matched to C1} 2430 90 0 0 0.2 0.2 {}
+T {TURBO load, in parallel with R1 and R2 for about 1.9 kOhm} 0 -900 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -800 0 0 {name=R5 w=1e-6 l=18.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -830 0 0 {name=lr5_a lab=TN}
+C {lab_pin.sym} 0 -770 0 0 {name=lr5_b lab=OUTN}
+T {4.9 kOhm, with M9 and R1 the TURBO load, so the pole stays above 1 GHz with the tail of 430 uA} 30 -810 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 -800 0 0 {name=R6 w=1e-6 l=18.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 -830 0 0 {name=lr6_a lab=TP}
+C {lab_pin.sym} 1200 -770 0 0 {name=lr6_b lab=OUTP}
+T {matched to R5} 1230 -810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -800 0 0 {name=M9 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -830 0 1 {name=lm9_d lab=TN}
+C {lab_pin.sym} 380 -800 0 0 {name=lm9_g lab=TURB_B}
+C {lab_pin.sym} 420 -770 0 1 {name=lm9_s lab=VDD}
+C {lab_pin.sym} 420 -800 0 1 {name=lm9_b lab=VDD}
+T {connects R5 in TURBO, about 400 Ohm} 440 -810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -800 0 0 {name=M10 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -830 0 1 {name=lm10_d lab=TP}
+C {lab_pin.sym} 1580 -800 0 0 {name=lm10_g lab=TURB_B}
+C {lab_pin.sym} 1620 -770 0 1 {name=lm10_s lab=VDD}
+C {lab_pin.sym} 1620 -800 0 1 {name=lm10_b lab=VDD}
+T {matched to M9} 1640 -810 0 0 0.2 0.2 {}

@@ -4,10 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {VGF and VGS generator} 0 -360 0 0 0.4 0.4 {}
+T {VGF, VGS and VGT generator} 0 -360 0 0 0.4 0.4 {}
 C {ipin.sym} 0 -280 0 0 {name=p1 lab=IBVG}
 C {opin.sym} 0 -250 0 0 {name=p2 lab=VGF}
 C {opin.sym} 0 -220 0 0 {name=p3 lab=VGS}
+C {opin.sym} 0 -205 0 0 {name=p7 lab=VGT}
 C {ipin.sym} 0 -190 0 0 {name=p4 lab=PD_B}
 C {iopin.sym} 0 -160 0 0 {name=p5 lab=VDD}
 C {iopin.sym} 0 -130 0 0 {name=p6 lab=VSS}
@@ -37,7 +38,7 @@ C {lab_pin.sym} 880 -240 0 0 {name=l14 lab=VT}
 C {lab_pin.sym} 920 -270 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 920 -240 0 1 {name=l16 lab=VDD}
 T {a quarter of the TIA PMOS, same length, so VT tracks the TIA trip point} 940 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -120 0 0 {name=M5 l=0.4u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -120 0 0 {name=M5 l=0.4u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -150 0 1 {name=l17 lab=VT}
 C {lab_pin.sym} 880 -120 0 0 {name=l18 lab=VT}
 C {lab_pin.sym} 920 -90 0 1 {name=l19 lab=FT}
@@ -70,3 +71,19 @@ C {sg13g2_pr/cap_cmim.sym} 1600 140 0 0 {name=C2 model=cap_cmim w=10e-6 l=10e-6 
 C {lab_pin.sym} 1600 110 0 0 {name=l35 lab=VGS}
 C {lab_pin.sym} 1600 170 0 0 {name=l36 lab=VSS}
 T {holds VGS likewise} 1630 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 120 0 0 {name=M9 l=2u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 90 0 1 {name=lm9_d lab=VGT}
+C {lab_pin.sym} 180 120 0 0 {name=lm9_g lab=IBVG}
+C {lab_pin.sym} 220 150 0 1 {name=lm9_s lab=VSS}
+C {lab_pin.sym} 220 120 0 1 {name=lm9_b lab=VSS}
+T {TURBO diode current, twice the FAST one for twice the width, so VGT sits at VGF} 240 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -360 0 0 {name=M10 l=0.5u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -390 0 1 {name=lm10_d lab=VGT}
+C {lab_pin.sym} 1580 -360 0 0 {name=lm10_g lab=VGT}
+C {lab_pin.sym} 1620 -330 0 1 {name=lm10_s lab=VT}
+C {lab_pin.sym} 1620 -360 0 1 {name=lm10_b lab=VT}
+T {four units of the TURBO feedback PMOS} 1640 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 280 0 0 {name=C3 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 250 0 0 {name=lc3_a lab=VGT}
+C {lab_pin.sym} 1600 310 0 0 {name=lc3_b lab=VSS}
+T {holds VGT likewise} 1630 270 0 0 0.2 0.2 {}

@@ -6,7 +6,7 @@ namespace eval ctrl_spice {
         ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
     # galia_ctrl's ports as galia_rx instances it
     # (a bus bit TRIM[3] is the node TRIM3)
-    variable ports {PD RANGE TRIM3 TRIM2 TRIM1 TRIM0 PD_B FAST FAST_B SLOW SLOW_B DOUT_EN TR3 TR2 TR1 TR0}
+    variable ports {PD RANGE TURBO TRIM3 TRIM2 TRIM1 TRIM0 PD_B FT FT_B SLOW SLOW_B TURB TURB_B DOUT_EN TR3 TR2 TR1 TR0}
     variable supplies {VDD VSS}
     # Cells without a SPICE subcircuit, dropped with a reason each. None today:
     # fill cells are empty subcircuits, and 6_final.v leaves physical-only

@@ -99,7 +99,7 @@ proc modelfit::fixture {signal} {
     return [concat [modelfit::receiver] [list \
         "xpd vdd in signal galia_photodiode" \
         "vsignal signal 0 dc $signal ac 1" \
-        "xrx in dout range pd trim3 trim2 trim1 trim0 vdd 0 galia_rx" \
+        "xrx in dout range turbo pd trim3 trim2 trim1 trim0 vdd 0 galia_rx" \
         "xload doutload dout vdd 0 sg13g2_buf_1" \
         "cload dout 0 20f"]]
 }
