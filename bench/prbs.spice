@@ -12,6 +12,7 @@
 
 * supplies and inputs, PD released at release_ns
 .include bench/inputs.inc
+.include spice/prbs7_times.spice
 vpdsource pdsource 0 pwl(0 {vdd} {release_ns*1n - 100p} {vdd} {release_ns*1n} 0)
 
 * photodiode with the pattern scaled to ipp
@@ -24,12 +25,17 @@ xload doutload dout vbench 0 sg13g2_buf_1
 cload dout 0 20f
 
 .options method=gear
+* The maximum step is a twentieth of a UI unless a run sets another; fifty
+* gave the same errors, wake-up, power and eye (GALIA design failures,
+* Benches).
+.param steps_per_ui=20
+.csparam steps={steps_per_ui}
 .csparam ui_ns={ui_ns}
 .csparam release_ns={release_ns}
 .csparam stop_ns={stop_ns}
 .csparam supply={vdd}
 .control
-let step = ui_ns * 1e-9 / 50
+let step = ui_ns * 1e-9 / steps
 let finish = stop_ns * 1e-9 + 30e-9
 let window_start = release_ns * 1e-9 + 300e-9
 let window_stop = stop_ns * 1e-9

@@ -47,12 +47,25 @@ let half = $corner_vdd / 2
 meas dc slow_switch when v(dout)=half
 let crossing = v(xrx.xopen.xcore.out) - v(xrx.xopen.xcore.ref)
 meas dc slow_crossing when crossing=0
+set slow_ua = "$&slow_switch"
+set slow_out_ua = "$&slow_crossing"
+
+* TURBO threshold with the same code
+alterparam turbo = 1
+reset
+dc vsignal 0 40 0.04
+let half = $corner_vdd / 2
+meas dc turbo_switch when v(dout)=half
+let crossing = v(xrx.xopen.xcore.out) - v(xrx.xopen.xcore.ref)
+meas dc turbo_crossing when crossing=0
 
 * report
 echo "fast_ua = $fast_ua"
 echo "fast_out_ua = $fast_out_ua"
-echo "slow_ua = $&slow_switch"
-echo "slow_out_ua = $&slow_crossing"
+echo "slow_ua = $slow_ua"
+echo "slow_out_ua = $slow_out_ua"
+echo "turbo_ua = $&turbo_switch"
+echo "turbo_out_ua = $&turbo_crossing"
 echo "tail_0u_mv = $tail_0u_mv"
 echo "tail_thr_mv = $tail_thr_mv"
 .endc

@@ -2,7 +2,9 @@
 
 .include spice/photodiode.spice
 .include spice/galia_rx.spice
-.if (fast == 1)
+.if (turbo == 1)
+.include spice/prbs7_turbo.spice
+.elseif (fast == 1)
 .include spice/prbs7_fast.spice
 .else
 .include spice/prbs7_slow.spice
@@ -11,6 +13,7 @@
 * supplies and inputs; PD held low and a DC test current while searching,
 * else PD released at release_ns and the pattern scaled to ipp
 .include bench/inputs.inc
+.include spice/prbs7_times.spice
 vpdsource pdsource 0 pwl(0 {vdd*(1-searching)} {release_ns*1n - 100p} {vdd*(1-searching)} {release_ns*1n} 0)
 xpd vbench in signal galia_photodiode
 bsignal signal 0 v={(1-searching)*ipp*1e6}*v(pattern) + {searching*test_ua}
@@ -23,11 +26,16 @@ cload dout 0 20f
 .include bench/trim_search.inc
 
 .options method=gear
+* The maximum step is a twentieth of a UI unless a run sets another; fifty
+* gave the same errors, wake-up, power and eye (GALIA design failures,
+* Benches).
+.param steps_per_ui=20
+.csparam steps={steps_per_ui}
 .csparam ui_ns={ui_ns}
 .csparam release_ns={release_ns}
 .csparam stop_ns={stop_ns}
 .control
-let step = ui_ns * 1e-9 / 50
+let step = ui_ns * 1e-9 / steps
 let finish = stop_ns * 1e-9 + 30e-9
 tran $&step $&finish
 
