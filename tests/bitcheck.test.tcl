@@ -2,11 +2,11 @@
 
 source [file join $root tools bitcheck.tcl]
 
-# Write a synthetic record of the fast range and simulate it
+# Write a synthetic record of a range (fast unless given) and simulate it
 proc make_record {folder args} {
-    set options [dict merge {flip -1 invert 0 stuck_ns 0 ref 0.48} $args]
+    set options [dict merge {flip -1 invert 0 stuck_ns 0 ref 0.48 range fast} $args]
     file mkdir $folder
-    set plan [prbs7::plan fast]
+    set plan [prbs7::plan [dict get $options range]]
     set ui [dict get $plan ui_ns]
     set release [dict get $plan release_ns]
     set bits [prbs7::sequence $plan]
@@ -41,7 +41,7 @@ proc make_record {folder args} {
     set stop [expr {$release + ($index + 12) * $ui}]
     set channel [open [file join $folder pattern.spice] w]
     puts $channel "* synthetic record"
-    puts $channel ".tran 20p ${stop}n"
+    puts $channel ".tran [expr {10 * $ui}]p ${stop}n"
     puts $channel "vdout dout 0 pwl(0 0 $dout)"
     puts $channel "vout out 0 pwl(0 0.55 $out)"
     puts $channel "vref ref 0 [dict get $options ref]"
@@ -91,6 +91,26 @@ set figures [bitcheck::check $record fast 1.2 tia_out tia_ref]
 puts "  stuck to 320 ns: $figures"
 near "stuck output past the window is errors" [dict get $figures errors] 4 4
 near "late wake-up is past the window" [dict get $figures wake_ns] 300.1 340
+
+# Check a TURBO record in its own range, in the fast one, and through the
+# command line's environment, which picks TURBO over RANGE as the receiver does
+set record [make_record [file join $scratch bitcheck turbo] range turbo]
+set figures [bitcheck::check $record turbo 1.2 tia_out tia_ref]
+puts "  turbo: $figures"
+near "TURBO pattern gives no error" [dict get $figures errors] 0 0
+near "TURBO eye width" [dict get $figures eye_width_ui] 0.98 1.0
+near "TURBO latency in its own UI" [dict get $figures latency_ui] 1.8 1.9
+fails "TURBO record read as FAST fails" {bitcheck::check $record fast 1.2 tia_out tia_ref} "*before the last bit*"
+set saved [array get env]
+array set env [list SIGNOFF_DIR [file dirname $record] SIGNOFF_FAST 1 SIGNOFF_TURBO 1 SIGNOFF_VDD 1.2]
+file copy -force $record [file join [file dirname $record] prbs.raw]
+set code [catch {exec tclsh [file join $root tools bitcheck.tcl] 2>@1} message]
+result "command line takes TURBO over RANGE" [expr {$code == 0 && [string match "*(turbo range)*errors = 0*" $message]}] "($message)"
+set env(SIGNOFF_TURBO) 0
+set code [catch {exec tclsh [file join $root tools bitcheck.tcl] 2>@1} message]
+result "command line reads TURBO low as FAST" [expr {$code == 1 && [string match "*(fast range)*before the last bit*" $message]}] "($message)"
+array unset env SIGNOFF_*
+array set env $saved
 
 # Check defective files
 set clean [file join $scratch bitcheck clean record.raw]
