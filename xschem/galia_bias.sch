@@ -361,21 +361,21 @@ C {lab_pin.sym} 6200 230 0 0 {name=l948 lab=VSS}
 T {wire load of the trim string} 6290 190 0 0 0.2 0.2 {}
 T {TURBO fingers and switches} 1100 1000 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1100 0 0 {name=MR2 l=2u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 1070 0 1 {name=lmr2_d lab=IREP}
+C {lab_pin.sym} 1180 1070 0 1 {name=lmr2_d lab=VDD}
 C {lab_pin.sym} 1140 1100 0 0 {name=lmr2_g lab=pbt}
-C {lab_pin.sym} 1180 1130 0 1 {name=lmr2_s lab=VDD}
+C {lab_pin.sym} 1180 1130 0 1 {name=lmr2_s lab=IREP}
 C {lab_pin.sym} 1180 1100 0 1 {name=lmr2_b lab=VDD}
 T {ten fingers added in TURBO for 20 uA} 1200 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1860 1100 0 0 {name=MA2 l=2u w=11u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1880 1070 0 1 {name=lma2_d lab=IBPA1}
+C {lab_pin.sym} 1880 1070 0 1 {name=lma2_d lab=VDD}
 C {lab_pin.sym} 1840 1100 0 0 {name=lma2_g lab=pbdt}
-C {lab_pin.sym} 1880 1130 0 1 {name=lma2_s lab=VDD}
+C {lab_pin.sym} 1880 1130 0 1 {name=lma2_s lab=IBPA1}
 C {lab_pin.sym} 1880 1100 0 1 {name=lma2_b lab=VDD}
 T {11 uA added in TURBO, 31 uA for a PA1 tail of about 430 uA} 1900 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1860 1240 0 0 {name=MB2 l=2u w=11u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1880 1210 0 1 {name=lmb2_d lab=IBPA2}
+C {lab_pin.sym} 1880 1210 0 1 {name=lmb2_d lab=VDD}
 C {lab_pin.sym} 1840 1240 0 0 {name=lmb2_g lab=pbdt}
-C {lab_pin.sym} 1880 1270 0 1 {name=lmb2_s lab=VDD}
+C {lab_pin.sym} 1880 1270 0 1 {name=lmb2_s lab=IBPA2}
 C {lab_pin.sym} 1880 1240 0 1 {name=lmb2_b lab=VDD}
 T {the same for PA2} 1900 1230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2560 1100 0 0 {name=MT7 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -96,14 +96,14 @@ C {lab_pin.sym} 1200 -830 0 0 {name=lr6_a lab=TP}
 C {lab_pin.sym} 1200 -770 0 0 {name=lr6_b lab=OUTP}
 T {matched to R5} 1230 -810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -800 0 0 {name=M9 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -830 0 1 {name=lm9_d lab=TN}
+C {lab_pin.sym} 420 -830 0 1 {name=lm9_d lab=VDD}
 C {lab_pin.sym} 380 -800 0 0 {name=lm9_g lab=TURB_B}
-C {lab_pin.sym} 420 -770 0 1 {name=lm9_s lab=VDD}
+C {lab_pin.sym} 420 -770 0 1 {name=lm9_s lab=TN}
 C {lab_pin.sym} 420 -800 0 1 {name=lm9_b lab=VDD}
 T {connects R5 in TURBO, about 400 Ohm} 440 -810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -800 0 0 {name=M10 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 -830 0 1 {name=lm10_d lab=TP}
+C {lab_pin.sym} 1620 -830 0 1 {name=lm10_d lab=VDD}
 C {lab_pin.sym} 1580 -800 0 0 {name=lm10_g lab=TURB_B}
-C {lab_pin.sym} 1620 -770 0 1 {name=lm10_s lab=VDD}
+C {lab_pin.sym} 1620 -770 0 1 {name=lm10_s lab=TP}
 C {lab_pin.sym} 1620 -800 0 1 {name=lm10_b lab=VDD}
 T {matched to M9} 1640 -810 0 0 0.2 0.2 {}

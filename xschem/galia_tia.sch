@@ -145,10 +145,10 @@ C {lab_pin.sym} 1720 750 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 1720 720 0 1 {name=l80 lab=VSS}
 T {grounds the FAST diode gate outside FAST} 1740 710 0 0 0.2 0.2 {}
 T {TURBO feedback set, in parallel with the FAST set; the FAST diode clamps both} 2500 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2500 -240 0 0 {name=R3 w=0.5e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2500 -240 0 0 {name=R3 w=0.5e-6 l=3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2500 -270 0 0 {name=lr3_a lab=IN}
 C {lab_pin.sym} 2500 -210 0 0 {name=lr3_b lab=XT}
-T {TURBO resistor, about 2.1 kOhm, with the FAST set 2 kOhm of transimpedance at tt} 2530 -250 0 0 0.2 0.2 {}
+T {TURBO resistor, about 1.6 kOhm; with the FAST set 1.4 kOhm of transimpedance at tt, low enough that a 400 uA one recovers within the UI at ss_cold} 2530 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -120 0 0 {name=M20 l=0.3u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 -150 0 1 {name=lm20_d lab=XT}
 C {lab_pin.sym} 2480 -120 0 0 {name=lm20_g lab=TURB}
@@ -156,9 +156,9 @@ C {lab_pin.sym} 2520 -90 0 1 {name=lm20_s lab=OUT}
 C {lab_pin.sym} 2520 -120 0 1 {name=lm20_b lab=VSS}
 T {series switch at the OUT end, as the FAST one so both match in the layout} 2540 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 0 0 0 {name=M21 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2520 -30 0 1 {name=lm21_d lab=OUT}
+C {lab_pin.sym} 2520 -30 0 1 {name=lm21_d lab=IN}
 C {lab_pin.sym} 2480 0 0 0 {name=lm21_g lab=GT}
-C {lab_pin.sym} 2520 30 0 1 {name=lm21_s lab=IN}
+C {lab_pin.sym} 2520 30 0 1 {name=lm21_s lab=OUT}
 C {lab_pin.sym} 2520 0 0 1 {name=lm21_b lab=IN}
 T {triode trim on VGT, two units of the FAST PMOS, own n-well on IN} 2540 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 120 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -168,8 +168,8 @@ C {lab_pin.sym} 2520 150 0 1 {name=lm22_s lab=VGT}
 C {lab_pin.sym} 2520 120 0 1 {name=lm22_b lab=VSS}
 T {passes VGT, which sits near VSS} 2540 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 240 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2520 210 0 1 {name=lm23_d lab=GT}
+C {lab_pin.sym} 2520 210 0 1 {name=lm23_d lab=VDD}
 C {lab_pin.sym} 2480 240 0 0 {name=lm23_g lab=TURB}
-C {lab_pin.sym} 2520 270 0 1 {name=lm23_s lab=VDD}
+C {lab_pin.sym} 2520 270 0 1 {name=lm23_s lab=GT}
 C {lab_pin.sym} 2520 240 0 1 {name=lm23_b lab=VDD}
 T {holds the TURBO PMOS gate at VDD outside TURBO} 2540 230 0 0 0.2 0.2 {}

@@ -78,9 +78,9 @@ C {lab_pin.sym} 220 150 0 1 {name=lm9_s lab=VSS}
 C {lab_pin.sym} 220 120 0 1 {name=lm9_b lab=VSS}
 T {TURBO diode current, twice the FAST one for twice the width, so VGT sits at VGF} 240 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -360 0 0 {name=M10 l=0.5u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 -390 0 1 {name=lm10_d lab=VGT}
+C {lab_pin.sym} 1620 -390 0 1 {name=lm10_d lab=VT}
 C {lab_pin.sym} 1580 -360 0 0 {name=lm10_g lab=VGT}
-C {lab_pin.sym} 1620 -330 0 1 {name=lm10_s lab=VT}
+C {lab_pin.sym} 1620 -330 0 1 {name=lm10_s lab=VGT}
 C {lab_pin.sym} 1620 -360 0 1 {name=lm10_b lab=VT}
 T {four units of the TURBO feedback PMOS} 1640 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 280 0 0 {name=C3 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
