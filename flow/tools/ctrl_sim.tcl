@@ -40,7 +40,7 @@ proc reset_test {} {
     set gates [file join $work galia_ctrl_gates.v]
     # TRIM3 to TRIM0 and TR3 to TR0 gathered into the buses of the RTL
     if {[catch {ctrl_spice::to_verilog [ctrl_spice::read_netlist $netlist] galia_ctrl \
-            {PD RANGE TRIM3 TRIM2 TRIM1 TRIM0} {TRIM {3 0} TR {3 0}}} verilog]} {
+            {PD RANGE TURBO TRIM3 TRIM2 TRIM1 TRIM0} {TRIM {3 0} TR {3 0}}} verilog]} {
         fail "galia_ctrl in $netlist: $verilog"
     }
     set channel [open $gates w]
