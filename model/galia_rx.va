@@ -3,9 +3,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module galia_rx(in, fast, en, outp, outn, vdd, vss);
-    inout in, fast, en, outp, outn, vdd, vss;
-    electrical in, fast, en, outp, outn, vdd, vss;
+module galia_rx(in, fast, turbo, en, outp, outn, vdd, vss);
+    inout in, fast, turbo, en, outp, outn, vdd, vss;
+    electrical in, fast, turbo, en, outp, outn, vdd, vss;
     electrical tia, tia_rate, pa1, pa2;
 
     // FAST parameter set
@@ -36,34 +36,57 @@ module galia_rx(in, fast, en, outp, outn, vdd, vss);
     parameter real vp2_slow = 0.2 from (0:inf);
     parameter real vcm_slow = 0.8;
 
+    // TURBO parameter set
+    parameter real zt_turbo = 1.8e3 from (0:inf);
+    parameter real fn_turbo = 1.2e9 from (0:inf);
+    parameter real q_turbo = 0.8 from (0:inf);
+    parameter real vt_turbo = 0.3 from (0:inf);
+    parameter real ith_turbo = 20e-6;
+    parameter real a1_turbo = 3.5 from (0:inf);
+    parameter real fp1_turbo = 1.5e9 from (0:inf);
+    parameter real vp1_turbo = 0.2 from (0:inf);
+    parameter real a2_turbo = 3.5 from (0:inf);
+    parameter real fp2_turbo = 1.5e9 from (0:inf);
+    parameter real vp2_turbo = 0.2 from (0:inf);
+    parameter real vcm_turbo = 0.8;
+
     // input sense resistance and logic input transition width
     parameter real rin = 100 from (0:inf);
     parameter real vlogic = 0.02 from (0:inf);
 
-    real wref, select, enable, supply, current;
+    real wref, select, turbo_select, enable, supply, current;
     real zt, wn, q, vt, ith, a1, wp1, vp1, a2, wp2, vp2, vcm;
     real tia_out, pa1_out, pa2_out, differential;
 
+    // TURBO's value where turbo_weight is 1, else FAST's and SLOW's blended
+    analog function real blend;
+        input turbo_weight, fast_weight, turbo_value, fast_value, slow_value;
+        real turbo_weight, fast_weight, turbo_value, fast_value, slow_value;
+        blend = turbo_weight * turbo_value
+            + (1 - turbo_weight) * (fast_weight * fast_value + (1 - fast_weight) * slow_value);
+    endfunction
+
     analog begin
-        // range and enable, smooth in their inputs because the model has no events
+        // ranges and enable, smooth in their inputs because the model has no events
         wref = `M_TWO_PI * 1e9;
         supply = V(vdd, vss);
         select = 0.5 * (1 + tanh((V(fast, vss) - supply / 2) / vlogic));
+        turbo_select = 0.5 * (1 + tanh((V(turbo, vss) - supply / 2) / vlogic));
         enable = 0.5 * (1 + tanh((V(en, vss) - supply / 2) / vlogic));
 
-        // blend the two parameter sets
-        zt = select * zt_fast + (1 - select) * zt_slow;
-        wn = `M_TWO_PI * (select * fn_fast + (1 - select) * fn_slow);
-        q = select * q_fast + (1 - select) * q_slow;
-        vt = select * vt_fast + (1 - select) * vt_slow;
-        ith = select * ith_fast + (1 - select) * ith_slow;
-        a1 = select * a1_fast + (1 - select) * a1_slow;
-        wp1 = `M_TWO_PI * (select * fp1_fast + (1 - select) * fp1_slow);
-        vp1 = select * vp1_fast + (1 - select) * vp1_slow;
-        a2 = select * a2_fast + (1 - select) * a2_slow;
-        wp2 = `M_TWO_PI * (select * fp2_fast + (1 - select) * fp2_slow);
-        vp2 = select * vp2_fast + (1 - select) * vp2_slow;
-        vcm = select * vcm_fast + (1 - select) * vcm_slow;
+        // blend the parameter sets, TURBO over FAST and SLOW
+        zt = blend(turbo_select, select, zt_turbo, zt_fast, zt_slow);
+        wn = `M_TWO_PI * blend(turbo_select, select, fn_turbo, fn_fast, fn_slow);
+        q = blend(turbo_select, select, q_turbo, q_fast, q_slow);
+        vt = blend(turbo_select, select, vt_turbo, vt_fast, vt_slow);
+        ith = blend(turbo_select, select, ith_turbo, ith_fast, ith_slow);
+        a1 = blend(turbo_select, select, a1_turbo, a1_fast, a1_slow);
+        wp1 = `M_TWO_PI * blend(turbo_select, select, fp1_turbo, fp1_fast, fp1_slow);
+        vp1 = blend(turbo_select, select, vp1_turbo, vp1_fast, vp1_slow);
+        a2 = blend(turbo_select, select, a2_turbo, a2_fast, a2_slow);
+        wp2 = `M_TWO_PI * blend(turbo_select, select, fp2_turbo, fp2_fast, fp2_slow);
+        vp2 = blend(turbo_select, select, vp2_turbo, vp2_fast, vp2_slow);
+        vcm = blend(turbo_select, select, vcm_turbo, vcm_fast, vcm_slow);
 
         // photocurrent sensed in rin, IN held near VSS
         I(in, vss) <+ V(in, vss) / rin;

@@ -68,14 +68,32 @@ unset ::env(GALIA_TEST_B) ::env(GALIA_TEST_C)
 result "range given as 1.0 is fast" [expr {[modelfit::range 1.0] eq "fast"}]
 result "range given as 0 is slow" [expr {[modelfit::range 0] eq "slow"}]
 result "range named slow stays slow" [expr {[modelfit::range slow] eq "slow"}]
-fails "range of 2 fails" {modelfit::range 2} "range '2' is neither fast (1) nor slow (0)"
+result "turbo given as 1.0 overrides fast" [expr {[modelfit::range 1.0 1.0] eq "turbo"}]
+result "turbo given as 1 overrides slow" [expr {[modelfit::range 0 1] eq "turbo"}]
+result "turbo given as 0 leaves fast" [expr {[modelfit::range 1 0.0] eq "fast"}]
+result "range named turbo stays turbo" [expr {[modelfit::range turbo] eq "turbo"}]
+fails "range of 2 fails" {modelfit::range 2} "range '2' is neither fast (1) nor slow (0) nor turbo"
+fails "turbo of 2 fails" {modelfit::range 1 2} "turbo '2' is neither 1 nor 0"
+fails "turbo that is no number fails" {modelfit::range 1 yes} "turbo 'yes' is neither 1 nor 0"
+
+# Range inputs of the fit's decks: TURBO high in TURBO alone, RANGE low in SLOW alone
+set sources [lrange [modelfit::supplies turbo] 1 2]
+result "TURBO decks drive RANGE and TURBO high" [expr {$sources eq {{vrange range 0 {vdd}} {vturbo turbo 0 {vdd}}}}] "(got $sources)"
+set sources [lrange [modelfit::supplies fast] 1 2]
+result "FAST decks drive RANGE high and TURBO low" [expr {$sources eq {{vrange range 0 {vdd}} {vturbo turbo 0 0}}}] "(got $sources)"
+set sources [lrange [modelfit::supplies slow] 1 2]
+result "SLOW decks drive RANGE and TURBO low" [expr {$sources eq {{vrange range 0 0} {vturbo turbo 0 0}}}] "(got $sources)"
+set sources [modelfit::model_inputs turbo 1.2]
+result "the model in TURBO has FAST, TURBO and EN high" [expr {$sources eq {{vfast fast 0 1.2} {vturbo turbo 0 1.2} {ven en 0 1.2}}}] "(got $sources)"
+set sources [modelfit::model_inputs slow 1.2]
+result "the model in SLOW has FAST and TURBO low" [expr {$sources eq {{vfast fast 0 0} {vturbo turbo 0 0} {ven en 0 1.2}}}] "(got $sources)"
 
 # Drive each TRIM bit of the fit's decks from the code, most significant first
 modelfit::set_trim 12.0
-set sources [lrange [modelfit::supplies fast] 3 end]
+set sources [lrange [modelfit::supplies fast] 4 end]
 result "code 12 drives TRIM3 and TRIM2 high" [expr {$sources eq {{vtrim3 trim3 0 {vdd}} {vtrim2 trim2 0 {vdd}} {vtrim1 trim1 0 0} {vtrim0 trim0 0 0}}}] "(got $sources)"
 modelfit::set_trim 3
-set sources [lrange [modelfit::supplies slow] 3 end]
+set sources [lrange [modelfit::supplies slow] 4 end]
 result "code 3 drives TRIM1 and TRIM0 high" [expr {$sources eq {{vtrim3 trim3 0 0} {vtrim2 trim2 0 0} {vtrim1 trim1 0 {vdd}} {vtrim0 trim0 0 {vdd}}}}] "(got $sources)"
 fails "code 16 fails" {modelfit::set_trim 16} "trim code '16' is not a whole number from 0 to 15"
 fails "code 2.5 fails" {modelfit::set_trim 2.5} "trim code '2.5' is not a whole number from 0 to 15"
@@ -104,6 +122,30 @@ puts "  model SLOW: $figures"
 near "model SLOW Q" [dict get $figures q] 0.599 0.601
 near "model SLOW gain" [dict get $figures zt] 9999 10001
 
+# TURBO over either range: 500 Ohm, gain 3 and 1, Q = 0.7 at 300 MHz,
+# PA poles at 1 THz
+foreach over {slow fast} {
+    lassign [modelfit::ac [file join $folder model_turbo_$over.raw] response] frequencies response
+    set figures [fit::second_order $frequencies $response 450e6]
+    puts "  model TURBO over [string toupper $over]: $figures"
+    near "model TURBO Q over [string toupper $over]" [dict get $figures q] 0.699 0.701
+    near "model TURBO f_n over [string toupper $over]" [expr {[dict get $figures fn] / 1e6}] 299 301
+    near "model TURBO gain over [string toupper $over]" [dict get $figures zt] 1499 1501
+}
+
+# TURBO's threshold at 10 uA: the output crosses zero there, rising
+set plot [raw::plot [raw::read [file join $folder model_turbo_dc.raw]] "DC*" model_turbo_dc.raw]
+set crossing none
+set previous ""
+foreach current [raw::vector $plot i-sweep model_turbo_dc.raw] level [raw::vector $plot response model_turbo_dc.raw] {
+    if {$previous ne "" && [lindex $previous 1] < 0 && $level >= 0} {
+        lassign $previous before below
+        set crossing [expr {1e6 * ($before + ($current - $before) * $below / ($below - $level))}]
+    }
+    set previous [list $current $level]
+}
+near "model TURBO output crosses zero rising at its threshold" $crossing 9.95 10.05
+
 # DC transfer: threshold at 5 uA, limits of every stage
 set plot [raw::plot [raw::read [file join $folder model_dc.raw]] "DC*" model_dc.raw]
 set currents [raw::vector $plot i-sweep model_dc.raw]
@@ -127,6 +169,10 @@ regexp -line {^disabled = (\S+)} $text -> disabled
 regexp -line {^level = (\S+)} $text -> level
 near "EN low output at -V_P" [expr {[info exists disabled] ? $disabled : "none"}] -0.3001 -0.2999
 near "output common mode" [expr {[info exists level] ? $level : "none"}] 0.5999 0.6001
+regexp -line {^turbo_disabled = (\S+)} $text -> disabled
+regexp -line {^turbo_level = (\S+)} $text -> level
+near "EN low output in TURBO at its own -V_P" [expr {[info exists disabled] ? $disabled : "none"}] -0.4001 -0.3999
+near "output common mode in TURBO" [expr {[info exists level] ? $level : "none"}] 0.6999 0.7001
 
 # Settle on a long pulse while a file source sets a breakpoint every 0.2 ns;
 # the model once stopped here on a timestep too small

@@ -72,13 +72,12 @@ proc modelprbs::model_run {folder name parameterFile range vdd ipp ui bitCount} 
         ".include [file normalize $parameterFile]" \
         ".include stimulus.spice" \
         "vdd vdd 0 $vdd" \
-        "vfast fast 0 [expr {$range eq "fast" ? $vdd : 0}]" \
-        "ven en 0 $vdd" \
+        {*}[modelfit::model_inputs $range $vdd] \
         "gsignal 0 in pattern 0 [format %.6e $ipp]" \
         "anoise %v(\[noise\]) noisesource" \
         ".model noisesource filesource (file=\"noise.txt\" amploffset=\[0\] amplscale=\[1\] timeoffset=0 timescale=1 timerelative=false amplstep=false)" \
         "gnoise 0 in noise 0 1" \
-        "nrx in fast en outp outn vdd 0 galia_rx_fit" \
+        "nrx in fast turbo en outp outn vdd 0 galia_rx_fit" \
         ".save v(outp) v(outn)" \
         ".control" \
         [format "tran %.6e %.6e 0 %.6e" [expr {$ui / $phases}] $stop [expr {$ui / $noisePerBit}]] \
@@ -247,6 +246,9 @@ proc modelprbs::main {arguments} {
         $arguments]
     modelfit::set_trim [dict get $options -trim]
     dict set options -range [modelfit::range [dict get $options -range]]
+    if {![dict exists $modelprbs::ui [dict get $options -range]]} {
+        error "range [dict get $options -range] has no PRBS run here (fast or slow)"
+    }
     if {[dict get $options -pattern] ni {7 15}} {
         error "pattern PRBS[dict get $options -pattern] is neither PRBS7 nor PRBS15"
     }

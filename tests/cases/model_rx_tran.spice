@@ -6,6 +6,7 @@
 + a2_slow=5.65 fp2_slow=332meg vp2_slow=0.76 vcm_slow=0.76
 vdd vdd 0 1.2
 vfast fast 0 1.2
+vturbo turbo 0 0
 ven en 0 1.2
 iin 0 in pwl(0 0 40n 0 40.2n 20u 70n 20u 70.2n 0)
 
@@ -14,7 +15,7 @@ awobble %v([wobble]) wobblesource
 .model wobblesource filesource (file="wobble.txt" amploffset=[0] amplscale=[1] timeoffset=0 timescale=1 timerelative=false amplstep=false)
 gwobble 0 in wobble 0 0
 
-nrx in fast en outp outn vdd 0 rxtest
+nrx in fast turbo en outp outn vdd 0 rxtest
 .control
 tran 0.2n 200n
 let response = v(outp) - v(outn)
