@@ -8,53 +8,77 @@ source [file join $root tools bitcheck.tcl]
 
 namespace eval ctrl_bench {
     variable settle 300.0
-    variable ui {1 2.0 0 10.0}
-    variable swing {1 20e-6 0 4e-6}
+    variable ui {turbo 1.0 fast 2.0 slow 10.0}
+    variable swing {turbo 40e-6 fast 20e-6 slow 4e-6}
     # DOUT in power-down and the TR lines are judged from this long after
     # each step, well beyond the bridges' 1 ns
     variable logic_delay 10.0
     variable lines {tr3 tr2 tr1 tr0}
 }
 
-# Control steps: time (ns), PD, RANGE, TRIM code. Each PD and RANGE
-# transition comes once with the receiver on and once in power-down, in both
-# ranges. Codes 8, 0 and 15 each receive in FAST and in SLOW, and 10 and 6
+# Control steps: time (ns), PD, RANGE, TURBO, TRIM code. Each transition of
+# PD, RANGE and TURBO comes once with the other two at each of their levels,
+# 24 in all. Codes 8, 0 and 15 each receive in every range, and 10 and 6
 # tell every pair of TR lines apart. TRIM moves alone while receiving, and
-# with RANGE both in power-down and while receiving.
+# with RANGE or TURBO both in power-down and while receiving.
 proc ctrl_bench::steps {} {
     return {
-        0    1 1 8
-        300  0 1 8
-        1000 0 0 8
-        1650 0 0 10
-        2300 1 0 10
-        2700 1 1 0
-        3000 0 1 0
-        3700 0 0 0
-        4350 0 0 6
-        5000 0 1 15
-        5700 1 1 15
-        6000 1 0 15
-        6300 0 0 15
-        7600 0 0 15
+        0     1 1 0 8
+        300   0 1 0 8
+        950   1 1 0 8
+        1250  1 0 0 0
+        1550  0 0 0 0
+        2250  0 0 0 8
+        2650  1 0 0 8
+        2950  1 1 0 8
+        3250  1 1 1 8
+        3550  0 1 1 8
+        4100  0 1 1 15
+        4350  1 1 1 15
+        4650  1 0 1 15
+        4950  0 0 1 15
+        5500  0 1 1 0
+        5750  0 0 1 0
+        6000  0 0 0 0
+        6700  0 0 0 15
+        7100  0 1 0 15
+        7750  0 1 0 0
+        8050  0 1 1 0
+        8600  0 1 1 10
+        8850  0 1 0 10
+        9500  0 0 0 6
+        10200 0 0 1 6
+        10750 1 0 1 6
+        11050 1 0 0 10
+        11350 1 0 1 10
+        11650 1 1 1 10
+        11950 1 1 0 8
+        12250 1 1 0 8
     }
 }
 
-# The steps as {time pd range trim data} with data 1 where PD or RANGE
-# moves (or at the start), so the transmitter restarts there
+# The range that RANGE and TURBO select; TURBO overrides RANGE
+proc ctrl_bench::range {range turbo} {
+    return [expr {$turbo ? "turbo" : ($range ? "fast" : "slow")}]
+}
+
+# The steps as {time pd range trim data}, range named as ctrl_bench::range
+# gives it, with data 1 where PD or the selected range changes (or at the
+# start), so the transmitter restarts there
 proc ctrl_bench::plan {} {
     set plan {}
     set previous ""
-    foreach {time pd range trim} [ctrl_bench::steps] {
-        set data [expr {$previous eq "" || $pd != [lindex $previous 0] || $range != [lindex $previous 1]}]
-        lappend plan [list $time $pd $range $trim $data]
-        set previous [list $pd $range]
+    foreach {time pd range turbo trim} [ctrl_bench::steps] {
+        set selected [ctrl_bench::range $range $turbo]
+        set data [expr {$previous eq "" || $pd != [lindex $previous 0] || $selected ne [lindex $previous 1]}]
+        lappend plan [list $time $pd $selected $trim $data]
+        set previous [list $pd $selected]
     }
     return $plan
 }
 
-# Data segments: the transmitter restarts PRBS7 at each PD or RANGE step, at
-# the rate of the range that the step selects. Returns {start stop range}
+# Data segments: the transmitter restarts PRBS7 at each step of PD or of the
+# selected range, at the rate of that range. Returns {start stop range}
 # triples.
 proc ctrl_bench::segments {} {
     set plan [ctrl_bench::plan]
@@ -79,8 +103,9 @@ proc ctrl_bench::segments {} {
 
 # The DOUT checks, one a step: {kind start stop range segment_start trim}.
 # A power-down check starts 10 ns after its step; a data check starts the
-# settling time after PD falls or RANGE moves, and at the step itself when
-# TRIM alone moves, since the model has no trim input.
+# settling time after PD falls or the selected range changes, and at the
+# step itself when only TRIM moves or RANGE moves under TURBO, since the
+# receiver then goes on in the same range (the model has no trim input).
 proc ctrl_bench::checks {} {
     variable settle
     variable logic_delay
@@ -117,20 +142,22 @@ proc ctrl_bench::line_checks {} {
     return $checks
 }
 
-# Write the PD, RANGE and TRIM sources and the photocurrent, with edges of 0.1 UI
+# Write the PD, RANGE, TURBO and TRIM sources and the photocurrent, with
+# edges of 0.1 UI
 proc ctrl_bench::stimulus {path vdd} {
     variable ui
     variable swing
     set edge 0.5
     set steps [ctrl_bench::steps]
-    lassign $steps first_time first_pd first_range first_trim
+    lassign $steps first_time first_pd first_range first_turbo first_trim
     set sources [dict create vpd [list pd [list 0 [expr {$first_pd * $vdd}]]] \
-        vrange [list range [list 0 [expr {$first_range * $vdd}]]]]
+        vrange [list range [list 0 [expr {$first_range * $vdd}]]] \
+        vturbo [list turbo [list 0 [expr {$first_turbo * $vdd}]]]]
     foreach bit {3 2 1 0} {
         dict set sources vtrim$bit [list trim$bit [list 0 [expr {(($first_trim >> $bit) & 1) * $vdd}]]]
     }
-    foreach {time pd range trim} [lrange $steps 4 end] {
-        set levels [dict create vpd $pd vrange $range]
+    foreach {time pd range turbo trim} [lrange $steps 5 end] {
+        set levels [dict create vpd $pd vrange $range vturbo $turbo]
         foreach bit {3 2 1 0} {
             dict set levels vtrim$bit [expr {($trim >> $bit) & 1}]
         }
@@ -160,7 +187,7 @@ proc ctrl_bench::stimulus {path vdd} {
             incr index
         }
     }
-    set stop [lindex $steps end-3]
+    set stop [lindex $steps end-4]
     lappend current [format %gn $stop] $level
 
     set channel [open $path w]
@@ -195,6 +222,10 @@ proc ctrl_bench::align {times dout vdd start stop range segment_start} {
             set bit [expr {[bitcheck::at $times $dout $t] > $vdd / 2.0 ? 1 : 0}]
             if {$bit != [lindex $sent $index]} {
                 incr errors
+                # this delay can no longer beat the best one
+                if {$best ne "" && $errors >= [lindex $best 0]} {
+                    break
+                }
             }
         }
         if {$best eq "" || $errors < [lindex $best 0]} {
@@ -230,7 +261,7 @@ proc ctrl_bench::check_dout {times dout vdd} {
     set count 0
     foreach check [ctrl_bench::checks] {
         lassign $check kind start stop range segment_start trim
-        set name [format "%s %s, code %d, from %g ns" [expr {$range ? "FAST" : "SLOW"}] $kind $trim $start]
+        set name [format "%s %s, code %d, from %g ns" [string toupper $range] $kind $trim $start]
         incr count
         if {$kind eq "low"} {
             set highest [lindex [ctrl_bench::extremes $times $dout $start $stop] 1]
