@@ -191,7 +191,7 @@ limits it includes.
      - Icarus cannot load the Verilog-A model and the model has no range or
        enable input, so a bench in Icarus would check only a truth table.
      - The control bench runs in ngspice with the logic in Icarus through
-       d_cosim around a model with FAST and enable inputs.
+       d_cosim around a model with FAST, TURBO and enable inputs.
      - ctrl_bench (ctrl_sim.failures, the d_cosim step of
        flow/tools/ctrl_sim.tcl) and the planted logic fault, which fails it
        on DOUT
@@ -276,9 +276,9 @@ Fourth reading
 The plan for the bias trim, the TURBO range and the merged extraction was
 read against the specification, the landed schematics, the control logic and
 the datasheet's operating points, without simulation. E5 to E7 belong to the
-trim, which is built. E1 to E4 belong to the TURBO range, which is not built
-yet, so nothing covers them so far and they stand on the pending list with
-the range.
+trim, which is built. E1 to E4 belong to the TURBO range, whose receiver
+rows are not built yet, so they stand on the pending list with the range.
+The control bench covers the decode of E1.
 
 .. list-table::
    :header-rows: 1
@@ -296,7 +296,11 @@ the range.
        load in the post-amplifier.
      - DOUT_EN = not PD, and a line FT (FAST or TURBO) drives the load
        switches and the bias fingers that FAST and TURBO share.
-     - not built yet (TURBO range, pending)
+     - the decode: ctrl_bench, whose eight TURBO checks read DOUT at
+       40 uA p-p and 1 Gb/s around the model, and the planted fault
+       ``tests/faults/dout_enable_slip.patch``, which restores DOUT_EN =
+       FAST or SLOW and fails those eight checks; the receiver rows of
+       TURBO are not built yet (TURBO range, pending)
    * - E2
      - serious
      - In TURBO the post-amplifier's pole, its load against about 77 fF,
