@@ -139,9 +139,11 @@ build/model/galia_rx.osdi: model/galia_rx.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
-# fit the model at one corner and keep its parameters under build/model
+# fit the model at one corner and keep its parameters under build/model; the
+# rows put model_fit at two points, FAST and TURBO, and one run writes every
+# range's parameters, so the FAST point alone is run
 model-fit: model extract
-	signoff sim signoff/galia.toml model_fit --corner $(CORNER)
+	signoff sim signoff/galia.toml model_fit --corner $(CORNER) --at fast=1 --at turbo=0
 	@set -- build/signoff/galia.sim.model_fit/spec/model_fit/$(CORNER)_*/galia_rx_params.spice; \
 	[ $$# -eq 1 ] && [ -f "$$1" ] || { echo "model-fit: the run at $(CORNER) left no parameter file"; exit 1; }; \
 	cp "$$1" build/model/galia_rx_$(CORNER).spice && echo "model-fit: wrote build/model/galia_rx_$(CORNER).spice"
