@@ -263,59 +263,62 @@ A minimum-length NMOS leaks 2.3 nA to 3.7 nA per um at ff_hot with 1.32 V across
 
 ## Control logic
 
-`rtl/galia_ctrl.sv` is the decode of RANGE, PD and the trim code TRIM[3:0].
+`rtl/galia_ctrl.sv` is the decode of RANGE, TURBO, PD and the trim code TRIM[3:0]. TURBO overrides RANGE.
 
 | Output | Logic |
 |---|---|
-| FAST | RANGE and not PD |
-| SLOW | not RANGE and not PD |
-| FAST_B, SLOW_B | not FAST, not SLOW |
+| FT | (RANGE or TURBO) and not PD, which is FAST or TURBO |
+| SLOW | not RANGE and not TURBO and not PD |
+| TURB | TURBO and not PD |
+| FT_B, SLOW_B, TURB_B | not FT, not SLOW, not TURB |
 | PD_B | not PD |
-| DOUT_EN | FAST or SLOW, which is not PD |
+| DOUT_EN | not PD |
 | TR[3:0] | TRIM[3:0] while PD is low, 0 while PD is high |
 
-It is combinational, so both feedback sets and every trim switch are off in power-down, and no output depends on RANGE or TRIM while PD is asserted. Each TR line gates one NMOS switch of galia_bias that shorts a binary group of the beta multiplier's rsil units. The switches sit within 60 mV of VSS, so the TR lines have no complements.
+It is combinational, so every feedback set and every trim switch is off in power-down, and no output depends on RANGE, TURBO or TRIM while PD is asserted. FT drives the FAST feedback set, the post-amplifier's load switches and the bias fingers that FAST and TURBO share, and TURB adds the TURBO set, IREP and tail current on top, so that TURBO never leaves SLOW's series load in place. DOUT_EN is not PD, so DOUT is enabled in every range. Each TR line gates one NMOS switch of galia_bias that shorts a binary group of the beta multiplier's rsil units. The switches sit within 60 mV of VSS, so the TR lines have no complements.
 
-`make ctrl` runs it through the stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2) with the configuration in `flow/`, into `build/flow/`, and `flow/run.tcl` prints the figures. The SDC puts a virtual clock of 2 ns on the paths, with 0.4 ns of input and of output delay, a kit sg13g2_buf_1 driving each input, 0.2 pF on each of the six range outputs (about the footer and switch gates on PD_B, the heaviest) and 0.02 pF on each TR line (four switch gates and their wire, about 20 fF). With 0.2 pF the flow would put an sg13g2_buf_8 on each TR line, which leaks about 37 nA at ff_hot in power-down, and with 0.02 pF it puts an sg13g2_buf_1 there. The flow repairs both Liberty corners (CORNERS = slow fast), lays tracks on the cells' grid, and fills with fill cells alone. The stock power ring needs a core of about 100 um, so the die is 140 um square for 26 cells. Synthesis gives nine, and the flow adds an input buffer on each of the six inputs, an sg13g2_buf_8 on each range output, an sg13g2_buf_1 on each TR line and one more sg13g2_buf_1 on the buffered PD net. `flow/tools/ctrl_spice.tcl` then writes the routed netlist (`6_final.v`) as SPICE of the kit's cells in `build/ctrl/galia_ctrl.spice`, with the pin order of the kit's `sg13g2_stdcell.spice`. Each bit of a port bus becomes a port of its own, so TRIM[3] is the node TRIM3, in either bit order of the declaration. That file, not a hand copy, is the galia_ctrl that galia_rx instances in both configurations, and `make netlists` builds it.
+`make ctrl` runs it through the stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2) with the configuration in `flow/`, into `build/flow/`, and `flow/run.tcl` prints the figures. The SDC puts a virtual clock of 2 ns on the paths, with 0.4 ns of input and of output delay, a kit sg13g2_buf_1 driving each input, 0.2 pF on each of the eight range, power-down and enable outputs (about the footer and switch gates on PD_B, the heaviest) and 0.02 pF on each TR line (four switch gates and their wire, about 20 fF). With 0.2 pF the flow would put an sg13g2_buf_8 on each TR line, which leaks about 37 nA at ff_hot in power-down, and with 0.02 pF it puts an sg13g2_buf_1 there. The flow repairs both Liberty corners (CORNERS = slow fast), lays tracks on the cells' grid, and fills with fill cells alone. The stock power ring needs a core of about 100 um, so the die is 140 um square for 32 cells. Synthesis gives 12, and the flow adds an input buffer on each of the seven inputs, an sg13g2_buf_8 on each range and enable output but FT_B, which gets an sg13g2_buf_16, an sg13g2_buf_1 on each TR line and one more sg13g2_buf_1 on the buffered PD net. `flow/tools/ctrl_spice.tcl` then writes the routed netlist (`6_final.v`) as SPICE of the kit's cells in `build/ctrl/galia_ctrl.spice`, with the pin order of the kit's `sg13g2_stdcell.spice`. Each bit of a port bus becomes a port of its own, so TRIM[3] is the node TRIM3, in either bit order of the declaration. That file, not a hand copy, is the galia_ctrl that galia_rx instances in both configurations, and `make netlists` builds it. The converter's test reads `tests/cases/ctrl_routed.v`, the `6_final.v` of `make ctrl` at commit 1b9b5e5 with a title line added.
 
-Two command benches of `signoff/galia.toml` judge it at tt alone (no_corners). The second step of ctrl_sim is the self-checking bench of the plan. The RTL runs in Icarus inside ngspice through d_cosim (`bench/galia_ctrl_cosim.sv` gives it the input vector PD, RANGE, TRIM[3:0] and the output vector FAST, FAST_B, SLOW, SLOW_B, PD_B, DOUT_EN, TR[3:0], with the default bridges of 1 ns), around the Verilog-A receiver model with its parameters fitted from the block benches at tt (`model/tools/model_fit.tcl`). `flow/tools/ctrl_bench.tcl` writes the stimulus, PRBS7 at the selected range's rate and swing (FAST 20 uA p-p at 500 Mb/s, SLOW 4 uA p-p at 100 Mb/s), restarted at each step of PD or RANGE, and judges DOUT, sliced from the model's output, and the four TR lines.
+Two command benches of `signoff/galia.toml` judge it at tt alone (no_corners). The second step of ctrl_sim is the self-checking bench of the plan. The RTL runs in Icarus inside ngspice through d_cosim (`bench/galia_ctrl_cosim.sv` gives it the input vector PD, RANGE, TURBO, TRIM[3:0] and the output vector FT, FT_B, SLOW, SLOW_B, TURB, TURB_B, PD_B, DOUT_EN, TR[3:0], with the default bridges of 1 ns), around the Verilog-A receiver model with its parameters fitted from the block benches at tt (`model/tools/model_fit.tcl`). FT drives the model's FAST input, TURB its TURBO input and DOUT_EN its EN input. `flow/tools/ctrl_bench.tcl` writes the stimulus, PRBS7 at the selected range's rate and swing (TURBO 40 uA p-p at 1 Gb/s, FAST 20 uA p-p at 500 Mb/s, SLOW 4 uA p-p at 100 Mb/s), restarted at each step of PD or of the selected range, and judges DOUT, sliced from the model's output, and the four TR lines.
 
-Its 13 steps take every transition of PD and RANGE once with the other input at each level, and TRIM through the codes 8, 10, 0, 6 and 15. Codes 0, 8 and 15 each receive in FAST and in SLOW, and codes 10 and 6 make every pair of TR lines differ at least once, so two swapped lines fail. TRIM moves alone while the receiver runs, with RANGE in power-down and with RANGE while the receiver runs. Every step is followed by one DOUT check and one TR check until the next step.
+Its 30 steps take each of the 24 transitions of PD, RANGE and TURBO once, with the other two inputs at each of their levels, and TRIM through the codes 8, 0, 15, 10 and 6. Codes 0, 8 and 15 each receive in every range, and codes 10 and 6 make every pair of TR lines differ at least once, so two swapped lines fail. TRIM moves alone while the receiver runs in SLOW, TURBO and FAST, and together with RANGE or TURBO both in power-down and while the receiver runs. Every step is followed by one DOUT check and one TR check until the next step.
 
 | Check | Fails if |
 |---|---|
-| DOUT after PD rises or RANGE moves under it | DOUT rises above VDD/2 from 10 ns on |
-| DOUT after PD falls or RANGE moves with the receiver on | any bit is wrong from 300 ns on, the delay found by the checker |
-| DOUT after TRIM alone moves with the receiver on | any bit is wrong from the step on |
+| DOUT after PD rises, or RANGE or TURBO moves under it | DOUT rises above VDD/2 from 10 ns on |
+| DOUT after PD falls, or a move of RANGE or TURBO changes the range with the receiver on | any bit is wrong from 300 ns on, the delay found by the checker |
+| DOUT after TRIM alone moves, or RANGE moves under TURBO, with the receiver on | any bit is wrong from the step on |
 | TR3 to TR0 after every step | a line crosses VDD/2 or sits on the wrong side of it from 10 ns on, against TRIM while PD is low and 0 while PD is high |
 
-The model has no trim input, so its threshold does not follow the code. The bench checks DOUT's bits and the TR lines at each code, not the shift of the threshold that the code makes in the receiver. A record that lacks DOUT or a TR line, or ends before the last check, fails the bench.
+The checker tries delays from 0 to 5 UI in steps of 0.1 UI and keeps the one with the fewest errors. The model has no trim input, so its threshold does not follow the code. The bench checks DOUT's bits and the TR lines at each code, not the shift of the threshold that the code makes in the receiver. The model reads FT, TURB and DOUT_EN alone, and its TURBO input selects the TURBO set whatever its FAST input is, so a slip in FT_B, SLOW, SLOW_B or TURB_B, or in FT while TURBO is asserted, does not reach DOUT in this bench. A record that lacks DOUT or a TR line, or ends before the last check, fails the bench.
 
 | Bench | Does | Prints |
 |---|---|---|
-| ctrl_sim (`flow/tools/ctrl_sim.tcl`) | the reset test `bench/galia_ctrl_reset_tb.sv` in Icarus. PD is held asserted from time 0 while RANGE starts undriven, then goes unknown, 0, 1, unknown and undriven again, and at each of these TRIM goes undriven, unknown, 0, 8, 15 and 1x0z, 36 steps in all. Every output must be known and at its power-down level, TR 0. It runs on the RTL and on the galia_ctrl that the receiver simulates (from `$SIGNOFF_NETLIST`, turned back into Verilog over the kit's cell models, with TRIM3 to TRIM0 and TR3 to TR0 gathered into the buses of the RTL). Then the bench around the receiver model (`bench/ctrl_cosim.spice`), 13 DOUT checks and 13 TR checks | unknown_outputs, powerdown_errors, failures, checks |
+| ctrl_sim (`flow/tools/ctrl_sim.tcl`) | the reset test `bench/galia_ctrl_reset_tb.sv` in Icarus. PD is held asserted from time 0 while RANGE starts undriven, then goes unknown, 0, 1, unknown and undriven again. At each of these TURBO goes through the same six states, and at each of those TRIM goes undriven, unknown, 0, 8, 15 and 1x0z, 216 steps in all. Every output must be known and at its power-down level, TR 0. It runs on the RTL and on the galia_ctrl that the receiver simulates (from `$SIGNOFF_NETLIST`, turned back into Verilog over the kit's cell models, with TRIM3 to TRIM0 and TR3 to TR0 gathered into the buses of the RTL). Then the bench around the receiver model (`bench/ctrl_cosim.spice`), 30 DOUT checks and 30 TR checks | unknown_outputs, powerdown_errors, failures, checks |
 | ctrl_flow (`flow/run.tcl`) | the whole flow in the run's own folder, then checks that the receiver's galia_ctrl is the netlist it routed | violations, density_violations, setup_slack_ns, hold_slack_ns |
 
 violations adds the detailed router's DRC violations, the nets that break the antenna rule after routing, and the markers of the KLayout DRC of the final GDS (`make drc`, the platform's sg13g2_minimal deck). The same deck's chip-level density and coverage rules (global, or any 800 um square) give 12 markers on this mostly empty die, where the flow's fill reaches about 20% of metal against a 35% minimum. They judge a chip after its fill, so they are printed apart as density_violations and listed on `signoff/pending` (ctrl_density). The slacks are the worst over the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each timed alone in OpenROAD on `6_final.odb` with the flow's extracted `6_final.spef` and a derate of 0.95 early and 1.05 late.
 
-From `make ctrl` (flow figures, the same from `signoff sim signoff/galia.toml ctrl_flow`) and `signoff sim signoff/galia.toml ctrl_sim` (bench figures, around the model fitted on the extracted core) at commit a73ebb9:
+From `make ctrl` and `signoff sim signoff/galia.toml ctrl_flow ctrl_sim --schematic` at commit 623de75, in a clean clone. The flow figures are the same from both. The bench runs around the model fitted on the schematic core (model figures), because the drawn core does not match the core's schematic with TURBO yet.
 
 | Figure | Value | Row |
 |---|---|---|
 | violations | 0 (router 0, antenna 0, KLayout 0) | ctrl_routed, at most 0 |
 | density_violations | 12 | pending |
-| setup_slack_ns | 0.324 (slow; fast 0.834) | ctrl_setup_slack, at least 0 |
-| hold_slack_ns | 0.960 (fast; slow 1.182) | ctrl_hold_slack, at least 0 |
-| cells | 26, the TR lines driven by sg13g2_buf_1 (output13 to output16) | |
-| unknown_outputs | 0 (RTL 0, routed netlist 0) | ctrl_reset, at most 0 |
+| setup_slack_ns | 0.279 (slow; fast 0.805) | ctrl_setup_slack, at least 0 |
+| hold_slack_ns | 0.956 (fast; slow 1.169) | ctrl_hold_slack, at least 0 |
+| cells | 32, the TR lines driven by sg13g2_buf_1 (output14 to output17) | |
+| unknown_outputs | 0 (RTL 0, routed netlist 0, 216 steps each) | ctrl_reset, at most 0 |
 | powerdown_errors | 0 | |
-| failures | 0 of 26 checks (13 DOUT, 13 TR) | ctrl_bench, at most 0 |
+| failures | 0 of 60 checks (30 DOUT, 30 TR) | ctrl_bench, at most 0 |
 
-The routed netlist leaks more than the schematic's seven minimum cells, which drew 0.020 uA. When it replaced them at add41c0, the block alone drew 0.263 uA in power-down at ff_hot and the whole receiver's power-down current went from 0.758 uA to 1.001 uA. With the trim the block draws 0.328 uA with RANGE high at code 8, 0.224 uA of it in the six output sg13g2_buf_8. The trim path (four input buffers, four sg13g2_nor2b_1 and the four sg13g2_buf_1 on the TR lines) draws 0.057 uA at code 0, 0.063 uA at code 8 and 0.079 uA at code 15. These are ngspice operating points of `build/ctrl/galia_ctrl.spice` alone from `make ctrl` at commit a73ebb9, at the ff_hot corner of signoff's powerdown run, with PD at 1.32 V, ideal sources on the inputs and one supply source for each cell. They simulate the kit's cell netlists without wiring, and the deck is not in the project. The same operating point on the routed netlist of commit 32ee1f2, before the trim (from its own `tclsh flow/run.tcl` in a scratch clone), gives 0.266 uA. The whole receiver draws 1.063 uA with PD asserted at ff_hot (`signoff sim signoff/galia.toml powerdown --corner ff_hot` at commit a73ebb9, extracted core, limit 2 uA), against 1.0015 uA in the CI run of 924268e, about the block's own rise of 0.062 uA.
+In that run every TURBO data check found 0 errors in 245 bits at a delay of 1.1 ns, FAST 0 in 145 or 170 bits at 1.0 ns and SLOW 0 in 35 bits. The whole receiver draws 1.246 uA with PD asserted at ff_hot (`signoff sim signoff/galia.toml powerdown --corner ff_hot --schematic` at commit 623de75, schematic core, row pd_current, limit 2 uA).
 
-The receiver works on the routed netlist in single runs at add41c0 (`signoff sim`, extracted core), before the trim: powerdown at ff_hot 1.001 uA; prbs at tt, FAST, 20 uA p-p, 0 errors, wake_ns 18, eye 0.987 UI and 130.7 mV, 1.927 mW; bias_start at ss_hot (ramp_us 0) 77.3 ns against 77.1 ns before.
+The routed netlist leaks more than the schematic's seven minimum cells, which drew 0.020 uA. When it replaced them at add41c0, the block alone drew 0.263 uA in power-down at ff_hot and the whole receiver's power-down current went from 0.758 uA to 1.001 uA. With the trim and before TURBO the block drew 0.328 uA with RANGE high at code 8, 0.224 uA of it in the six output sg13g2_buf_8, and the trim path (four input buffers, four sg13g2_nor2b_1 and the four sg13g2_buf_1 on the TR lines) 0.057 uA at code 0, 0.063 uA at code 8 and 0.079 uA at code 15. These are ngspice operating points of `build/ctrl/galia_ctrl.spice` alone from `make ctrl` at commit a73ebb9, at the ff_hot corner of signoff's powerdown run, with PD at 1.32 V, ideal sources on the inputs and one supply source for each cell. They simulate the kit's cell netlists without wiring, and the deck is not in the project. With TURBO the block has seven sg13g2_buf_8 and one sg13g2_buf_16 on its outputs; its own leakage has not been measured again.
 
-The planted logic fault, `tests/faults/dout_enable_slip.patch`, takes SLOW_B where SLOW was meant in the output enable, so DOUT_EN becomes PD or RANGE. ctrl_bench fails on DOUT with it. On a clone of commit a73ebb9 with the patch applied (`git apply --check` passes) and the unpatched build copied in, `signoff sim signoff/galia.toml ctrl_sim` gives failures 10 of the 26 checks. DOUT reaches 1.2 V in all five power-down checks, and the five SLOW data checks give 149 wrong bits of 275 (51 of 95 in the last). The 13 TR checks pass. The reset test counts 36 power-down errors on the RTL (DOUT_EN high at every step) and no unknown output, so ctrl_reset stays met.
+The planted logic fault, `tests/faults/dout_enable_slip.patch`, decodes the output enable from the FAST term and SLOW, as before TURBO, so DOUT_EN misses TURBO (GALIA design review, fourth reading, E1). ctrl_bench fails on DOUT with it. On a clone of commit 623de75 with the patch applied (`git apply --check` passes) and the unpatched build copied in, `signoff sim signoff/galia.toml ctrl_sim --schematic` gives failures 8 of the 60 checks: all eight TURBO data checks, each with 123 or 124 wrong bits of 245 (DOUT low throughout). The FAST, SLOW and power-down checks and the 30 TR checks pass, and the reset test counts no unknown output and no power-down error, so ctrl_reset stays met.
+
+The trim fault `tests/faults/trim_bit_order.patch` still applies to commit 623de75 (with an offset of ten lines). On a clone of that commit with it applied, `make ctrl` and `signoff sim signoff/galia.toml trim --schematic --samples 0` at every corner give code 14 at tt and at both ss corners and 12 at both ff corners, and a trimmed FAST threshold of 7.91 uA at ss_cold and 7.95 uA at ss_hot, so trim_fast fails (schematic figures; tt 9.47 uA, ff_cold 9.93 uA and ff_hot 9.51 uA stay within 9 to 11 uA).
 
 ## Verification
 
@@ -379,16 +382,17 @@ The second-order section is needed because the closed TIA loop at about 60 degre
 | Port | Function |
 |---|---|
 | IN | photocurrent into the pin, sensed in 100 Ohm to VSS (parameter rin) |
-| FAST | above VDD/2 selects the FAST parameter set, below it the SLOW set |
+| FAST | above VDD/2 selects the FAST parameter set, below it the SLOW set, while TURBO is low |
+| TURBO | above VDD/2 selects the TURBO parameter set, whatever FAST is |
 | EN | below VDD/2 holds OUTP - OUTN at -V_P2, so a buffer behind it reads low |
 | OUTP, OUTN | PA2's differential output; the buffer is not modelled |
 | VDD, VSS | reference of the logic inputs and of the output level |
 
-FAST and EN act through a tanh about 20 mV wide (parameter vlogic) around VDD/2, and a range change blends the two parameter sets, since nothing in the model may switch on an event. The model makes no noise. Benches that need noise inject it at IN as a seeded current sized from .noise, as the model PRBS bench below does.
+FAST, TURBO and EN act through a tanh about 20 mV wide (parameter vlogic) around VDD/2, and a range change blends the parameter sets, since nothing in the model may switch on an event. Each parameter is the TURBO value weighted by the TURBO input's tanh, plus the blend of the FAST and SLOW values by the FAST input's tanh for the rest, so TURBO overrides FAST as it overrides RANGE in the receiver. The model makes no noise. Benches that need noise inject it at IN as a seeded current sized from .noise, as the model PRBS bench below does.
 
 ### Fit
 
-`model/tools/model_fit.tcl` takes every parameter from block benches at one corner, in both ranges, with galia_bias, galia_vgen and galia_ctrl biasing the blocks as galia_rx does and the extracted core from signoff's netlist. The AC runs sit at the threshold current, where PA1 and PA2 are linear.
+`model/tools/model_fit.tcl` takes every parameter from block benches at one corner, in each of the three ranges, with galia_bias, galia_vgen and galia_ctrl biasing the blocks as galia_rx does and the core from signoff's netlist. The TURBO benches drive TURBO and RANGE high. The AC runs sit at each range's own threshold current, found in its DC sweep (about 20 uA in TURBO), where PA1 and PA2 are linear.
 
 | Parameters | Model parameters | From |
 |---|---|---|
@@ -399,17 +403,17 @@ FAST and EN act through a tanh about 20 mV wide (parameter vlogic) around VDD/2,
 | V_P1 | vp1 | PA1's DC transfer in the same sweep |
 | A_2, f_P2, V_P2, V_CM | a2, fp2, vp2, vcm | PA2 alone, driven differentially at PA1's output level and loaded by galia_buf and DOUT's load, in AC and from -0.4 V to 0.4 V |
 
-Each model parameter exists once for each range (zt_fast, zt_slow, and so on). The post-amplifiers' poles are fitted to magnitude only, because their phase also carries higher poles that one pole cannot follow. Every fit is refused when its rms error is too large: 0.05 neper for the AC fits, 10 % of the largest output for the post-amplifiers' limiters and 20 % for the TIA's, since the SLOW TIA compresses logarithmically above about 10 uA.
+Each model parameter exists once for each range (zt_fast, zt_slow, zt_turbo, and so on). The post-amplifiers' poles are fitted to magnitude only, because their phase also carries higher poles that one pole cannot follow. Every fit is refused when its rms error is too large: 0.05 neper for the AC fits, 10 % of the largest output for the post-amplifiers' limiters and 20 % for the TIA's, since the SLOW TIA compresses logarithmically above about 10 uA.
 
-The bench then runs the whole receiver (galia_rx, photodiode, IN to PA2's differential output) and the compiled model with the fitted parameters, both at the threshold, and prints bw_error_pct = 100 (model - receiver) / receiver of their -3 dB bandwidths. No parameter comes from the whole-receiver run.
+The bench then runs the whole receiver (galia_rx, photodiode, IN to PA2's differential output) and the compiled model with the fitted parameters, both at the threshold, in the range that the run's fast and turbo select (SIGNOFF_FAST and SIGNOFF_TURBO, TURBO overriding), and prints bw_error_pct = 100 (model - receiver) / receiver of their -3 dB bandwidths. No parameter comes from the whole-receiver run. The row model_bw holds FAST (at fast = 1) and model_bw_turbo holds TURBO (at fast = 1, turbo = 1), each within 10 % at every corner.
 
 | Command | Does |
 |---|---|
 | `make model` | compiles the model into `build/model/galia_rx.osdi` |
 | `make model-fit CORNER=ss_cold` | runs `signoff sim signoff/galia.toml model_fit --corner ss_cold` and keeps the fitted parameters in `build/model/galia_rx_ss_cold.spice` (CORNER=tt by default) |
-| `tclsh model/tools/model_fit.tcl -header H -netlist N -dir D -corner C -vdd V -range fast` | the same fit outside signoff, for a bench that needs the model at its own corner; `-out FILE` names the parameter file, `-compare 0` leaves out the two bandwidth runs |
+| `tclsh model/tools/model_fit.tcl -header H -netlist N -dir D -corner C -vdd V -range fast` | the same fit outside signoff, for a bench that needs the model at its own corner; `-range` takes fast, slow or turbo (or 1 and 0), `-turbo 1` selects TURBO whatever `-range` is, `-out FILE` names the parameter file, `-compare 0` leaves out the two bandwidth runs |
 
-The parameter file holds `.param rx_NAME_RANGE` lines for both ranges and the model card `galia_rx_fit`. A bench includes it and instantiates the model as `nrx in fast en outp outn vdd 0 galia_rx_fit`.
+`make model-fit` runs the FAST point, because every run writes the parameters of all three ranges. The parameter file holds `.param rx_NAME_RANGE` lines for the three ranges and the model card `galia_rx_fit`. A bench includes it and instantiates the model as `nrx in fast turbo en outp outn vdd 0 galia_rx_fit`.
 
 ### Model results
 
@@ -425,13 +429,25 @@ FAST, from the model_fit bench of the CI run of commit 3b51ee1 on a clean clone 
 
 In SLOW at tt, from `tclsh model/tools/model_fit.tcl ... -range slow` at commit 5c17181 on the extracted core of that commit, the receiver has 79.05 MHz and the model 76.72 MHz (-2.95 %), with Z_T 38.1 kOhm, f_n 232 MHz and Q 0.337.
 
+TURBO, from `signoff sim signoff/galia.toml model_fit --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at fast=1 --at turbo=0,1` at commit 623de75 in a clean clone (row model_bw_turbo, model figures against the schematic core, because the drawn core has no TURBO set yet):
+
+| Corner | Receiver bandwidth | Model bandwidth | bw_error_pct | Z_T | f_n | Q | V_T | I_TH | A_1 | f_P1 | V_P1 | A_2 | f_P2 | V_P2 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 915.91 MHz | 901.98 MHz | -1.52 % | 1.63 kOhm | 1108 MHz | 0.909 | 488 mV | 19.53 uA | 3.50 | 1049 MHz | 515 mV | 3.79 | 1789 MHz | 739 mV |
+| ss_cold | 767.19 MHz | 743.71 MHz | -3.06 % | 1.77 kOhm | 786 MHz | 0.924 | 421 mV | 16.50 uA | 2.78 | 1023 MHz | 188 mV | 4.16 | 1547 MHz | 664 mV |
+| ss_hot | 743.90 MHz | 725.75 MHz | -2.44 % | 1.83 kOhm | 797 MHz | 0.910 | 365 mV | 16.47 uA | 2.60 | 957 MHz | 324 mV | 3.24 | 1517 MHz | 646 mV |
+| ff_cold | 1004.2 MHz | 1006.9 MHz | 0.27 % | 1.45 kOhm | 1488 MHz | 0.868 | 730 mV | 23.41 uA | 4.53 | 1121 MHz | 764 mV | 4.51 | 2113 MHz | 828 mV |
+| ff_hot | 933.35 MHz | 952.11 MHz | 2.01 % | 1.49 kOhm | 1318 MHz | 0.860 | 377 mV | 22.11 uA | 3.43 | 1086 MHz | 854 mV | 3.39 | 2084 MHz | 731 mV |
+
+The same run gives FAST on the schematic core with TURBO's set in place: bw_error_pct -4.53 % at tt, -5.04 % at ss_cold, -4.39 % at ss_hot, -2.54 % at ff_cold and -0.11 % at ff_hot (row model_bw). signoff sim's closing lines judge both rows over all ten points of such a run, so read each row at its own points, as in the table.
+
 Most of the remaining error is the reference, not the fit. Above about 20 MHz ref moves with the TIA output, against it by about 6.5 % of out at ss_cold and along with it by about 3.5 % at ff_hot, while the model holds its threshold still. The bandwidth of the product of the measured block responses (TIA, PA1, PA2) is within 0.4 % of the model's at ss_cold and ff_hot, and within 0.2 % of the receiver's at tt, where ref holds still.
 
 ### Model on long patterns
 
 The command bench model_prbs (`model/tools/model_prbs.tcl`) runs the model on a PRBS pattern with the receiver's own noise, at one corner and range, and takes nothing from another run:
 
-1. It fits the model at that corner with `model/tools/model_fit.tcl`, both ranges, without the bandwidth comparison.
+1. It fits the model at that corner with `model/tools/model_fit.tcl`, every range, without the bandwidth comparison.
 2. It runs .noise of the whole receiver at the fitted threshold current, from a current source at IN to PA2's differential output, as the noise bench does.
 3. `model/tools/noisegen.tcl` fits white noise plus noise rising with the square of frequency to the input-referred density from 1 MHz to three times the range's noise band (1.05 GHz FAST, 210 MHz SLOW) and draws it with seed 1 at ten samples per UI. An XSPICE filesource and a VCCS feed that current into IN.
 4. The pattern drives IN at the range's rate (2 ns or 10 ns UI) from a zero dark level, with edges of 0.1 UI. Twenty dark bits come first, and the first 16 bits of the next period follow the pattern.
@@ -446,7 +462,7 @@ The command bench model_prbs (`model/tools/model_prbs.tcl`) runs the model on a 
 | ith_ua | the fitted threshold current |
 | smallest_ua, largest_failing_ua | the result of the search below, when MODEL_PRBS_SEARCH is set |
 
-The rows model_prbs (FAST, 20 uA p-p) and model_prbs_slow (SLOW, 4 uA p-p) hold the PRBS7 errors at 0 at every corner. They are two rows on one bench because an at table gives every combination of its values. One run takes about 28 s of CPU time, most of it the fit. In the environment, MODEL_PRBS_PATTERN=15 selects PRBS15 and MODEL_PRBS_SEARCH=N adds N halving steps between no current and the row's current, each a whole pattern, to find the smallest error-free current.
+It runs FAST and SLOW, and refuses TURBO, for which it has no rate or noise band. With the three-range fit at commit 623de75, `signoff sim signoff/galia.toml model_prbs --corner tt --schematic` gives 0 errors in FAST at 20 uA p-p (eye_height_mv 1337, noise_na 113) and in SLOW at 4 uA p-p (1462 mV, 15.2 nA), model figures against the schematic core. The rows model_prbs (FAST, 20 uA p-p) and model_prbs_slow (SLOW, 4 uA p-p) hold the PRBS7 errors at 0 at every corner. They are two rows on one bench because an at table gives every combination of its values. One run takes about 28 s of CPU time, most of it the fit. In the environment, MODEL_PRBS_PATTERN=15 selects PRBS15 and MODEL_PRBS_SEARCH=N adds N halving steps between no current and the row's current, each a whole pattern, to find the smallest error-free current.
 
 Model figures, from `signoff sim signoff/galia.toml model_prbs --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` at commit 81162be with the extracted core:
 
