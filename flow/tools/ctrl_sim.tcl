@@ -64,8 +64,8 @@ proc reset_test {} {
 }
 
 # Step 2: the RTL in Icarus through d_cosim, around the receiver model with
-# its parameters fitted at this corner, through every RANGE and PD transition
-# and the TRIM codes of the plan
+# its parameters fitted at this corner, through every transition of PD, RANGE
+# and TURBO and the TRIM codes of the plan
 proc around_model {} {
     global root work netlist env
     set folder [file join $work model]
