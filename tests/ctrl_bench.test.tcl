@@ -238,66 +238,61 @@ dict set stuck v(tr1) [lrepeat [llength [dict get $right v(tr1)]] 0.0]
 set failures [judge ctrl_stuck $stuck]
 result "TR1 stuck low fails eight checks" [expr {$failures == 8}] "($failures failures)"
 
+# The record with one vector rewritten point by point; command takes the
+# time (s) and the value and returns the new value
+proc altered {record vector command} {
+    set values {}
+    foreach t [dict get $record time] value [dict get $record $vector] {
+        lappend values [{*}$command $t $value]
+    }
+    dict set record $vector $values
+    return $record
+}
+
 # TR3 following TRIM3 in power-down fails at the eleven power-down steps
 # with codes 8, 15 or 10
-set leaking $right
-set values {}
-foreach t [dict get $right time] value [dict get $right v(tr3)] {
+set leaking [altered $right v(tr3) {apply {{t value} {
     set step [step_at [expr {$t - 1e-9}]]
-    lappend values [expr {$step ne "" && [lindex $step 1] ? 1.2 * ([lindex $step 3] >> 3) : $value}]
-}
-dict set leaking v(tr3) $values
+    expr {$step ne "" && [lindex $step 1] ? 1.2 * ([lindex $step 3] >> 3) : $value}
+}}}]
 set failures [judge ctrl_leaking $leaking]
 result "TR3 high in power-down fails eleven checks" [expr {$failures == 11}] "($failures failures)"
 
 # DOUT high through one power-down window fails one check
-set enabled $right
-set values {}
-foreach t [dict get $right time] value [dict get $right v(dout)] {
-    lappend values [expr {$t >= 11.1e-6 && $t <= 11.3e-6 ? 1.2 : $value}]
-}
-dict set enabled v(dout) $values
+set enabled [altered $right v(dout) {apply {{t value} {
+    expr {$t >= 11.1e-6 && $t <= 11.3e-6 ? 1.2 : $value}
+}}}]
 set failures [judge ctrl_enabled $enabled]
 result "DOUT high in power-down fails one check" [expr {$failures == 1}] "($failures failures)"
 
 # DOUT held low wherever TURBO is selected fails the eight TURBO checks
-set disabled $right
-set values {}
-foreach t [dict get $right time] value [dict get $right v(dout)] {
-    set step [step_at $t]
-    lappend values [expr {[lindex $step 2] eq "turbo" ? 0.0 : $value}]
-}
-dict set disabled v(dout) $values
+set disabled [altered $right v(dout) {apply {{t value} {
+    expr {[lindex [step_at $t] 2] eq "turbo" ? 0.0 : $value}
+}}}]
 set failures [judge ctrl_turbo_low $disabled]
 result "DOUT low in TURBO fails eight checks" [expr {$failures == 8}] "($failures failures)"
 
-# TURBO's bits at FAST's rate fail the eight TURBO checks
-set slower $right
-set values {}
-set bits [prbs7::bits 2000]
-foreach t [dict get $right time] value [dict get $right v(dout)] {
+# TURBO's bits at FAST's rate, 2 ns a bit from the segment's start, fail the
+# eight TURBO checks
+set sent [prbs7::bits 2000]
+set slower [altered $right v(dout) {apply {{t value} {
     set step [step_at $t]
-    if {[lindex $step 2] eq "turbo" && ![lindex $step 1]} {
-        set start 0
-        foreach candidate [ctrl_bench::plan] {
-            if {[lindex $candidate 4] && [lindex $candidate 0] * 1e-9 <= $t} { set start [lindex $candidate 0] }
-        }
-        set index [expr {int(floor(($t * 1e9 - 1 - $start) / 2.0))}]
-        set value [expr {$index >= 0 ? 1.2 * [lindex $bits $index] : 0.0}]
+    if {[lindex $step 2] ne "turbo" || [lindex $step 1]} {
+        return $value
     }
-    lappend values $value
-}
-dict set slower v(dout) $values
+    foreach candidate [ctrl_bench::plan] {
+        if {[lindex $candidate 4] && [lindex $candidate 0] * 1e-9 <= $t} { set start [lindex $candidate 0] }
+    }
+    set index [expr {int(floor(($t * 1e9 - 1 - $start) / 2.0))}]
+    expr {$index >= 0 ? 1.2 * [lindex $::sent $index] : 0.0}
+}}}]
 set failures [judge ctrl_turbo_slower $slower]
 result "TURBO at FAST's rate fails eight checks" [expr {$failures == 8}] "($failures failures)"
 
 # DOUT still wrong 310 ns after the release into TURBO at 3550 ns fails that check alone
-set late_wake $right
-set values {}
-foreach t [dict get $right time] value [dict get $right v(dout)] {
-    lappend values [expr {$t > 3.5502e-6 && $t < 3.86e-6 ? 1.2 - $value : $value}]
-}
-dict set late_wake v(dout) $values
+set late_wake [altered $right v(dout) {apply {{t value} {
+    expr {$t > 3.5502e-6 && $t < 3.86e-6 ? 1.2 - $value : $value}
+}}}]
 set failures [judge ctrl_late_wake $late_wake]
 result "DOUT wrong 310 ns after release fails one check" [expr {$failures == 1}] "($failures failures)"
 
