@@ -27,6 +27,13 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS   = $(FLOW_DIR)make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
 
+# Buffers on the outputs alone: the inputs come from standard cells of the
+# digital core, so input buffers would only add seven cells that leak in
+# power-down and that every transistor run of the receiver simulates. The
+# outputs keep theirs, because PD_B and DOUT_EN are one function and would
+# otherwise leave the flow as one net on two ports.
+export BUFFER_PORTS_ARGS = -outputs
+
 # Fill cells alone: decap cells break rule M1.b
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
 export USE_FILL = 1
