@@ -151,6 +151,21 @@ FAST bandwidth and 200 uA recovery on the extracted core
    intermediate step raised its bandwidth from 364 MHz to 412 MHz, so the
    wiring is still the largest single load.
 
+TURBO bandwidth with the FAST inverter
+   The first TURBO set, a 4 um rppd with a 10 um switch beside the FAST set,
+   gave 676 MHz to 785 MHz at ss_cold with the wiring budgets on the
+   schematic core, against the 885 MHz that the TURBO plan asks of the
+   schematic before drawing (tia_loop, idc 0). A lower feedback resistance
+   barely helped (890 MHz at 1.1 kOhm of transimpedance), because the
+   inverter's own pole at ss_cold, where it draws 87 uA, set the limit. The
+   inverter NMOS is now 20u/0.4 (was 10u/0.4), which raises its current at
+   ss_cold to 135 uA and gives TURBO 909 MHz and FAST 442 MHz there with
+   the budget loads (was 423 MHz), because its gate sits on IN and not in
+   C_F. A wider PMOS as well (60 um or 80 um) lost FAST bandwidth to its
+   gate-drain overlap (412 MHz and 370 MHz), and a shorter one gave no
+   current. The price is a trip point 28 mV lower at ss_cold, which takes
+   PA1's tail node down with it (PA1 tail headroom, under Pending items).
+
 Post-amplifier and buffer
 -------------------------
 
@@ -215,6 +230,39 @@ Level bench on the schematic core
    rows. galia_pa now brings its tail out on a TAIL port, and galia_core
    names PA1's pa1_tail, which is one name in the schematic and in the
    extracted core.
+
+PRBS runs past their pattern
+   The PRBS decks included the stimulus of their range inside an .if, and
+   each stimulus file set ui_ns, release_ns and stop_ns. ngspice takes a
+   .param in every branch of an .if, taken or not, so the last file's times,
+   SLOW's, won in every range: a FAST run lasted 1705 ns instead of 689 ns,
+   with a maximum step of UI/10 instead of the UI/50 that the deck asked for,
+   and its supply power was averaged over a window that ran 1 us past the
+   pattern. tools/prbs.tcl now writes the times of every range under names
+   of their own into spice/prbs7_times.spice, which picks the range's own
+   from fast and turbo outside any .if, and the stimulus files hold only the
+   sources. The FAST and TURBO runs now end with their pattern.
+
+Maximum step of the PRBS runs
+   With the span right, a maximum step of UI/50 made a FAST run cost about
+   130 CPU-s and a TURBO run about 170 CPU-s on the schematic core at tt, so
+   the decks now take a twentieth of a UI (steps_per_ui, which a run can
+   set). At ss_cold on the schematic core (`signoff sim signoff/galia.toml
+   prbs --schematic --corner ss_cold --at vdd=1.08 --at steps_per_ui=20`
+   and `=50`, commit 9257773) the two steps gave the same errors in every
+   range and current (FAST 20 and 200 uA, SLOW 4 uA, TURBO 40 and 400 uA),
+   wake-up within 2 ns, power within 0.3 %, eye height within 1.4 % and eye
+   width within 0.02 UI.
+
+Static bench inputs through kit buffers
+   A profile of one FAST run at ss_cold (schematic) gave half of its CPU time
+   to the routed control block and the bench's kit buffers, which hold
+   nearly as many MOS as the analog blocks although nothing in them moves
+   after PD release. The flow had also put a buffer on every port. The
+   control block now buffers its outputs only (25 cells, was 32), and the
+   benches feed RANGE, TURBO and TRIM through 2 kOhm, about a small buffer's
+   output resistance, keeping a kit buffer on PD, which moves. The same run
+   took 60 CPU-s in place of 77 CPU-s side by side on one machine.
 
 Model
 -----
@@ -497,6 +545,43 @@ PA1 tail headroom (pa1_tail_headroom)
    code that the trim search finds at ss_cold (12), every bias current is
    about a fifth higher and the tail at the threshold falls to 36.3 mV
    (trim bench, ss_cold); trim_prbs has no error there.
+
+TURBO at 400 uA at ss_hot (turbo_400u)
+   At 400 uA the TIA output falls to about 100 mV, the inverter leaves
+   saturation and IN rises about 220 mV before the FAST diode carries the
+   current (IN 715 mV, OUT 100 mV at ss_hot). When the light goes off, IN
+   has to come back before OUT can rise, so a one ends about 0.5 UI late at
+   the TIA output, while the zero that follows sits only about 60 mV below
+   the reference and PA1, which crosses late on so small an overdrive,
+   stretches it further. DOUT's ones then last about 1.6 UI of 2 in the
+   alternating preamble at ss_hot, the eye is less than half a UI wide and
+   the bit checker, which samples opposite the mean crossing phase as a
+   clock recovery would, counts the lost zeros (81 errors). The attempts,
+   each on the schematic core at ss_hot with the alternating preamble
+   (DOUT high time per 2 UI, 1.0 ns without distortion) unless named:
+
+   1. A lower TURBO feedback resistance: the rppd at 3 um and 2.5 um in
+      place of 4 um gave 0 errors at ss_cold (recovery_ui 0.574 and 0.532
+      against 0.645) but 81 at ss_hot, with DOUT high 1.58 ns at 2.5 um
+      against 1.62 ns. Adopted at 3 um for ss_cold; the transimpedance at tt
+      is 1.39 kOhm.
+   2. A stronger clamp: the FAST diode 20 um wide or 0.3 um long, a TURBO
+      diode beside it (10u/0.5 or 10u/0.3 with its own gate switch), or the
+      FAST diode's gate tied to IN: DOUT high 1.59 ns to 1.62 ns. The clamp
+      conducts only once the inverter has left saturation, whatever its size.
+      Dropped.
+   3. A clamp from IN to OUT with its gate at a fixed 0.85 V to 0.95 V (an
+      ideal source, as an estimate of a bias that the generator would make),
+      10 um or 20 um by 0.3 um: the TIA output's ones shortened from 1.48 ns
+      to 1.33 ns, but DOUT stayed at 1.50 ns to 1.59 ns, with a lower TURBO
+      load (1.4 kOhm) or a TURBO tail of 560 uA beside it (the tail made it
+      worse, 1.68 ns, by taking PA1's tail node down). Dropped.
+   4. A larger inverter (60u/0.2 PMOS and 30u/0.4 NMOS): 1.65 ns. Dropped.
+
+   The row is met at tt, ss_cold, ff_cold and ff_hot. turbo_40u has no
+   error at any corner, and the stretch is a large-signal effect of a
+   DC-coupled threshold 20 times below the input, which a clamp on the TIA
+   alone does not remove.
 
 Wiring budgets (wiring_budgets)
    By net pair (layout/tools/wiring.tcl on Magic's extraction), OUT's 33.2 fF is
