@@ -58,14 +58,38 @@ C {sg13g2_pr/rppd.sym} 1200 -200 0 0 {name=R2 w=1e-6 l=11.2e-6 model=rppd body=V
 C {lab_pin.sym} 1200 -230 0 0 {name=l27 lab=MIDP}
 C {lab_pin.sym} 1200 -170 0 0 {name=l28 lab=OUTP}
 T {matched to R1} 1230 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -500 0 0 {name=R3 w=1e-6 l=37.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -530 0 0 {name=l29 lab=VDD}
-C {lab_pin.sym} 0 -470 0 0 {name=l30 lab=MIDN}
-T {9.67 kOhm, makes the SLOW load four times the FAST load} 30 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 -500 0 0 {name=R4 w=1e-6 l=37.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 -530 0 0 {name=l31 lab=VDD}
-C {lab_pin.sym} 1200 -470 0 0 {name=l32 lab=MIDP}
-T {matched to R3} 1230 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -500 0 0 {name=R3 w=1e-6 l=7.44e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -530 0 0 {name=lr3_0 lab=VDD}
+C {lab_pin.sym} 0 -470 0 0 {name=lr3_1 lab=R3_1}
+C {sg13g2_pr/rppd.sym} 60 -500 0 0 {name=R3B w=1e-6 l=7.44e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 60 -530 0 0 {name=lr3_2 lab=R3_1}
+C {lab_pin.sym} 60 -470 0 0 {name=lr3_3 lab=R3_2}
+C {sg13g2_pr/rppd.sym} 120 -500 0 0 {name=R3C w=1e-6 l=7.44e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 120 -530 0 0 {name=lr3_4 lab=R3_2}
+C {lab_pin.sym} 120 -470 0 0 {name=lr3_5 lab=R3_3}
+C {sg13g2_pr/rppd.sym} 180 -500 0 0 {name=R3D w=1e-6 l=7.44e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 180 -530 0 0 {name=lr3_6 lab=R3_3}
+C {lab_pin.sym} 180 -470 0 0 {name=lr3_7 lab=R3_4}
+C {sg13g2_pr/rppd.sym} 240 -500 0 0 {name=R3E w=1e-6 l=7.44e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 240 -530 0 0 {name=lr3_8 lab=R3_4}
+C {lab_pin.sym} 240 -470 0 0 {name=lr3_9 lab=MIDN}
+T {9.67 kOhm, makes the SLOW load four times the FAST load; five strips in series, as drawn} 30 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 -500 0 0 {name=R4 w=1e-6 l=7.44e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 -530 0 0 {name=lr4_0 lab=VDD}
+C {lab_pin.sym} 1200 -470 0 0 {name=lr4_1 lab=R4_1}
+C {sg13g2_pr/rppd.sym} 1260 -500 0 0 {name=R4B w=1e-6 l=7.44e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 -530 0 0 {name=lr4_2 lab=R4_1}
+C {lab_pin.sym} 1260 -470 0 0 {name=lr4_3 lab=R4_2}
+C {sg13g2_pr/rppd.sym} 1320 -500 0 0 {name=R4C w=1e-6 l=7.44e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1320 -530 0 0 {name=lr4_4 lab=R4_2}
+C {lab_pin.sym} 1320 -470 0 0 {name=lr4_5 lab=R4_3}
+C {sg13g2_pr/rppd.sym} 1380 -500 0 0 {name=R4D w=1e-6 l=7.44e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1380 -530 0 0 {name=lr4_6 lab=R4_3}
+C {lab_pin.sym} 1380 -470 0 0 {name=lr4_7 lab=R4_4}
+C {sg13g2_pr/rppd.sym} 1440 -500 0 0 {name=R4E w=1e-6 l=7.44e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1440 -530 0 0 {name=lr4_8 lab=R4_4}
+C {lab_pin.sym} 1440 -470 0 0 {name=lr4_9 lab=MIDP}
+T {matched to R3} 1230 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -500 0 0 {name=M5 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -530 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 380 -500 0 0 {name=l34 lab=FT_B}
