@@ -1601,6 +1601,17 @@ proc core {} {
     set y [dict get $inv vdd_y]
     hwire metal3 $y [expr {$col(VDD) - 0.15}] [dict get $inv tap_l]
     via 3 $col(VDD) $y
+
+    # VSS of the inverter rows and of PA1 joined in metal: PA1's tap column
+    # under the rows' left one, and the rows' tap bar out to the VSS column
+    lassign [at $pa_placed $px $py {13.45 0.75} 1] x y
+    set tap_l [dict get $inv tap_l]
+    rect metal1 [expr {$tap_l - 0.13}] $y [expr {$tap_l + 0.13}] 1.0
+    set y [dict get $inv vss_y]
+    stack 1 3 $tap_l $y
+    hwire metal3 $y [expr {$col(VSS) - 0.15}] $tap_l
+    via 3 $col(VSS) $y
+    lset span(VSS) 0 $y
     set pa_left [expr {[lindex $pa_placed 0] - 0.6}]
     foreach net {FT_B VDD TURB_B} k {ft_b vdd turb_b} n {0 1 2} {
         lassign $pa_at($k) x y
