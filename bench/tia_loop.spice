@@ -29,14 +29,14 @@ xload doutload dout vbench 0 sg13g2_buf_1
 cload dout 0 20f
 
 .control
-ac dec 20 10k 100g
+ac dec 20 10k 1t
 let loop_x = v(in)
 let loop_y = v(gate)
 write tian_v.raw loop_x loop_y
 alterparam vac=0
 alterparam iac=1
 reset
-ac dec 20 10k 100g
+ac dec 20 10k 1t
 let loop_i = i(vprobe)
 let tia_out = v(xrx.xcore.out)
 write tian_i.raw loop_i tia_out
