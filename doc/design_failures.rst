@@ -348,6 +348,79 @@ Planted layout fault too small
    beside the GATE track along the inverter rows (9.9 fF in all, 345.9 MHz
    extracted, and 338.0 MHz once the FAST rppd became 17.6 um).
 
+The entries below were met while the core was redrawn for the TURBO
+schematic. Their figures come from `make layout extract`, then
+layout/tools/wiring.tcl and `signoff sim signoff/galia.toml tia_loop
+--corner ss_cold --at fast=1 --at idc=0 --samples 0` on the drawing before
+and after each change, which was not committed in between (extracted).
+
+Drain lines along the fingers
+   The short drain contacts of the inverter left their centres on metal2
+   and ran half a finger along the strip, between the two gates and beside
+   the source straps, to a stub outside the device. The inverter block alone
+   gave OUT 5.3 fF and the replica output 8.0 fF, 2.7 fF and 3.3 fF of it to
+   VDD. The drains are now lifted to metal3 where their contacts sit, and
+   the stub runs across the device centre to the riser. The block then gave
+   3.8 fF and 6.1 fF. A metal3 VDD track along the tap bar, beside every
+   PMOS stub, was dropped at the same time.
+
+Full strip contacts in PA1's pair
+   PA1's pair kept full-length metal1 strips, which coupled each drain to
+   the tail, 4.5 fF from OUTP and 4.7 fF from OUTN, so both missed their
+   10 fF. The pair's units now have contacts over a fifth of the finger, as
+   the inverter has, and OUTP and OUTN fell from 10.5 fF and 10.6 fF to
+   6.7 fF and 6.9 fF. The end dummies keep full strips, because their
+   strips are joined through the generator's own vias.
+
+Switch ends on neighbouring levels
+   The links from the array's lower heads to the FAST and TURBO switches ran
+   on metal5 levels 0.45 um apart, the TIA's XF beside its XT. In FAST the
+   TURBO switch is off, so XT sits at IN through its rppd, while XF sits at
+   OUT, and 0.95 fF between them plus 0.47 fF from OUT to XT acted as
+   feedback capacitance. The TIA's FAST and TURBO strips now stand over
+   their own switches and drop straight onto them, the replica's links take
+   levels 0.7 um apart, and each TURBO switch keeps 1.2 um from its FAST
+   one. The coupling from IN, GATE, XT and DF to OUT and XF fell from
+   3.77 fF to 2.95 fF and the FAST bandwidth at ss_cold rose from 373.9 MHz
+   to 377.3 MHz.
+
+Routes over a strip's body
+   Magic gives metal over an rppd the strip's body as a floating node of its
+   own, so a wire over a strip costs nothing in the wiring figures. GATE
+   first rose to its port over the end dummy strip, whose body is VSS. It
+   now rises over the TIA's first SLOW strip, whose body sits near IN, which
+   the figures show as 0.4 fF more on IN and GATE. OUT and the replica
+   output rise over the last strips of their own SLOW chains.
+
+VSS only through the substrate
+   signoff's LVS found devices of the inverter rows and of PA1 whose VSS
+   reached the port only through the substrate, because their tap bars were
+   tied to no VSS metal. PA1's tap column now meets the rows' tap column in
+   metal1, and the rows' tap bar runs on metal3 to the VSS column.
+
+Clamped loop beyond the sweep
+   With the SLOW rppd and the SLOW diode split as drawn, core_tia_pm had no
+   value at ss_hot, SLOW, 200 uA: the loop gain stays under 1 there
+   (t0_db -5.7) and the closed-loop response did not fall 3 dB by 100 GHz,
+   where the bench's sweep ended (43 GHz before the split). The bench now
+   sweeps to 1 THz, and the point gives 331 GHz and pm_deg 180 on the
+   schematic and 246 GHz extracted (`signoff sim signoff/galia_core.toml
+   tia_loop --corner ss_hot --at fast=0 --at idc=0.0002 --samples 0`, with
+   --schematic for the first, commit 9f086e7).
+
+Planted layout fault for the redrawn core
+   The old patch no longer applied. A first slip raised GATE on metal4
+   beside OUT over the TIA's last SLOW strip from the array's foot only. It
+   added 3.9 fF of coupling and took the FAST bandwidth at ss_cold to
+   359.9 MHz, which the row does not catch. The planted slip now takes GATE
+   across just above the inverter rows and up on metal4 one minimum space
+   beside OUT for about 28 um. The coupling from IN and GATE to OUT rises
+   from 2.20 fF to 8.98 fF and the FAST bandwidth at ss_cold falls from
+   377.3 MHz to 345.9 MHz (`make layout extract` and the tia_loop run above
+   on a copy of commit 9f086e7 with the patch applied), so tia_bw_fast
+   fails. DRC and LVS pass on it (`signoff run signoff/galia_core.toml
+   --only lvs,drc`).
+
 
 Trim
 ----
@@ -499,30 +572,84 @@ PA1 tail headroom (pa1_tail_headroom)
    (trim bench, ss_cold); trim_prbs has no error there.
 
 Wiring budgets (wiring_budgets)
-   By net pair (layout/tools/wiring.tcl on Magic's extraction), OUT's 33.2 fF is
-   7.1 fF to VSS, 5.6 fF to VDD, 5.2 fF to the replica output, 2.5 fF to
-   REF, 2.0 fF to IN, 1.9 fF to the inverter's foot, 1.9 fF to the FAST
-   rppd's switch end and 1.8 fF to GATE. The metal5 buses between the blocks
-   carry a small share of it. The rest lies in the inverter rows, where the
-   TIA and replica columns alternate and each drain riser crosses both gate
-   tracks and the other inverter's output line, and at PA1's interleaved
-   pair.
+   The redrawn core (commit 9f086e7, `make layout extract`, then
+   layout/tools/wiring.tcl) meets the budgets of REF, OUTP and OUTN and
+   misses the rest:
+
+   ===================================================  =========  ======
+   Net or pair                                          Extracted  Budget
+   ===================================================  =========  ======
+   OUT, the TIA output                                  17.28 fF   15 fF
+   IN and GATE together                                 19.90 fF   10 fF
+   replica output                                       18.14 fF   15 fF
+   REF                                                  10.33 fF   15 fF
+   OUTP                                                 6.73 fF    10 fF
+   OUTN                                                 6.89 fF    10 fF
+   coupling from IN and GATE to OUT                     2.20 fF    1 fF
+   coupling from RIN and RGATE to the replica output    2.24 fF    1 fF
+   ===================================================  =========  ======
+
+   By block (a hierarchical extraction of the same layout, the top cell's
+   substrate share added), IN and GATE take 7.4 fF in the feedback cell,
+   7.0 fF in the inverter rows, 2.0 fF at the array's IN heads and about
+   2.5 fF in the top cell's routes. Much of it belongs to the devices
+   themselves. This kit's Magic rules charge the gate area and the gate
+   edges over active to the substrate, which gives the TIA's own inverter
+   gates about 3.5 fF, and the strips of the feedback devices couple about
+   0.3 fF from IN to OUT before any wire is drawn. In the feedback cell IN
+   also couples 1.0 fF to DF and 0.65 fF to DS, the diode gates, and 0.78 fF
+   to VDD along the gate switches' channel. OUT takes 4.6 fF in PA1's pair
+   (its gates and their tail), 3.8 fF in the inverter rows, 3.0 fF in the
+   feedback cell, 1.9 fF in the switch row and about 4 fF in the top cell's
+   routes. The replica output takes 6.1 fF in the inverter rows, half of it
+   in the two outer risers and the metal5 line that joins them, and about
+   8 fF in the top cell, most of it on the way round the TIA's feedback cell
+   to the replica's above it. Of the couplings, 1.2 fF from IN to OUT (RIN
+   to the replica output) lies in the feedback cell, and 0.9 fF from GATE to
+   OUT in the inverter rows.
 
    1. The inverter OUT rewiring on metal4 risers and a metal5 line took OUT
       from 63 fF to 37 fF (entry OUT wiring of the first drawing). Adopted.
    2. The circuit was mended for the bandwidth with that wiring (entry FAST
       bandwidth and 200 uA recovery on the extracted core). Adopted, OUT
       33.2 fF.
-   3. The bus order, with the replica output 0.6 um further from OUT and
-      REF 0.3 um higher (make layout extract, then layout/tools/wiring.tcl): OUT
-      fell from 33.21 fF to 33.06 fF, but the replica output rose from
-      28.98 fF to 33.41 fF and its coupling from RIN and RGATE from 5.19 fF
-      to 10.57 fF, since it then ran beside the RIN bus. Dropped. Meeting
-      15 fF on OUT needs the gate tracks moved out of the inverter rows,
-      which is a redrawn inverter block.
+   3. The bus order of the first drawing: OUT fell by 0.15 fF, but the
+      replica output rose from 29.0 fF to 33.4 fF and its coupling from RIN
+      and RGATE from 5.2 fF to 10.6 fF. Dropped.
+   4. A first redraw with the switch row under the inverter rows (not
+      committed, like 5 to 8): OUT 19.5 fF, IN and GATE 19.5 fF, the replica
+      output 18.6 fF, the couplings 2.2 fF and 2.1 fF, and 363.4 MHz FAST
+      at ss_cold. Dropped.
+   5. The switch row, the resistor array and both feedback cells stacked
+      over the inverter rows, the feedback cells at the array's IN end, OUT
+      and the replica output up over the last strips of their own SLOW
+      chains: OUT 19.6 fF, IN and GATE 19.4 fF, the replica output 19.7 fF,
+      the couplings 2.2 fF and 2.3 fF, and 372.8 MHz. Adopted.
+   6. Drains lifted to metal3 at their contacts and the VDD track dropped
+      (entry Drain lines along the fingers), PA1's pair with short contacts
+      (entry Full strip contacts in PA1's pair) and the switch ends
+      reordered (entry Switch ends on neighbouring levels). OUT 17.3 fF, the
+      replica output 18.1 fF, OUTP and OUTN met, 377.3 MHz (commit
+      9f086e7). Adopted.
+   7. The array's top tracks 0.8 um further apart, to cut IN's 1.1 fF to
+      RIN: no change, since that coupling lies between the interleaved
+      heads. Dropped.
+   8. The short contacts on the 1 um TURBO PMOS of the feedback cell, for
+      0.09 fF less from IN to OUT, failed the minimum metal1 area. Dropped.
 
-   With the 17.6 um FAST rppd, IN and GATE carry 26.9 fF and every other
-   figure of the table is unchanged.
+   Meeting the budgets needs the feedback cell redrawn with the gate
+   switches beside the devices that they serve, and the resistor strips
+   folded so that IN, OUT and the switch ends all leave at one end of the
+   array, beside the inverter rows. Both feedback cells can then sit at the
+   inverter rows, next to each other. Even then the gate charge of Magic's
+   rules and the devices' own couplings take about 5 fF of the 10 fF on IN
+   and GATE and about 0.4 fF of the 1 fF of coupling.
+
+   The extracted core keeps every finger as a copy of its own, merged into
+   instances with m, which the kit's model treats otherwise
+   than the schematic's ng. With every wire of the TIA removed from the
+   extracted netlist, as an estimate, the FAST bandwidth at ss_cold is about
+   401 MHz, against 458 MHz on the schematic without the budget loads.
 
 Datasheet
 ---------
