@@ -194,24 +194,25 @@ The core is drawn by `layout/galia_core.tcl`, one Magic script that places the k
 
 ![Core layout](doc/galia_core_layout.png)
 
-The picture comes from `make layout-plot` (KLayout's Python module draws the GDS). The two feedback sets sit side by side at the bottom, the TIA's on the left and the replica's on the right, each drawn once as a cell and placed twice. The replica filter and its input capacitor are to their right. A band of metal5 buses runs above them, and above the buses are the resistor array, the inverter rows and PA1.
+The picture comes from `make layout-plot` (KLayout's Python module draws the GDS). From the bottom, PA1 lies turned under the inverter rows with the replica filter to its right. Above the rows are the row of FAST and TURBO series switches, the resistor array and the feedback devices, the TIA's at the array's IN end and the replica's next above them, one cell drawn once and placed twice. The replica input capacitor and the metal4 columns of the control and supply lines are on the left, with their ports at the top. OUT and the replica output reach the feedback devices over the last strips of their own SLOW chains, and GATE reaches its port beside IN over the TIA's first SLOW strip.
 
 | Region | Contents | Matching |
 |---|---|---|
 | Inverter rows | footers, NMOS and PMOS of the TIA and the replica | one column for each unit of four fingers, TIA and replica columns alternated in every row, a dummy column at each end |
-| Feedback sets | diode NMOS, FAST switch, feedback PMOS in a well tied to IN (RIN), switch devices | one cell placed twice, same orientation |
-| Resistor array | FAST rppd (one strip) and SLOW rppd (five strips in series) of both TIAs | TIA and replica strips alternated, a dummy strip at each end |
+| Feedback sets | the three triode PMOS in one well tied to IN (RIN), the FAST and SLOW diode NMOS, the gate switches | one cell placed twice, same orientation |
+| Series switches | FAST and TURBO switches of both TIAs under the array's lower heads | TIA and replica pairs side by side, same orientation |
+| Resistor array | FAST rppd (one strip), TURBO rppd (one strip) and SLOW rppd (five strips in series) of both TIAs | TIA and replica strips alternated, a dummy strip at each end |
 | PA1 | input pair, tail mirror and diode, load rppd, load switches, cross caps | pair common-centroid (dummy, A, B, B, A, dummy), loads interleaved |
 | Replica filter | its rppd under the 296 fF cap, and the 217 fF replica input cap | no IN or OUT wire over them |
 
-Each inverter column joins its NMOS and PMOS drains with a metal4 riser, and the risers of one inverter meet on a metal5 line, so OUT runs beside no other signal. The drains of the inverter and of the diode NMOS carry metal1 only, with one via where they leave, which halves their strip-to-strip coupling. Every port is labelled on metal in the top cell, and so are the probed inner nets out, rout, ref and pa1_tail, as labels that are not ports.
+Each inverter column lifts its drains to metal3 where their short contacts sit and joins NMOS and PMOS with a metal4 riser, and the replica's two risers meet on a metal5 line above the rows. The inverter, the diode NMOS, the series switches and PA1's pair have contacts over a fifth of each finger, which cuts their strip-to-strip coupling about ten times. Every port is labelled on metal in the top cell, and so are the probed inner nets out, rout, ref and pa1_tail, as labels that are not ports.
 
 Two things about the kit's flow are handled in the script and in `make extract`:
 
 - Magic writes no EXTBlock layer over an rppd, and without it the kit's rules see no resistor. Each rppd cell carries its EXTBlock as a mask hint, which Magic writes into the GDS.
 - The extracted devices keep the kit's `pre_layout=1`. It adds the gate overlap and contact-to-gate capacitance that Magic does not extract in this kit, about 10 fF in C_F, and signoff's extraction sets `pre_layout=0`. `layout/tools/overlap.tcl` sets it back (`build/extracted/galia_core_unmerged.spice`).
 
-Magic writes every finger as a device of its own, 172 MOS against the 46 of the schematic. `layout/tools/merge.tcl`, the last step of `make extract`, writes the netlist that both configurations simulate (`build/extracted/galia_core.spice`) with 46. Copies of one kit model with the same sizes, gate and bulk, between the same two nets in either order, become one instance with m set to their number and their ad, as, pd and ps averaged, where the drain side of a swapped copy takes its as. That turns 124 copies into 18 instances. The step drops the 20 dummies whose four terminals all sit on one rail, which are the end columns of the inverter rows and the outer devices of PA1's pair. A dummy with a terminal on a signal net loads that net, so it would stay. The step prints these counts and stops on any line that it cannot read. LVS stays on Magic's own extraction, and `signoff sim` matches the merged netlist against the schematic too.
+Magic writes every finger as a device of its own, 166 MOS against the 56 of the schematic. `layout/tools/merge.tcl`, the last step of `make extract`, writes the netlist that both configurations simulate (`build/extracted/galia_core.spice`) with 56. Copies of one kit model with the same sizes, gate and bulk, between the same two nets in either order, become one instance with m set to their number and their ad, as, pd and ps averaged, where the drain side of a swapped copy takes its as. That turns 120 copies into 20 instances. The step drops the 10 dummies whose four terminals all sit on one rail, which are the end columns of the inverter rows and the outer devices of PA1's pair. A dummy with a terminal on a signal net loads that net, so it would stay. The step prints these counts and stops on any line that it cannot read. LVS stays on Magic's own extraction, and `signoff sim` matches the merged netlist against the schematic too.
 
 Without mismatch the merged netlist gives the same figures as the unmerged one. The table comes from `signoff sim signoff/galia.toml tia_loop --corner ss_cold --at fast=1 --at idc=0` and `signoff sim signoff/galia.toml prbs --corner tt --at fast=1 --at ipp=20e-6` with `--samples 0` and then `--samples 2`, on the sources of the commit that adds the merge step (as `tools/merge.tcl`, now `layout/tools/merge.tcl`), with `-D core_netlist=build/extracted/galia_core_unmerged.spice` for the unmerged column (extracted figures).
 
@@ -348,7 +349,7 @@ CPU time, user plus system, of one whole-receiver PRBS run on the extracted core
 
 The schematic core took about 31 s and 21 s before the trim. The sign-off run makes about 100 such runs, most of them for the three mismatch rows of 20 samples each, and the trim adds 25 short runs of the trim bench (five corners and 20 samples) and five of trim_prbs. The whole of `.ci/run` on a fresh clone of commit 3b51ee1, with the control flow, the model benches and five planted faults, took 1175 s of wall time on the 8-core machine, against 1244 s for commit 924268e before the trim and the merge; its galia.toml run took 928 s for the rows and 119 s for the faults. The CI run of commit 0260b5e, which only gives the model PRBS bench the row's trim code, passed again in 1067 s with SIGNOFF PASS on both configurations; the results tables keep the runs of 3b51ee1, whose schematic column comes from the same commit. Its 249 simulation runs, faults included, add up to 119 minutes of run time with eight running at once (from the times of their run folders), so on 2 cores CI should take about an hour, within the 120 minutes that CI allows. That is an estimate; CI was not run on 2 cores.
 
-The planted faults are `tests/faults/irep_on_tia_input.patch`, which wires the threshold current to the TIA input and must fail rx_typical, and `tests/faults/out_beside_gate.patch`, which draws the TIA's output line in the inverter rows on metal3 beside its GATE track instead of on metal5 above the row. It passes DRC and LVS, raises the IN-and-GATE-to-OUT coupling from 3.8 fF to 9.9 fF, and lowers tia_bw_fast at ss_cold from 360.1 MHz to 338.0 MHz (extracted, `signoff sim signoff/galia.toml tia_loop --corner ss_cold` at idc = 0, with the FAST rppd of 17.6 um), so the row fails. The third, `tests/faults/irep_fast_fingers.patch`, draws the FAST fingers of the threshold current mirror in galia_bias as 16 instead of 8 and must fail model_prbs (see Model on long patterns). The fourth, `tests/faults/trim_bit_order.patch`, reverses TRIM's bit order in the decode of `rtl/galia_ctrl.sv`, so the code is no longer monotonic in the bias current and the search settles on code 14 at both ss corners, where the FAST threshold falls to 7.89 uA and trim_fast fails (`signoff sim signoff/galia.toml trim` at every corner on a patched copy of commit 0579878; tt 9.45 uA, ff_cold 9.90 uA and ff_hot 9.49 uA stay within the row).
+The planted faults are `tests/faults/irep_on_tia_input.patch`, which wires the threshold current to the TIA input and must fail rx_typical, and `tests/faults/out_beside_gate.patch`, which takes GATE up to its port on metal4 one minimum space beside OUT over the TIA's last SLOW strip, for about 28 um, instead of on metal5 over the first SLOW strip. It passes DRC and LVS, raises the IN-and-GATE-to-OUT coupling from 2.20 fF to 8.98 fF, and lowers tia_bw_fast at ss_cold from 377.3 MHz to 345.9 MHz (extracted, `signoff sim signoff/galia.toml tia_loop --corner ss_cold --at fast=1 --at idc=0 --samples 0` on a patched copy of commit 9f086e7), so the row fails. The third, `tests/faults/irep_fast_fingers.patch`, draws the FAST fingers of the threshold current mirror in galia_bias as 16 instead of 8 and must fail model_prbs (see Model on long patterns). The fourth, `tests/faults/trim_bit_order.patch`, reverses TRIM's bit order in the decode of `rtl/galia_ctrl.sv`, so the code is no longer monotonic in the bias current and the search settles on code 14 at both ss corners, where the FAST threshold falls to 7.89 uA and trim_fast fails (`signoff sim signoff/galia.toml trim` at every corner on a patched copy of commit 0579878; tt 9.45 uA, ff_cold 9.90 uA and ff_hot 9.49 uA stay within the row).
 
 `doc/crossings.rst` records one run of the receiver, the TIA loop and the bias outside CI at crossings of the ranges that the corners do not pair (slow and cold at 1.32 V, fast and hot at 1.08 V, passives against transistors, and the kit's sf and fs corners).
 
@@ -359,7 +360,7 @@ These figures meet every row but fall short of the plan's aims. They are on `sig
 - After a 200 uA one in FAST, the TIA output reaches the reference 0.59 UI into the next bit at ss_cold (extracted, recovery_ui of the prbs bench), against an aim of 0.35 UI. At 20 uA the same figure is already 0.48 UI there. fast_200u has no error at ss_cold or ff_hot, but DOUT's eye is only about 0.54 UI wide at ss_cold, the thinnest margin left.
 - PA1's tail node sits at 29 mV to 65 mV at ss_cold in FAST (41 mV at the threshold, extracted), against the plan's 0.1 V, so the tail device leaves saturation when both inputs are low. With the code that the trim finds at ss_cold (12) it falls to 36 mV at the threshold, and trim_prbs still has no error there. A wider pair would raise it but costs tia_bw_fast more than the drawn core's wiring leaves.
 - The FAST bandwidth at ss_cold follows the trim code through VGF: 370.4 MHz at code 0, 360.1 MHz at code 8 and 350.3 MHz at code 15 (tia_loop, idc 0, `make trim-ends`). A slow part trims to code 12, where the FAST bandwidth at ss_cold is 354.7 MHz at idc 0 and rises with the DC input (`signoff sim signoff/galia.toml tia_loop --corner ss_cold --at fast=1 --at trim=12`, idc 0 to 20 uA, commit 2a56f1d, extracted core). The redrawn core is where this margin must come back. PA1 plus PA2 gain 12.2 at ss_hot in the post-amplifier's own bench (schematic), against the plan's 12.
-- The extracted wiring misses the plan's budgets (table above): OUT carries 33 fF against 15 fF and the coupling from IN and GATE to OUT is 3.8 fF against 1 fF. The bandwidth rows are met with it.
+- The extracted wiring of the redrawn core misses the plan's budgets: OUT carries 17.3 fF against 15 fF, IN and GATE 19.9 fF against 10 fF, the replica output 18.1 fF against 15 fF, and the couplings from IN and GATE to OUT and from RIN and RGATE to the replica output are 2.2 fF against 1 fF (layout/tools/wiring.tcl, commit 9f086e7). The bandwidth rows are met with it: FAST 377.3 MHz and TURBO 807.5 MHz at ss_cold, SLOW 76.2 MHz at ss_hot (tia_loop, idc 0, extracted).
 - The TIA inverter's current is set by nothing but its own trip point, so it spreads by about ten times from ss_cold to ff_hot.
 
 ## Model
