@@ -667,10 +667,11 @@ proc resistor_array {} {
 # in a row under the OUT end of the resistor array: the replica's TURBO and
 # FAST, then the TIA's FAST and TURBO, the two FAST switches (part of the
 # FAST feedback resistance) side by side. Each TURBO switch keeps 1.2 um from
-# its FAST one, because in FAST their outer strips sit at IN and at OUT. OUT leaves each switch downwards to
-# its own half of the row, the resistor end (XF or XT) upwards on metal3 past
-# the gate line, which stays on metal2. The FAST gates leave down the middle
-# gap, the TURBO gates at the two ends, joined under the row.
+# its FAST one, because in FAST their outer strips sit at IN and at OUT. OUT
+# leaves each switch downwards to its own half of the row, the resistor end
+# (XF or XT) upwards on metal3 past the gate line, which stays on metal2. The
+# FAST gates leave down the middle gap, the TURBO gates at the two ends,
+# joined under the row.
 proc switch_band {} {
     global band
     set y_d 1.0
