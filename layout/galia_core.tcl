@@ -572,7 +572,7 @@ proc resistor_array {} {
         rS2 ja_r jb_r    tS2 ja_t jb_t
         dummy VSS VSS
     }
-    set length {dummy 17.6 S 16.3 F 17.6 T 4.0}
+    set length {dummy 17.6 S 16.3 F 17.6 T 3.0}
 
     # strip rows: SLOW and FAST from y 0, TURBO level with the SLOW tops
     set slow_top [expr {16.3 + 0.67}]
