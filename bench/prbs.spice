@@ -24,7 +24,10 @@ xrx in dout range turbo pd trim3 trim2 trim1 trim0 vdd 0 galia_rx
 xload doutload dout vbench 0 sg13g2_buf_1
 cload dout 0 20f
 
-.options method=gear
+* KLU solves these transients about a quarter faster than the default
+* solver, to every printed digit of their figures (GALIA design failures,
+* Benches); it stays out of .noise, which it breaks.
+.options method=gear klu
 * The maximum step is a twentieth of a UI unless a run sets another; fifty
 * gave the same errors, wake-up, power and eye (GALIA design failures,
 * Benches).

@@ -25,7 +25,10 @@ cload dout 0 20f
 
 .include bench/trim_search.inc
 
-.options method=gear
+* KLU solves these transients about a quarter faster than the default
+* solver, to every printed digit of their figures (GALIA design failures,
+* Benches); it stays out of .noise, which it breaks.
+.options method=gear klu
 * The maximum step is a twentieth of a UI unless a run sets another; fifty
 * gave the same errors, wake-up, power and eye (GALIA design failures,
 * Benches).

@@ -264,6 +264,15 @@ Static bench inputs through kit buffers
    output resistance, keeping a kit buffer on PD, which moves. The same run
    took 60 CPU-s in place of 77 CPU-s side by side on one machine.
 
+Solver of the PRBS runs
+   With the span, the step and the inputs mended, one extracted PRBS run at
+   ss_cold still cost 45 CPU-s in SLOW, 87 CPU-s in FAST and 113 CPU-s in
+   TURBO. The PRBS decks now ask ngspice for its KLU solver, which took
+   32, 65 and 77 CPU-s for the same decks side by side, and gave the same
+   errors, wake-up, eye width and height, latency and recovery to every
+   printed digit and the same power to five digits (extracted core, commit
+   a5220e5). KLU is kept out of the noise bench, whose .noise it breaks.
+
 Model
 -----
 
