@@ -622,6 +622,18 @@ PA1 tail headroom (pa1_tail_headroom)
       Only the redrawn core, whose OUT wiring the budgets hold to 15 fF in
       place of 33 fF, leaves room for the wider pair's gate.
 
+   4. A 36 um pair (1.5 times), now that the redrawn core carries less
+      wiring on OUT, on the schematic core with the budget loads: 35 mV at
+      the threshold at ss_cold against 28 mV, but FAST fell from 442 MHz to
+      420 MHz and TURBO from 909 MHz to 857 MHz at ss_cold, below the
+      885 MHz that TURBO asks of the schematic. Dropped. The 20 um inverter
+      NMOS that TURBO needs had put the trip point 28 mV lower at ss_cold
+      (TIA and replica, entry TURBO bandwidth with the FAST inverter), so on
+      the extracted core the tail now sits at 50 mV at 0 uA, 28 mV at the
+      FAST threshold and 20 mV at 200 uA, and at 42 mV at the TURBO
+      threshold (levels, ss_cold, commit a5220e5). The PRBS rows have no
+      error there.
+
    With the 17.6 um FAST rppd the TIA output sits 4 mV lower, and the tail
    is 65 mV at 0 uA, 41 mV at the threshold and 29 mV at 200 uA. With the
    code that the trim search finds at ss_cold (12), every bias current is
@@ -660,7 +672,11 @@ TURBO at 400 uA at ss_hot (turbo_400u)
       worse, 1.68 ns, by taking PA1's tail node down). Dropped.
    4. A larger inverter (60u/0.2 PMOS and 30u/0.4 NMOS): 1.65 ns. Dropped.
 
-   The row is met at tt, ss_cold, ff_cold and ff_hot. turbo_40u has no
+   On the schematic the row is then met at every corner but ss_hot. On the
+   extracted core it also fails at ss_cold (81 errors, recovery_ui 0.653,
+   `signoff sim signoff/galia.toml prbs --corner ss_cold,ss_hot --at
+   vdd=1.08 --at fast=1 --at turbo=1 --at ipp=400e-6`, commit a5220e5),
+   and it is met at tt, ff_cold and ff_hot. turbo_40u has no
    error at any corner, and the stretch is a large-signal effect of a
    DC-coupled threshold 20 times below the input, which a clamp on the TIA
    alone does not remove.
