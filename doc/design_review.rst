@@ -269,6 +269,29 @@ against the plan, and each reading names what covers it.
        unit.
      - trim_fast and trim_slow at every corner; every locked row at code 8;
        make trim-ends at codes 0 and 15
+   * - A9
+     - The TURBO set works in parallel with the FAST set, which FT keeps on
+       in TURBO, and has no diode NMOS of its own.
+     - The FAST set carries part of the TURBO feedback, so the TURBO rppd
+       and switch are small and load IN less in FAST (E4), and the FAST
+       diode clamps both ranges. A TURBO diode beside it changed the
+       recovery after 400 uA by less than 0.02 ns.
+     - tia_bw_fast, tia_bw_turbo, turbo_40u, turbo_400u; LVS of the drawn
+       core
+   * - A10
+     - galia_ctrl gives FT, FT_B, SLOW, SLOW_B, TURB, TURB_B, PD_B, DOUT_EN
+       and TR[3:0], but no FAST or FAST_B.
+     - Every block that FAST would drive is on in TURBO too, so FT serves
+       it, and an output that drives nothing would add a buffer that leaks
+       in power-down. The flow buffers the outputs alone, because the inputs
+       come from standard cells.
+     - ctrl_bench, ctrl_reset, ctrl_routed; pd_current at ff_hot
+   * - A11
+     - The TIA inverter NMOS is 20u/0.4, twice the plan's share.
+     - TURBO at ss_cold needs the inverter's current there; the gate sits on
+       IN, so FAST gains bandwidth too. The trip point falls by 28 mV at
+       ss_cold, which PA1's tail pays.
+     - tia_bw_turbo, tia_bw_fast; pa1_tail_headroom on the pending list
 
 Fourth reading
 --------------
@@ -276,9 +299,11 @@ Fourth reading
 The plan for the bias trim, the TURBO range and the merged extraction was
 read against the specification, the landed schematics, the control logic and
 the datasheet's operating points, without simulation. E5 to E7 belong to the
-trim, which is built. E1 to E4 belong to the TURBO range, whose receiver
-rows are not built yet, so they stand on the pending list with the range.
-The control bench covers the decode of E1.
+trim and E1 to E4 to the TURBO range, and both are built. The schematic
+figures below come from `signoff sim signoff/galia.toml tia_loop --schematic
+--corner ss_cold --at idc=0 --at budget=1` at commit e869b7b, with the
+wiring budgets of the drawn core as loads, and the extracted ones from the
+redrawn core at commit a5220e5.
 
 .. list-table::
    :header-rows: 1
@@ -296,33 +321,42 @@ The control bench covers the decode of E1.
        load in the post-amplifier.
      - DOUT_EN = not PD, and a line FT (FAST or TURBO) drives the load
        switches and the bias fingers that FAST and TURBO share.
-     - the decode: ctrl_bench, whose eight TURBO checks read DOUT at
-       40 uA p-p and 1 Gb/s around the model, and the planted fault
-       ``tests/faults/dout_enable_slip.patch``, which restores DOUT_EN =
-       FAST or SLOW and fails those eight checks; the receiver rows of
-       TURBO are not built yet (TURBO range, pending)
+     - turbo_40u at every corner; ctrl_bench, whose eight TURBO checks read
+       DOUT at 40 uA p-p and 1 Gb/s around the model; the planted fault
+       ``tests/faults/dout_enable_slip.patch``, which decodes DOUT_EN from
+       the FAST term and SLOW and fails those eight checks
    * - E2
      - serious
      - In TURBO the post-amplifier's pole, its load against about 77 fF,
        stays near 650 MHz whatever its tail current, and TIA, PA1 and PA2
        give about 0.43 GHz.
-     - A TURBO load of about 1.9 kOhm, with a tail of about 430 uA.
-     - not built yet (TURBO range, pending)
+     - A TURBO load of 4.9 kOhm with a 5 um PMOS switch in parallel with the
+       FAST load, about 1.9 kOhm in all, and a tail of 434 uA (31 uA
+       mirrored 14 times).
+     - turbo_40u and turbo_400u at ss_cold and ss_hot (turbo_400u misses
+       there, see the pending list); PA1's tail in TURBO at ss_cold, 42 mV
+       at the threshold (levels, extracted)
    * - E3
      - serious
      - At ss_cold the inverter's output resistance cuts the loop gain to
        about 4, so a closed-loop 2.5 kOhm gives about 650 MHz against
        700 MHz.
-     - TURBO takes about 2 kOhm with R_F sized including r_o, and the
-       schematic must show 885 MHz with the budget loads before the redraw.
-     - not built yet (TURBO range, pending)
+     - The TURBO set (a 3 um rppd, its switch and a triode PMOS on VGT)
+       works in parallel with the FAST set, for 1.39 kOhm at tt and
+       1.65 kOhm at ss_cold, and the inverter NMOS is 20 um, which the
+       schematic showed to be needed: the first set gave 785 MHz with the
+       10 um NMOS. Schematic with the budget loads: 981 MHz at ss_cold, against
+       885 MHz asked. Extracted: 865 MHz.
+     - tia_bw_turbo at every corner on the extracted core; tia_pm_turbo
    * - E4
      - serious
      - The off TURBO set adds about 15 fF to IN and 0.5 fF to C_F, which
        takes FAST at ss_cold from 360 MHz to about 345 MHz.
-     - The FAST sizing counts the off TURBO set, checked on the schematic
-       with the budget loads before the redraw.
-     - not built yet (TURBO range, pending)
+     - The TURBO set is small, because the FAST set stays on in TURBO and
+       its diode clamps for both, and the FAST sizing counts it. Schematic
+       with the budget loads: 450 MHz at ss_cold, against 400 MHz asked.
+       Extracted: 377 MHz, against the row's 350 MHz.
+     - tia_bw_fast on the extracted redrawn core
    * - E5
      - minor
      - The current goes as 1/R, so binary segments in series give steps from
