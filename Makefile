@@ -8,8 +8,9 @@ RANGE ?= fast
 CORNER ?= tt
 TEMP ?= 27
 VDD ?= 1.2
-FAST := $(if $(filter fast,$(RANGE)),1,0)
-IPP ?= $(if $(filter fast,$(RANGE)),20e-6,4e-6)
+FAST := $(if $(filter fast turbo,$(RANGE)),1,0)
+TURBO := $(if $(filter turbo,$(RANGE)),1,0)
+IPP ?= $(if $(filter turbo,$(RANGE)),40e-6,$(if $(filter fast,$(RANGE)),20e-6,4e-6))
 RUN := build/sim/$(RANGE)-$(CORNER)-$(TEMP)C-$(VDD)V
 
 # A process alone (ss, ff) takes the passives of its corners in the limits;
@@ -20,7 +21,7 @@ EXTRACTED := build/extracted/galia_core.spice
 SCHEMATIC ?= $(if $(wildcard $(EXTRACTED)),0,1)
 CORE_VARS := $(if $(filter 1,$(SCHEMATIC)),-D core_layout= -D core_netlist=)
 CORE_NAME := $(if $(filter 1,$(SCHEMATIC)),schematic core,extracted core ($(EXTRACTED)))
-CASE := --corner $(CORNER_NAME) --at temp=$(TEMP) --at vdd=$(VDD) --at fast=$(FAST)
+CASE := --corner $(CORNER_NAME) --at temp=$(TEMP) --at vdd=$(VDD) --at fast=$(FAST) --at turbo=$(TURBO)
 
 CELLS := galia_tia galia_rcf galia_vgen galia_pa galia_buf galia_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/galia_core.spice build/ctrl/galia_ctrl.spice

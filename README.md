@@ -1,8 +1,8 @@
 # GALIA
 
-GALIA is a two-rate optical receiver front end for IHP SG13G2. It reads an on-chip photodiode and hands NRZ bits to the digital core of a duty-cycled sensor chip. FAST receives 500 Mb/s from 20 uA p-p upwards, and SLOW receives 100 Mb/s from 4 uA p-p upwards. It runs from 1.08 V to 1.32 V on sg13_lv devices, over -40 C to 85 C, and gives correct bits within 300 ns of power-down release.
+GALIA is an optical receiver front end for IHP SG13G2. It reads an on-chip photodiode and hands NRZ bits to the digital core of a duty-cycled sensor chip. It has three ranges: SLOW receives 100 Mb/s from 4 uA p-p upwards, FAST 500 Mb/s from 20 uA p-p upwards, and TURBO 1 Gb/s from 40 uA p-p upwards, for short links with more light. It runs from 1.08 V to 1.32 V on sg13_lv devices, over -40 C to 85 C, and gives correct bits within 300 ns of power-down release.
 
-The front end is an inverter transimpedance amplifier (TIA) with active feedback: a triode PMOS gated from the bias and an rppd set the small-signal gain, and a diode-connected NMOS compresses large inputs. The slicing threshold comes from a replica TIA, built from the same cell and fed half the range's minimum swing (10 uA FAST, 2 uA SLOW) from the bias. Its filtered output is the reference of the post-amplifier, so the threshold sits mid-eye and follows process, supply and temperature. A four-bit trim of the bias current, found once at test, takes out most of the corner spread that remains. Nothing is AC coupled, so no offset loop has to settle after power-down.
+The front end is an inverter transimpedance amplifier (TIA) with active feedback: a triode PMOS gated from the bias and an rppd set the small-signal gain, and a diode-connected NMOS compresses large inputs. The slicing threshold comes from a replica TIA, built from the same cell and fed half the range's minimum swing (2 uA SLOW, 10 uA FAST, 20 uA TURBO) from the bias. Its filtered output is the reference of the post-amplifier, so the threshold sits mid-eye and follows process, supply and temperature. A four-bit trim of the bias current, found once at test, takes out most of the corner spread that remains. Nothing is AC coupled, so no offset loop has to settle after power-down.
 
 ```
             VDD (photodiode cathode)
@@ -12,13 +12,13 @@ The front end is an inverter transimpedance amplifier (TIA) with active feedback
                  |  GATE (loop  | inverter|  + |     |    |     |    |        |
                  |  break point)| FB sets |  | |     |    |     |    +--------+
                                 +---------+  | |     |    |     |        ^ DOUT_EN
-           IREP (10 / 2 uA) --> +---------+  | |     |    |     |        |
+           IREP (2/10/20 uA) -> +---------+  | |     |    |     |        |
            217 fF cap_cmim  --> | replica |--RC      |    |     |        |
                                 | TIA     |  filter  |    |     |        |
                                 +---------+          +----+-----+- IBPA1, IBPA2, IBBUF
      galia_bias (beta multiplier, rsil) --> IREP, IBPA1, IBPA2, IBBUF, IBVG
-     galia_vgen (replica of the inverter and feedback PMOS) --> VGF, VGS
-     RANGE, PD, TRIM --> galia_ctrl --> FAST, SLOW, PD_B and complements, DOUT_EN, TR
+     galia_vgen (replica of the inverter and feedback PMOS) --> VGF, VGS, VGT
+     RANGE, TURBO, PD, TRIM --> galia_ctrl --> FT, SLOW, TURB, PD_B and complements, DOUT_EN, TR
 ```
 
 ## Pins
@@ -28,11 +28,14 @@ The front end is an inverter transimpedance amplifier (TIA) with active feedback
 | IN | analog input | photodiode anode, the photocurrent flows into the pin |
 | DOUT | output | NRZ data, high for light, low while PD is asserted |
 | RANGE | input | 1 selects FAST (500 Mb/s), 0 selects SLOW (100 Mb/s) |
+| TURBO | input | 1 selects TURBO (1 Gb/s) whatever RANGE is |
 | PD | input | 1 powers the receiver down |
 | TRIM[3:0] | input | bias trim code, binary, 8 nominal, static while the receiver runs; TRIM3 is the most significant bit |
 | VDD, VSS | supply | 1.08 V to 1.32 V |
 
-The datasheet (`doc/datasheet.md`, Using it) gives the trim procedure at test: at 27 C and 1.2 V in FAST, with 10.2 uA of DC photocurrent, search the code from the most significant bit down and keep each bit with which DOUT reads high. Every row of the specification is met untrimmed, at code 8.
+The datasheet (`doc/datasheet.md`, Using it) gives the trim procedure at test: at 27 C and 1.2 V in FAST, with 10.2 uA of DC photocurrent, search the code from the most significant bit down and keep each bit with which DOUT reads high. The same code serves SLOW and TURBO. Every row of the specification is met untrimmed, at code 8.
+
+Choose SLOW for signals down to 4 uA p-p at up to 100 Mb/s, FAST for 500 Mb/s from 20 uA p-p, and TURBO for 1 Gb/s from 40 uA p-p. TURBO keeps the FAST feedback set on and adds its own, so its transimpedance is about a fifth of FAST's (1.4 kOhm at tt) and its threshold 20 uA. Change RANGE and TURBO with PD asserted: only the control bench around the receiver model shows a change while the receiver runs.
 
 ## Results
 
@@ -138,35 +141,36 @@ Leaf cells are xschem schematics in `xschem/`, each device with the reason for i
 
 | Cell | Contents | Ports |
 |---|---|---|
-| galia_tia | inverter with a PD footer, FAST and SLOW feedback sets, set switches, PD clamp of GATE to VDD | IN GATE OUT VGF VGS FAST FAST_B SLOW SLOW_B PD_B VDD VSS |
+| galia_tia | inverter with a PD footer, SLOW, FAST and TURBO feedback sets, set switches, PD clamp of GATE to VDD | IN GATE OUT VGF VGS VGT FT FT_B SLOW SLOW_B TURB PD_B VDD VSS |
 | galia_rcf | replica filter (rppd, cap_cmim, about 10 ns) and the 217 fF cap_cmim that loads the replica input | A Y RIN VSS |
-| galia_vgen | VGF and VGS generator, a quarter-size inverter replica with diode PMOS units of the feedback devices | IBVG VGF VGS PD_B VDD VSS |
-| galia_pa | resistively loaded NMOS pair, tail mirrored from IBN, SLOW load switched in | INP INN OUTP OUTN IBN FAST_B VDD VSS TAIL |
+| galia_vgen | VGF, VGS and VGT generator, a quarter-size inverter replica with diode PMOS units of the feedback devices | IBVG VGF VGS VGT PD_B VDD VSS |
+| galia_pa | resistively loaded NMOS pair, tail mirrored from IBN, SLOW load switched in, TURBO load switched in parallel | INP INN OUTP OUTN IBN FT_B TURB_B VDD VSS TAIL |
 | galia_buf | differential to single-ended stage, NAND with EN, inverter | INP INN DOUT EN IBN VDD VSS |
-| galia_bias | beta multiplier on rsil with binary trim units, start-up and PD, range-switched PMOS outputs | PD PD_B FAST FAST_B TR3 TR2 TR1 TR0 IBVG IREP IBPA1 IBPA2 IBBUF VDD VSS |
-| galia_ctrl | decode of RANGE, PD and TRIM, `rtl/galia_ctrl.sv` routed by the stock ORFS flow (26 kit cells) | PD RANGE TRIM3 TRIM2 TRIM1 TRIM0 PD_B FAST FAST_B SLOW SLOW_B DOUT_EN TR3 TR2 TR1 TR0 VDD VSS |
-| galia_core | TIA, replica TIA, galia_rcf, PA1, drawn in `layout/galia_core.tcl` | IN GATE RGATE RIN OUTP OUTN VGF VGS IBPA1 FAST FAST_B SLOW SLOW_B PD_B VDD VSS |
-| galia_rx_open | the whole receiver with both TIA loops open, for the loop benches | IN GATE RIN RGATE DOUT RANGE PD TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS |
-| galia_rx | galia_rx_open with IN joined to GATE and RIN to RGATE | IN DOUT RANGE PD TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS |
+| galia_bias | beta multiplier on rsil with binary trim units, start-up and PD, range-switched PMOS outputs | PD PD_B FT FT_B TURB TURB_B TR3 TR2 TR1 TR0 IBVG IREP IBPA1 IBPA2 IBBUF VDD VSS |
+| galia_ctrl | decode of RANGE, TURBO, PD and TRIM, `rtl/galia_ctrl.sv` routed by the stock ORFS flow (25 kit cells) | PD RANGE TURBO TRIM3 TRIM2 TRIM1 TRIM0 PD_B FT FT_B SLOW SLOW_B TURB TURB_B DOUT_EN TR3 TR2 TR1 TR0 VDD VSS |
+| galia_core | TIA, replica TIA, galia_rcf, PA1, drawn in `layout/galia_core.tcl` | IN GATE RGATE RIN OUTP OUTN VGF VGS VGT IBPA1 FT FT_B SLOW SLOW_B TURB TURB_B PD_B VDD VSS |
+| galia_rx_open | the whole receiver with both TIA loops open, for the loop benches | IN GATE RIN RGATE DOUT RANGE TURBO PD TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS |
+| galia_rx | galia_rx_open with IN joined to GATE and RIN to RGATE | IN DOUT RANGE TURBO PD TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS |
 
-Five changes from the cell table of the architecture:
+The design's own decisions about the cells:
 
-- The VGF and VGS generator is its own leaf cell, galia_vgen, fed by IBVG from galia_bias. It replicates the TIA inverter and the feedback PMOS, so it is designed and sized with the TIA.
+- The VGF, VGS and VGT generator is its own leaf cell, galia_vgen, fed by IBVG from galia_bias. It replicates the TIA inverter and the feedback PMOS, so it is designed and sized with the TIA.
 - galia_core has no IREP port. The threshold current enters at RIN, which is already a port, and galia_rx_open joins IREP to RIN, so one net never carries two port names.
-- In power-down GATE and RGATE are pulled to VDD, not VSS. OUT then follows IN to VDD through the SLOW rppd, no well of a feedback PMOS is forward-biased, and the footer alone cuts the inverter's path.
-- galia_tia has no PD port and galia_pa no FAST port, since nothing inside used them, so galia_core has 16 ports. The TIA's power-down devices take PD_B, and the post-amplifier's load switches take FAST_B. galia_pa brings its tail node out on TAIL, which only the level bench reads.
-- galia_ctrl passes TR[3:0] to the bias without complement lines. The trim switches are NMOS whose source and drain stay within 60 mV of VSS, so a complement would drive nothing, and each output would add a buffer that leaks in power-down.
+- In power-down GATE and RGATE are pulled to VDD. OUT then follows IN to VDD through the SLOW rppd, no well of a feedback PMOS is forward-biased, and the footer alone cuts the inverter's path.
+- galia_tia has no PD port and galia_pa no FT port, since nothing inside used them. The TIA's power-down devices take PD_B, and the post-amplifier's load switches take FT_B and TURB_B. galia_pa brings its tail node out on TAIL, which only the level bench reads.
+- The TURBO set (a 3 um rppd, its series switch and a triode PMOS on VGT) works in parallel with the FAST set, which stays on in TURBO. The FAST set then carries part of the TURBO feedback and its diode clamps both ranges, so the TURBO set is small and loads IN little in FAST. The TIA inverter's NMOS is 20 um, which TURBO needs at ss_cold.
+- galia_ctrl has no FAST line. Every block that FAST would drive is on in TURBO too, so FT (FAST or TURBO) drives it, and TR[3:0] has no complements, because the trim switches are NMOS whose source and drain stay within 60 mV of VSS.
 
-The control decode is FAST = RANGE and not PD, SLOW = not RANGE and not PD, PD_B = DOUT_EN = not PD and TR = TRIM and not PD, so both feedback sets and every trim switch are off in power-down apart from the SLOW rppd.
+The control decode is FT = not PD and (RANGE or TURBO), SLOW = not PD and not RANGE and not TURBO, TURB = not PD and TURBO, PD_B = DOUT_EN = not PD and TR = TRIM and not PD, so every feedback set and every trim switch is off in power-down apart from the SLOW rppd. The flow buffers the outputs only, because the inputs come from standard cells.
 
-| Bias output | FAST | SLOW | Into |
-|---|---|---|---|
-| IREP | 10 uA | 2 uA | RIN, the replica input |
-| IBPA1, IBPA2 | 20 uA | 5 uA | a diode NMOS in galia_pa, mirrored 14 times to the tail |
-| IBBUF | 20 uA | 20 uA | a diode NMOS in galia_buf |
-| IBVG | 10 uA | 10 uA | a diode NMOS in galia_vgen |
+| Bias output | SLOW | FAST | TURBO | Into |
+|---|---|---|---|---|
+| IREP | 2 uA | 10 uA | 20 uA | RIN, the replica input |
+| IBPA1, IBPA2 | 5 uA | 20 uA | 31 uA | a diode NMOS in galia_pa, mirrored 14 times to the tail |
+| IBBUF | 20 uA | 20 uA | 20 uA | a diode NMOS in galia_buf |
+| IBVG | 10 uA | 10 uA | 10 uA | a diode NMOS in galia_vgen |
 
-These are the currents at code 8. Every one of them follows the trim code, and so do VGF and VGS.
+These are the currents at code 8. Every one of them follows the trim code, and so do VGF, VGS and VGT. In TURBO galia_pa switches a 4.9 kOhm load with a 5 um PMOS in parallel with its FAST load, about 1.9 kOhm in all, so its pole stays above 1 GHz with the 434 uA tail.
 
 ### Bias trim
 
@@ -248,16 +252,16 @@ The kit's mismatch (`sg13g2_moslv_mod_mismatch.lib`, with the values in `sg13g2_
 
 ### Power-down leakage
 
-The limit is 2 uA at ff_hot. The table shares it out by block, from block benches at ff_hot (schematic). The powerdown bench gives the whole receiver's figure in the results table.
+The limit is 2 uA at ff_hot. The table shares it out by block, from block benches at ff_hot (schematic; the galia_bias and galia_ctrl rows from a transient of the two blocks with PD asserted at commit 9257773, the others from earlier commits, whose blocks the TURBO range did not change in power-down). The powerdown bench gives the whole receiver's figure in the results table.
 
 | Block | Leakage at ff_hot | Main path |
 |---|---|---|
 | TIA and replica footers | 0.20 uA | each 48 um footer, a single off device with the whole supply across it |
 | galia_vgen | 0.035 uA | its footer under the quarter-size inverter |
-| galia_bias | 0.071 uA | the core branch through MC2 and MN2, and the distribution diode |
+| galia_bias | 0.062 uA | the core branch through MC2 and MN2, and the distribution diode; the TURBO fingers and their gate lines are parked at VDD and add nothing measurable |
 | PA1 and PA2 | 0.16 uA | the stacked tail mirrors |
 | galia_buf | 0.11 uA | the tail and the clamped mirror |
-| galia_ctrl, routed | 0.33 uA | the six sg13g2_buf_8 on the range outputs (0.22 uA); the trim path draws 0.06 uA (an operating point of the routed netlist, see Control logic) |
+| galia_ctrl, routed | 0.38 uA | the eight sg13g2_buf_8 on the range and enable outputs; the trim outputs keep sg13g2_buf_1 |
 | trim switches | none to speak of | open in power-down, with no voltage across the resistor string |
 
 A minimum-length NMOS leaks 2.3 nA to 3.7 nA per um at ff_hot with 1.32 V across it in this kit, and a 1 um long one about 23 nA per um, so the long devices are the leaky ones.
