@@ -252,7 +252,7 @@ The kit's mismatch (`sg13g2_moslv_mod_mismatch.lib`, with the values in `sg13g2_
 
 ### Power-down leakage
 
-The limit is 2 uA at ff_hot. The table shares it out by block, from block benches at ff_hot (schematic; the galia_bias and galia_ctrl rows from a transient of the two blocks with PD asserted at commit 9257773, the others from earlier commits, whose blocks the TURBO range did not change in power-down). The powerdown bench gives the whole receiver's figure in the results table.
+The limit is 2 uA at ff_hot. The table shares it out by block, from block benches at ff_hot (schematic; the galia_bias and galia_ctrl rows from a transient of the two blocks with PD asserted at commit 9257773, the other rows from earlier commits and not rerun since the TURBO devices were added; the powerdown bench below counts them). The powerdown bench gives the whole receiver's figure in the results table.
 
 | Block | Leakage at ff_hot | Main path |
 |---|---|---|
