@@ -5,23 +5,21 @@ set place [file join $scratch results]
 file delete -force $place
 file mkdir $place
 
-# Count the spec rows of the configuration, as the generator does
-set rows 0
-foreach file {signoff/galia.limits.toml signoff/galia.toml} {
-    set channel [open [file join $root $file]]
-    set rows [expr {$rows + [regexp -all -line {^\s*\[\[spec\]\]} [read $channel]]}]
-    close $channel
-}
+# Take the rows of the configuration in the order that signoff prints them
+source [file join $root tools limits.tcl]
+set specs [dict get [limits::read [file join $root signoff galia.toml] $root] specs]
+set abouts [lmap spec $specs {dict get $spec about}]
+set rows [llength $abouts]
 puts "  $rows spec rows in the configuration"
 
 # Write one case run: its table of rows, report and commit
-proc case_run {name count worst commit {core 0}} {
+proc case_run {name abouts worst commit {core 0}} {
     global place
     set folder [file join $place $name]
     file mkdir [file join $folder spec]
     set lines [list "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |" "|---|---|---|---|---|---|---|---|"]
-    for {set row 0} {$row < $count} {incr row} {
-        lappend lines "| case row $row | at most 9 | $worst | bits | tt fast=1 | $worst | $worst | met on the schematic |"
+    foreach about $abouts {
+        lappend lines "| $about | at most 9 | $worst | bits | tt fast=1 | $worst | $worst | met on the schematic |"
     }
     set channel [open [file join $folder spec table.md] w]
     puts $channel [join $lines \n]
@@ -59,32 +57,47 @@ proc write_results {name extracted schematic core {extra {}}} {
 }
 
 # Runs of one commit
-set extracted [case_run extracted $rows 5 1]
-set schematic [case_run schematic $rows 7 1]
-set core [case_run core 1 58.4 1 1]
+set extracted [case_run extracted $abouts 5 1]
+set schematic [case_run schematic $abouts 7 1]
+set core [case_run core {{core case row}} 58.4 1 1]
 lassign [write_results same $extracted $schematic $core] code message text
 result "tables from runs of one commit" [expr {$code == 0}] "($message)"
 result "runs named by their commit" [string match "*on the schematic core (*), both at commit 1111111.*" $text] "($text)"
-result "schematic beside extracted" [regexp {\| `rx_typical` \|case row 0 \|\s*at most 9\s*\|\s*7\s*\|\s*5\s*\|\s*bits\s*\|} $text]
+result "schematic beside extracted" [regexp {\| `rx_typical` \|FAST, PRBS7 at 500 Mb/s, 20 uA p-p, bit errors \|\s*at most 9\s*\|\s*7\s*\|\s*5\s*\|\s*bits\s*\|} $text]
+result "TURBO row under its own name" [regexp {\| `turbo_40u` \|TURBO, PRBS7 at 1 Gb/s, 40 uA p-p, bit errors at every corner \|} $text]
 result "core run named by its commit" [string match "*signoff/galia_core.toml` (*, verdict PASS, commit 1111111): drc pass*" $text]
 result "netlist named by its path inside the project" [string match "*(`tests/cases/wiring_core.spice`)*" $text]
 result "text outside the markers kept" [string match "# Case\n\n*\n\nTail.\n" $text]
 
+# Refuse a run whose rows do not follow the configuration: a FAST and a
+# TURBO row swapped, in either run, or a row missing
+set fast_row [lsearch -exact [lmap spec $specs {dict get $spec name}] fast_20u]
+set turbo_row [lsearch -exact [lmap spec $specs {dict get $spec name}] turbo_40u]
+set swapped_abouts [lreplace [lreplace $abouts $fast_row $fast_row [lindex $abouts $turbo_row]] \
+    $turbo_row $turbo_row [lindex $abouts $fast_row]]
+lassign [write_results turbo_as_fast [case_run turbo_as_fast $swapped_abouts 5 1] $schematic $core] code message text
+result "TURBO row printed under a FAST name fails" [expr {$code == 1 && [string match "*extracted run prints 'TURBO, PRBS7 at 1 Gb/s, 40 uA p-p, bit errors at every corner' where the configuration has fast_20u*" $message]}] "($message)"
+result "README left alone on a swapped row" [string match "*\nold\n*" $text]
+lassign [write_results fast_as_turbo $extracted [case_run fast_as_turbo $swapped_abouts 7 1] $core] code message text
+result "swapped rows of the schematic run fail" [expr {$code == 1 && [string match "*schematic run prints 'TURBO, PRBS7*' where the configuration has fast_20u*" $message]}] "($message)"
+lassign [write_results short [case_run short [lrange $abouts 0 end-1] 5 1] $schematic $core] code message text
+result "run with a row missing fails" [expr {$code == 1 && [string match "*$rows spec rows in the configuration against [expr {$rows - 1}] in the extracted run*" $message]}] "($message)"
+
 # Refuse runs of different commits, in both orders, and say it when allowed
-set other [case_run other $rows 7 2]
+set other [case_run other $abouts 7 2]
 lassign [write_results mixed $extracted $other $core] code message text
 result "schematic run of another commit fails" [expr {$code == 1 && [string match "*extracted run at commit 1111111, the schematic run at commit 2222222, the core run at commit 1111111*" $message]}] "($message)"
 result "README left alone on failure" [string match "*\nold\n*" $text]
-set swapped [case_run swapped $rows 5 2]
+set swapped [case_run swapped $abouts 5 2]
 lassign [write_results swapped $swapped $schematic $core] code message text
 result "extracted run of another commit fails" [expr {$code == 1 && [string match "*extracted run at commit 2222222, the schematic run at commit 1111111*" $message]}] "($message)"
-lassign [write_results core $extracted $schematic [case_run other_core 1 58.4 2 1]] code message text
+lassign [write_results core $extracted $schematic [case_run other_core {{core case row}} 58.4 2 1]] code message text
 result "core run of another commit fails" [expr {$code == 1 && [string match "*the core run at commit 2222222*" $message]}] "($message)"
 lassign [write_results allowed $extracted $other $core {-allow-mixed-commits 1}] code message text
 result "runs of two commits allowed when told, and said" [expr {$code == 0 && [string match "*at commit 1111111 and commit 2222222 respectively. The two runs come from different commits*" $text]}] "($message)"
 
 # Refuse a run without a record of its commit, unless one is given
-set unrecorded [case_run unrecorded $rows 7 ""]
+set unrecorded [case_run unrecorded $abouts 7 ""]
 lassign [write_results unrecorded $extracted $unrecorded $core] code message text
 result "run without a commit fails" [expr {$code == 1 && [string match "*schematic run*has no record of its commit*" $message]}] "($message)"
 lassign [write_results given $extracted $unrecorded $core {-schematic-commit 1111111}] code message text

@@ -4,6 +4,7 @@
 package require json
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root tools limits.tcl]
 source [file join $root tools provenance.tcl]
 source [file join $root layout tools wiring.tcl]
 set options [dict create -extracted [file join $root build signoff galia] \
@@ -53,31 +54,6 @@ proc run {folder} {
     return [dict create rows $rows report $report date $date]
 }
 
-# Take the row names in table order: the included limits first, then the configuration's own
-proc spec_names {path} {
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
-    set names {}
-    set included {}
-    set in_spec 0
-    foreach line $lines {
-        if {[regexp {^\s*include\s*=\s*"([^"]+)"} $line -> file]} {
-            lappend included $file
-        } elseif {[regexp {^\s*\[\[(\w+)\]\]} $line -> table]} {
-            set in_spec [expr {$table eq "spec"}]
-        } elseif {$in_spec && [regexp {^\s*name\s*=\s*"([^"]+)"} $line -> name]} {
-            lappend names $name
-            set in_spec 0
-        }
-    }
-    set result {}
-    foreach file $included {
-        set result [concat $result [spec_names [file join $::root $file]]]
-    }
-    return [concat $result $names]
-}
-
 set extracted [run [dict get $options -extracted]]
 set with_schematic [expr {[dict get $options -schematic] ne ""}]
 set runs extracted
@@ -87,14 +63,27 @@ if {$with_schematic} {
 }
 set core [run [dict get $options -core]]
 lappend runs core
-set names [spec_names [file join $root signoff galia.toml]]
+# Name the rows from the configuration, in the order that signoff prints
+# them, and require each row's words to be the configuration's, so that no
+# figure goes under another row's name (a TURBO row under a FAST name, say)
+set specs [dict get [limits::read [file join $root signoff galia.toml] $root] specs]
+set names [lmap spec $specs {dict get $spec name}]
 foreach which {extracted schematic} {
     if {$which ni $runs} {
         continue
     }
-    if {[llength $names] != [llength [dict get [set $which] rows]]} {
-        puts stderr "results: [llength $names] spec rows in the configuration against [llength [dict get [set $which] rows]] in the $which run"
+    set rows [dict get [set $which] rows]
+    if {[llength $names] != [llength $rows]} {
+        puts stderr "results: [llength $names] spec rows in the configuration against [llength $rows] in the $which run"
         exit 1
+    }
+    foreach spec $specs row $rows {
+        set expected [expr {[dict exists $spec about] ? [dict get $spec about] : [dict get $spec name]}]
+        set printed [string trim [lindex $row 0]]
+        if {$printed ne $expected} {
+            puts stderr "results: the $which run prints '$printed' where the configuration has [dict get $spec name], '$expected'"
+            exit 1
+        }
     }
 }
 
