@@ -24,6 +24,16 @@ set two [dict get [handnoise::terms 5e-3 300e-15 7e3 1e-9 500e6 2.0 300.0] chann
 near "channel term grows as sqrt(gamma)" [expr {$two / $one}] 1.4142 1.4143
 set slow [dict get [handnoise::terms 5e-3 300e-15 7e3 1e-9 100e6 1.0 300.0] channel]
 near "channel term grows as B^1.5" [expr {$one / $slow}] 11.180 11.181
+set turbo [handnoise::terms 5e-3 300e-15 7e3 1e-9 1e9 1.0 300.0]
+near "TURBO channel term against FAST, 2^1.5" [expr {[dict get $turbo channel] / $one}] 2.8284 2.8285
+
+# TURBO at tt from the datasheet's case: 7.2999 mS, 327.284 fF, 1.5436 kOhm,
+# 1 nA, 1 Gb/s, 300.15 K give 28.90, 77.55 and 0.4236 nA, 82.76 nA in all
+set turbo [handnoise::terms 7.29995e-3 327.284e-15 1543.63 1e-9 1e9 1.0 300.15]
+near "TURBO channel term at tt" [expr {[dict get $turbo channel] * 1e9}] 28.89 28.91
+near "TURBO feedback term at tt" [expr {[dict get $turbo feedback] * 1e9}] 77.54 77.56
+near "TURBO dark term at tt" [expr {[dict get $turbo dark] * 1e9}] 0.4235 0.4237
+near "TURBO total at tt" [expr {[dict get $turbo total] * 1e9}] 82.75 82.77
 
 # Sensitivity of 2 Q i_n at Q = 7.04
 near "sensitivity of 100 nA rms" [expr {[handnoise::sensitivity 100e-9 7.04] * 1e6}] 1.4079 1.4081
