@@ -18,19 +18,23 @@ file mkdir $folder
 # Take the tree's commit before the runs; the datasheet's own outputs are no input
 set state [provenance::state $root {doc/datasheet.md doc/datasheet_*.png doc/datasheet_plots.tsv}]
 
-# Run the bench through signoff at every corner of the limits, both ranges.
+# Run the bench through signoff at every corner of the limits, every range.
 # It reads device parameters by instance name (@n...[gm]), and signoff
 # renumbers the devices of an extracted core, so it runs on the schematic.
+# TURBO overrides RANGE, so its point holds RANGE high as its rows do.
 set lines [list "corner,range,temp,[join $names ,]"]
 foreach corner [dict get [limits::read [file join $root signoff galia.toml]] corners] {
-    foreach fast {1 0} {
+    foreach {range fast turbo} {fast 1 "" slow 0 "" turbo 1 1} {
         set name [dict get $corner name]
-        set range [expr {$fast ? "fast" : "slow"}]
         set run [file join $folder $name-$range]
+        set at [list --at fast=$fast]
+        if {$turbo ne ""} {
+            lappend at --at turbo=$turbo
+        }
         puts "operating: signoff sim tia_op at $name, $range"
         set here [pwd]
         cd $root
-        set status [catch {exec signoff sim signoff/galia.toml tia_op --corner $name --at fast=$fast \
+        set status [catch {exec signoff sim signoff/galia.toml tia_op --corner $name {*}$at \
             --schematic --samples 0 -j 1 --out $run 2>@1} output]
         cd $here
         if {$status} {
@@ -40,8 +44,16 @@ foreach corner [dict get [limits::read [file join $root signoff galia.toml]] cor
 
         # Require signoff's line of this point, then read the figures from
         # the run's log, where ngspice prints them to six digits
-        if {![regexp -line "^tia_op $name fast=(\\S+): " $output -> printed]
-                || ![string is double -strict $printed] || $printed != $fast} {
+        set printed ""
+        set printed_turbo ""
+        regexp -line "^tia_op $name fast=(\\S+)(?: turbo=(\\S+))?: " $output -> printed printed_turbo
+        set point [expr {[string is double -strict $printed] && $printed == $fast}]
+        if {$turbo eq ""} {
+            set point [expr {$point && $printed_turbo eq ""}]
+        } else {
+            set point [expr {$point && [string is double -strict $printed_turbo] && $printed_turbo == $turbo}]
+        }
+        if {!$point} {
             puts stderr "operating: signoff printed no figures of tia_op at $name $range:\n$output"
             exit 1
         }
