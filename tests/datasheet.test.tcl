@@ -49,8 +49,84 @@ result "table names its run" [string match "*From case run whole (verdict OPEN)*
 result "FAST noise at tt read as typical" [regexp {`fast_noise`[^\n]*\| FAST \| 43.01 \| 47.67 \| 55.56 \| nA rms} $text]
 result "schematic run printed as not run" [string match "*### Schematic core\n\nNot run: *" $text]
 result "model row printed as not run with its reason" [regexp {`model_bw`[^\n]*not run[^\n]*not built yet} $text]
+result "operating points named" [string match "*The operating points are from the case operating points of the datasheet tests, on the schematic core.*" $text]
 result "sensitivity at tt from 47.67 nA is 0.6712 uA" [regexp {\| tt \| FAST \|[^\n]*\| 47.67 \| [0-9.]+ \| [0-9.]+ \| 0.6712 \| 20 \|} $text]
 puts "  [llength [split $text \n]] lines"
+
+# Name a row at turbo = 1 TURBO whatever fast is, in the results and the model
+result "TURBO row named TURBO" [regexp {`turbo_40u`[^\n]*\| TURBO \| 0 \| 0 \| 0 \| bits} $text]
+result "TURBO row not named FAST or SLOW" [expr {![regexp {`turbo_40u`[^\n]*\| (FAST|SLOW) \|} $text]}]
+result "TURBO threshold 16.5 to 22.11 uA, 19.53 at tt" [regexp {`threshold_turbo`[^\n]*\| TURBO \| 16.5 \| 19.53 \| 22.11 \| uA \| 16 to 24 \|} $text]
+result "TURBO model row named TURBO" [regexp {`model_bw_turbo`[^\n]*\| TURBO \| -3.393 \| -1.714 \| 2.336 \| % \| -10 to 10 \| model \|} $text]
+
+# Take the lowest and highest TURBO noise whatever the order of the lines
+result "TURBO noise 150.6 to 201 nA, 168.7 at tt" [regexp {`turbo_noise`[^\n]*\| TURBO \| 150.6 \| 168.7 \| 201 \| nA rms \|[^\n]*estimate from .noise} $text]
+lassign [generate reversed {concat [lsearch -all -inline -not -glob $lines turbo_noise,*] [lreverse [lsearch -all -inline -glob $lines turbo_noise,*]]}] code message reversed
+result "TURBO noise lines in the other order" [regexp {`turbo_noise`[^\n]*\| TURBO \| 150.6 \| 168.7 \| 201 \| nA rms \|} $reversed] "($message)"
+
+# Compare TURBO's .noise with the hand model at 1 Gb/s: at tt, g_m 7.2999 mS,
+# C_T 217 + 93.034 + 5.25 + 12 = 327.284 fF, R_F 1.5436 kOhm and 300.15 K
+# give a channel term of 28.90 nA, a feedback term of 77.55 nA and a dark
+# term of 0.4236 nA, 82.76 nA in all (55.78 nA at 500 Mb/s); 168.689 nA from
+# .noise gives 2 x 7.04 x 168.689 nA = 2.375 uA p-p
+result "TURBO bit rate, band and minimum input" [string match "*| TURBO | 1000 Mb/s | 700 MHz | 40 uA p-p |*" $text]
+result "TURBO hand model inputs at tt" [string match "*| tt | TURBO | 7.3 mS | 93.03 fF | 327.3 fF | 1.544 kOhm | 1000 Mb/s | 300.1 K |*" $text]
+result "TURBO sensitivity at tt, hand 1.165 and .noise 2.375 uA" [string match "*| tt | TURBO | 28.9 | 77.55 | 0.4236 | 82.76 | 168.7 | 2.038 | 1.165 | 2.375 | 40 |*" $text]
+result "TURBO hand model at every corner" [expr {[regexp -all {\n\| \w+ \| TURBO \| [0-9.]+ \| [0-9.]+ \| [0-9.]+ \| [0-9.]+ \| } $text] == 5}]
+
+# Refuse a missing or garbled TURBO figure, and a TURBO point that a row
+# does not hold
+lassign [generate turbo_missing {lsearch -all -inline -not -glob $lines turbo_noise,*}] code message
+result "missing TURBO row fails" [expr {$code == 1 && [string match "*turbo_noise has no value*" $message]}] "($message)"
+lassign [generate turbo_garbled {linsert $lines 5 "turbo_noise,tt fast=1 turbo=1,n/a,nA rms,schematic"}] code message
+result "TURBO figure that is no number fails" [expr {$code == 1 && [string match "*value 'n/a' of turbo_noise is not a number*" $message]}] "($message)"
+lassign [generate turbo_level {linsert $lines 5 "turbo_noise,tt fast=1 turbo=on,168.689,nA rms,schematic"}] code message
+result "TURBO level that is no number fails" [expr {$code == 1 && [string match "*turbo 'on' of turbo_noise is not a number*" $message]}] "($message)"
+lassign [generate turbo_unset {linsert $lines 5 "turbo_noise,tt fast=1,168.689,nA rms,schematic"}] code message
+result "TURBO row printed without turbo fails" [expr {$code == 1 && [string match "*turbo_noise printed without turbo*" $message]}] "($message)"
+lassign [generate turbo_low {linsert $lines 5 "turbo_noise,tt fast=1 turbo=0,52.1,nA rms,schematic"}] code message
+result "TURBO row at turbo=0 fails" [expr {$code == 1 && [string match "*turbo_noise at turbo=0, outside its own at-table*" $message]}] "($message)"
+lassign [generate fast_at_turbo {linsert $lines 5 "fast_noise,tt fast=1.0 turbo=1.0,168.689,nA rms,schematic"}] code message
+result "FAST row printed at turbo=1 fails" [expr {$code == 1 && [string match "*fast_noise at turbo=1.0, outside its own at-table*" $message]}] "($message)"
+lassign [generate fast_at_turbo_zero {linsert $lines 5 "fast_noise,tt fast=1 turbo=0,47.667,nA rms,schematic"}] code message text
+result "FAST row printed at turbo=0 read as FAST" [expr {$code == 0 && [regexp {`fast_noise`[^\n]*\| FAST \| 43.01 \| 47.67 \| 55.56 \|} $text]}] "($message)"
+
+# Refuse a source that leaves out the noise plan of the ranges
+set source [file join $folder no_plan.src.md]
+set channel [open [file join $root doc datasheet.src.md]]
+set text [read $channel]
+close $channel
+set channel [open $source w]
+puts -nonewline $channel [string map [list "@noise-ranges@\n" ""] $text]
+close $channel
+lassign [generate no_plan {set lines} [list -source $source]] code message
+result "source without the noise plan fails" [expr {$code == 1 && [string match "*no_plan.src.md has no block @noise-ranges@*" $message]}] "($message)"
+
+# Refuse operating points without TURBO, or with a garbled TURBO figure
+proc operating_case {name edit} {
+    global folder cases
+    set operating [file join $folder $name-points]
+    file delete -force $operating
+    file copy [file join $cases datasheet_operating] $operating
+    set path [file join $operating figures.csv]
+    set channel [open $path]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    set channel [open $path w]
+    puts $channel [join [apply [list lines $edit] $lines] \n]
+    close $channel
+    return $operating
+}
+set operating [operating_case operating-fast-slow {lsearch -all -inline -not -glob $lines *,turbo,*}]
+lassign [generate operating-fast-slow {set lines} [list -operating $operating]] code message
+result "operating points without TURBO fail" [expr {$code == 1 && [string match "*no operating point at tt turbo*" $message]}] "($message)"
+set operating [operating_case operating-unnamed {set lines}]
+file delete [file join $operating run_name]
+lassign [generate operating-unnamed {set lines} [list -operating $operating]] code message
+result "operating points without a run name fail" [expr {$code == 1 && [string match "*run_name names no run*" $message]}] "($message)"
+set operating [operating_case operating-garbled {lmap line $lines {regsub {^(tt,turbo,27,[^,]*,[^,]*),[^,]*,} $line {\1,7.3mS,}}}]
+lassign [generate operating-garbled {set lines} [list -operating $operating]] code message
+result "garbled TURBO operating point fails" [expr {$code == 1 && [string match "*gm_us '7.3mS' is not a number*" $message]}] "($message)"
 
 # Refuse a row that the configuration holds and the run lacks
 lassign [generate missing {lsearch -all -inline -not -glob $lines tia_bw_slow,*}] code message
@@ -112,11 +188,66 @@ lassign [generate outside {set lines} [list -netlist [file join $outside galia_c
 file delete -force $outside
 result "netlist outside every checkout fails" [expr {$code == 1 && [string match "*outside every checkout*" $message]}] "($message)"
 set plots [file join $folder absolute.tsv]
+close [open [file join $folder galia_core_layout.png] w]
 set channel [open $plots w]
 puts $channel "galia_core_layout.png\tCore layout\tThe drawn core from /tmp/build/layout/galia_core.gds."
 close $channel
 lassign [generate absolute {set lines} [list -plots $plots]] code message text
 result "caption with an absolute path fails" [expr {$code == 1 && [string match "*/tmp/build/layout/galia_core.gds, an absolute path*" $message]}] "($message)"
+
+# Place the plots beside their captions, the TURBO eye among them, and
+# refuse a caption file that names a missing plot or has a garbled line
+set plots [file join $folder captions]
+file mkdir $plots
+foreach name {datasheet_eye_fast datasheet_eye_turbo} {
+    close [open [file join $plots $name.png] w]
+}
+proc captions {name lines} {
+    global plots
+    set path [file join $plots $name.tsv]
+    set channel [open $path w]
+    puts $channel "# case captions\n[join $lines \n]"
+    close $channel
+    return $path
+}
+set fast_line "datasheet_eye_fast.png\tFAST eye at 20 uA\tFAST eye caption."
+set turbo_line "datasheet_eye_turbo.png\tTURBO eye at 40 uA\tTURBO eye caption."
+lassign [generate eyes {set lines} [list -plots [captions both [list $fast_line $turbo_line]]]] code message text
+set expected "!\[FAST eye at 20 uA\](captions/datasheet_eye_fast.png)\n\nFAST eye caption.\n\n!\[TURBO eye at 40 uA\](captions/datasheet_eye_turbo.png)\n\nTURBO eye caption."
+result "TURBO eye placed beside the FAST one" [expr {$code == 0 && [string first $expected $text] >= 0}] "($message)"
+file delete [file join $plots datasheet_eye_turbo.png]
+lassign [generate eyes_missing {set lines} [list -plots [captions missing [list $fast_line $turbo_line]]]] code message
+result "missing TURBO eye fails" [expr {$code == 1 && [string match "*names datasheet_eye_turbo.png, which is not in build/tests/datasheet/captions*" $message]}] "($message)"
+lassign [generate eyes_garbled {set lines} [list -plots [captions garbled [list $fast_line "datasheet_eye_turbo.png\tTURBO eye at 40 uA"]]]] code message
+result "garbled TURBO caption fails" [expr {$code == 1 && [string match "*unparsed line 'datasheet_eye_turbo.png*" $message]}] "($message)"
+
+# Stand on the schematic core when told, and only then
+proc schematic_only {name {extra {}}} {
+    global generator folder cases
+    set run [file join $folder $name-run]
+    file delete -force $run
+    file copy [file join $cases datasheet_run] $run
+    set channel [open [file join $run spec noise tt_fast_1 cells.spice] w]
+    puts $channel "* The cells of bench noise\n.subckt galia_core IN\n.ends galia_core"
+    close $channel
+    return [run_generator $generator $name [concat [list -extracted "" -schematic $run \
+        -schematic-run "case run $name"] $extra]]
+}
+lassign [schematic_only from_schematic {-from schematic}] code message text
+result "datasheet from the schematic core when told" [expr {$code == 0}] "($message)"
+result "extracted run printed as not run" [string match "*### Extracted core\n\nNot run: no run with the extracted core was given, so this datasheet stands on the schematic core*" $text]
+result "schematic run holds the TURBO rows" [regexp {### Schematic core\n\nFrom case run from_schematic[^\n]*\n(.*\n)*\| `turbo_40u` [^\n]*\| TURBO \|} $text]
+result "model and noise from the schematic run" [expr {[string match "*### Model*From case run from_schematic, with the core schematic.*" $text] && [string match "*The .noise column is from case run from_schematic, with the core schematic.*" $text]}]
+result "no extracted wiring on the schematic core" [string match "*C_gg, no wiring on IN and GATE, which the schematic core does not carry, and 12 fF*" $text]
+lassign [schematic_only not_told] code message text
+result "schematic core alone without -from fails" [expr {$code == 1 && [string match "*no sign-off run of the whole receiver with the extracted core*" $message]}] "($message)"
+set code [catch {exec tclsh $generator -from schematic -extracted "" -schematic [file join $folder no_such_run] \
+    -operating [file join $cases datasheet_operating] -netlist [file join $cases wiring_core.spice] \
+    -plots [file join $folder none.tsv] -config [file join $cases datasheet.toml] \
+    -pending [file join $cases datasheet_pending] -output [file join $folder from_missing.md] 2>@1} message]
+result "missing schematic run fails with -from schematic" [expr {$code == 1 && [string match "*no sign-off run of the whole receiver with the schematic core*make signoff-schematic*" $message]}] "($message)"
+lassign [schematic_only from_nokit {-from nokit}] code message text
+result "unknown -from fails" [expr {$code == 1 && [string match "*-from takes extracted or schematic, not 'nokit'*" $message]}] "($message)"
 
 # Set an extracted and a schematic run side by side only from one commit
 proc pair {name extracted_commit schematic_commit {extra {}}} {

@@ -15,9 +15,10 @@ namespace eval datasheet {
     variable photodiode_ff 217.0
     variable well_ff 12.0
     variable dark_a 1e-9
-    variable bitrates {fast 500e6 slow 100e6}
-    variable bands {fast 350e6 slow 70e6}
-    variable minimum_ua {fast 20 slow 4}
+    variable ranges {fast slow turbo}
+    variable bitrates {fast 500e6 slow 100e6 turbo 1e9}
+    variable bands {fast 350e6 slow 70e6 turbo 700e6}
+    variable minimum_ua {fast 20 slow 4 turbo 40}
     variable commits {}
     variable mixed ""
 }
@@ -87,28 +88,52 @@ proc datasheet::values {path specs corners} {
         }
 
         # signoff sim with --at can print a row at a point outside its own
-        # at-table, so a range that the row never holds is refused here
-        set range ""
-        if {[dict exists $parameters fast]} {
-            set fast [dict get $parameters fast]
-            set allowed [limits::at_values [dict get $known $row] fast]
-            if {[llength $allowed] > 0} {
-                set found 0
-                foreach candidate $allowed {
-                    if {[string is double -strict $candidate] && $candidate == $fast} {
-                        set found 1
-                    }
+        # at-table, so a range that the row never holds is refused here. A
+        # row whose at-table has no turbo runs at the benches' turbo = 0.
+        foreach key {fast turbo} {
+            set allowed [limits::at_values [dict get $known $row] $key]
+            if {![dict exists $parameters $key]} {
+                if {[llength $allowed] > 0} {
+                    error "$path line $number: $row printed without $key, which its at-table sets"
                 }
-                if {!$found} {
-                    error "$path line $number: $row at fast=$fast, outside its own at-table"
+                continue
+            }
+            set level [dict get $parameters $key]
+            if {![string is double -strict $level]} {
+                error "$path line $number: $key '$level' of $row is not a number"
+            }
+            if {[llength $allowed] == 0} {
+                if {$key eq "fast"} {
+                    continue
+                }
+                set allowed 0
+            }
+            set found 0
+            foreach candidate $allowed {
+                if {[string is double -strict $candidate] && $candidate == $level} {
+                    set found 1
                 }
             }
-            set range [expr {$fast != 0 ? "FAST" : "SLOW"}]
+            if {!$found} {
+                error "$path line $number: $row at $key=$level, outside its own at-table"
+            }
         }
+        set range [datasheet::range $parameters]
         lappend result [dict create row $row corner $corner range $range sample $sample \
             parameters $parameters value $value unit $unit]
     }
     return $result
+}
+
+# Name the range of a point; TURBO overrides RANGE, as in the receiver
+proc datasheet::range {parameters} {
+    if {[dict exists $parameters turbo] && [dict get $parameters turbo] != 0} {
+        return TURBO
+    }
+    if {[dict exists $parameters fast]} {
+        return [expr {[dict get $parameters fast] != 0 ? "FAST" : "SLOW"}]
+    }
+    return ""
 }
 
 # Tell the extracted core from the schematic one by the cells each bench was given
@@ -280,7 +305,7 @@ proc datasheet::table {specs values kind source pending} {
         if {[dict get $spec figure] eq "noise.irn_na"} {
             set figure "estimate from .noise, $source"
         }
-        foreach range {FAST SLOW ""} {
+        foreach range {FAST SLOW TURBO ""} {
             set all {}
             set typical {}
             foreach pair $mine {
@@ -315,13 +340,18 @@ proc datasheet::table {specs values kind source pending} {
 proc datasheet::results {which options specs corners pending} {
     set folder [dict get $options -$which]
     if {$folder eq "" || ![file exists [file join $folder spec values.csv]]} {
-        # The datasheet stands on the whole receiver's run, so without it
-        # there is nothing to write; the schematic run is optional
-        if {$which eq "extracted"} {
-            error "no sign-off run of the whole receiver in [datasheet::relative $folder] (no spec/values.csv); `signoff run signoff/galia.toml` makes one"
+        # The datasheet stands on the run that -from names, so without it
+        # there is nothing to write; the other run is optional
+        if {$which eq [dict get $options -from]} {
+            set command [dict get {
+                extracted "`signoff run signoff/galia.toml`"
+                schematic "`make signoff-schematic`"
+            } $which]
+            set where [expr {$folder eq "" ? "was given" : "in [datasheet::relative $folder] (no spec/values.csv)"}]
+            error "no sign-off run of the whole receiver with the $which core $where; $command makes one"
         }
         set reason [dict get {
-            extracted "no sign-off run of the whole receiver was found; `signoff run signoff/galia.toml` makes one in build/signoff/galia"
+            extracted "no run with the extracted core was given, so this datasheet stands on the schematic core; `signoff run signoff/galia.toml` makes one in build/signoff/galia"
             schematic "no run with the schematic core was given; it is not part of CI, to keep CI within 30 minutes on 8 cores, and `make signoff-schematic` makes one in build/signoff/galia-schematic"
         } $which]
         if {$folder ne ""} {
@@ -373,7 +403,11 @@ proc datasheet::operating {folder} {
         }
         dict set points "[dict get $point corner] [dict get $point range]" $point
     }
-    return [list $points [datasheet::left_name $folder]]
+    set name [datasheet::left_name $folder]
+    if {$name eq ""} {
+        error "[file join $folder run_name] names no run; make datasheet-operating writes it"
+    }
+    return [list $points $name]
 }
 
 # Compare the sensitivity from .noise with the hand model, by corner and range
@@ -383,6 +417,7 @@ proc datasheet::noise {options specs corners pending} {
     variable photodiode_ff
     variable well_ff
     variable dark_a
+    variable ranges
     variable bitrates
     variable bands
     variable minimum_ua
@@ -391,31 +426,43 @@ proc datasheet::noise {options specs corners pending} {
     if {[string match "*uncommitted*" $operating_name] && ![dict get $options -allow-dirty]} {
         error "the operating points come from '$operating_name'; make datasheet-operating in a tree without uncommitted changes, or give -allow-dirty 1"
     }
-    set wiring_ff [wiring::total [wiring::load [dict get $options -netlist]] {IN GATE}]
 
-    # .noise figures of the extracted run
-    set folder [dict get $options -extracted]
+    # Count the wiring on IN and GATE of the core that the .noise run simulated
+    set from [dict get $options -from]
+    if {$from eq "extracted"} {
+        set wiring_ff [wiring::total [wiring::load [dict get $options -netlist]] {IN GATE}]
+        set wiring "[datasheet::number $wiring_ff] fF of extracted wiring on IN and GATE (`[datasheet::relative [dict get $options -netlist]]`)"
+    } else {
+        set wiring_ff 0.0
+        set wiring "no wiring on IN and GATE, which the schematic core does not carry"
+    }
+
+    # .noise figures of the run that the datasheet stands on
+    set folder [dict get $options -$from]
     set irn [dict create]
-    set noise_name ""
-    if {$folder ne "" && [file exists [file join $folder spec values.csv]]} {
-        set noise_name [datasheet::run_name extracted $options]
-        foreach value [datasheet::values [file join $folder spec values.csv] $specs $corners] {
-            set spec [lsearch -inline -index 1 [lmap s $specs {list $s [dict get $s name]}] [dict get $value row]]
-            if {[dict get [lindex $spec 0] figure] ne "noise.irn_na"} {
-                continue
-            }
-            set key "[dict get $value corner] [string tolower [dict get $value range]]"
-            if {![dict exists $irn $key]} {
-                dict set irn $key [dict get $value value]
-            }
+    set noise_name [datasheet::run_name $from $options]
+    foreach value [datasheet::values [file join $folder spec values.csv] $specs $corners] {
+        set spec [lsearch -inline -index 1 [lmap s $specs {list $s [dict get $s name]}] [dict get $value row]]
+        if {[dict get [lindex $spec 0] figure] ne "noise.irn_na"} {
+            continue
+        }
+        set key "[dict get $value corner] [string tolower [dict get $value range]]"
+        if {![dict exists $irn $key]} {
+            dict set irn $key [dict get $value value]
         }
     }
 
+    set plan [list "| Range | Bit rate | Noise band | Minimum input |" "|---|---|---|---|"]
+    foreach range $ranges {
+        lappend plan [format "| %s | %s Mb/s | %s MHz | %s uA p-p |" [string toupper $range] \
+            [datasheet::number [expr {[dict get $bitrates $range] / 1e6}]] \
+            [datasheet::number [expr {[dict get $bands $range] / 1e6}]] [dict get $minimum_ua $range]]
+    }
     set inputs [list "| Corner | Range | g_m | C_gg | C_T | R_F | B | T |" "|---|---|---|---|---|---|---|---|"]
     set compare [list "| Corner | Range | Channel | Feedback | Dark | Hand total | .noise | Ratio | Sensitivity, hand | Sensitivity, .noise | Minimum input |" \
         "|---|---|---|---|---|---|---|---|---|---|---|"]
     foreach corner $corners {
-        foreach range {fast slow} {
+        foreach range $ranges {
             if {![dict exists $points "$corner $range"]} {
                 error "no operating point at $corner $range"
             }
@@ -451,32 +498,42 @@ proc datasheet::noise {options specs corners pending} {
                 [dict get $minimum_ua $range]]
         }
     }
-    if {$noise_name eq ""} {
-        set noise_name "no run (the .noise column is not run)"
-    }
-    return [dict create inputs $inputs compare $compare operating $operating_name noise $noise_name \
-        wiring [datasheet::number $wiring_ff] netlist [datasheet::relative [dict get $options -netlist]]]
+    return [dict create plan $plan inputs $inputs compare $compare operating $operating_name noise $noise_name \
+        wiring $wiring]
 }
 
-# Write the model or logic rows from the run of the whole receiver
+# Write the model or logic rows from the run that the datasheet stands on
 proc datasheet::other {kind options specs corners pending} {
-    set folder [dict get $options -extracted]
-    if {$folder eq "" || ![file exists [file join $folder spec values.csv]]} {
-        return [list "Not run: no sign-off run of the whole receiver was found."]
-    }
+    set from [dict get $options -from]
+    set folder [dict get $options -$from]
     set values [datasheet::values [file join $folder spec values.csv] $specs $corners]
-    set name [datasheet::run_name extracted $options]
+    set name [datasheet::run_name $from $options]
     if {[lsearch -exact [lmap spec $specs {datasheet::kind $spec}] $kind] < 0} {
         return [list "The configuration has no row of this kind yet."]
     }
-    return [concat [list "From $name." ""] [datasheet::table $specs $values $kind $kind $pending]]
+    return [concat [list "From $name, with the core $from." ""] [datasheet::table $specs $values $kind $kind $pending]]
 }
 
-# Place the plots with the captions that doc/tools/datasheet_plots.tcl left
-proc datasheet::plots {path} {
+# Name a file by its path from the folder of the document that links it
+proc datasheet::link {path document} {
+    set to [file split [file normalize $path]]
+    set from [file split [file dirname [file normalize $document]]]
+    set common 0
+    while {$common < [llength $from] && $common < [llength $to] - 1
+            && [lindex $from $common] eq [lindex $to $common]} {
+        incr common
+    }
+    set parts [lrepeat [expr {[llength $from] - $common}] ..]
+    return [join [concat $parts [lrange $to $common end]] /]
+}
+
+# Place the plots with the captions that doc/tools/datasheet_plots.tcl left;
+# each file is named from the folder of the captions
+proc datasheet::plots {path document} {
     if {![file exists $path]} {
         return [list "No plot has been made; `make datasheet-plots` makes them."]
     }
+    set folder [file dirname [file normalize $path]]
     set channel [open $path]
     set lines {}
     foreach line [split [read $channel] \n] {
@@ -488,11 +545,13 @@ proc datasheet::plots {path} {
             error "$path: unparsed line '$line'"
         }
         lassign $fields file title caption
-        if {![file exists [file join $::root doc $file]]} {
-            error "$path names $file, which is not in doc/"
+        set image [file join $folder $file]
+        if {![file exists $image]} {
+            error "$path names $file, which is not in [provenance::display $folder $::root]"
         }
-        lappend lines "!\[$title\]($file)" "" $caption ""
+        lappend lines "!\[$title\]([datasheet::link $image $document])" "" $caption ""
     }
+    close $channel
     return [lrange $lines 0 end-1]
 }
 
@@ -509,7 +568,7 @@ proc datasheet::main {arguments} {
         -pending [file join $::root signoff pending] \
         -source [file join $::root doc datasheet.src.md] \
         -output [file join $::root doc datasheet.md] \
-        -allow-dirty 0 -allow-mixed-commits 0]
+        -from extracted -allow-dirty 0 -allow-mixed-commits 0]
     foreach {key value} $arguments {
         if {![dict exists $options $key]} {
             error "unknown option '$key' (use [join [dict keys $options] {, }])"
@@ -520,6 +579,9 @@ proc datasheet::main {arguments} {
         if {![string is boolean -strict [dict get $options $key]]} {
             error "$key takes 0 or 1, not '[dict get $options $key]'"
         }
+    }
+    if {[dict get $options -from] ni {extracted schematic}} {
+        error "-from takes extracted or schematic, not '[dict get $options -from]'"
     }
 
     # Take the commit of each run, and refuse to set runs of two commits
@@ -566,14 +628,15 @@ proc datasheet::main {arguments} {
     set logic [datasheet::other logic $options $specs $corners $pending]
     puts "datasheet: hand noise model from [provenance::display [dict get $options -operating] $::root]"
     set noise [datasheet::noise $options $specs $corners $pending]
-    set plots [datasheet::plots [dict get $options -plots]]
+    set plots [datasheet::plots [dict get $options -plots] [dict get $options -output]]
 
     set blocks [dict create \
         results-extracted $extracted results-schematic $schematic results-model $model results-logic $logic \
-        noise-inputs [dict get $noise inputs] noise-compare [dict get $noise compare] plots $plots]
+        noise-ranges [dict get $noise plan] noise-inputs [dict get $noise inputs] \
+        noise-compare [dict get $noise compare] plots $plots]
     set words [dict create \
         operating-run [dict get $noise operating] noise-run [dict get $noise noise] \
-        wiring-ff [dict get $noise wiring] wiring-netlist [dict get $noise netlist] \
+        noise-core [dict get $options -from] wiring [dict get $noise wiring] \
         q $datasheet::q gamma [datasheet::number $datasheet::gamma] well-ff [datasheet::number $datasheet::well_ff]]
 
     # Fill the source's placeholders, a block on its own line or a word within one
@@ -582,12 +645,14 @@ proc datasheet::main {arguments} {
     close $channel
     set output [list \
         "<!-- generated by doc/tools/datasheet.tcl from doc/datasheet.src.md; make datasheet rewrites it, so edit the source -->" ""]
+    set placed {}
     foreach line $source {
         if {[regexp {^@([\w-]+)@$} $line -> key]} {
             if {![dict exists $blocks $key]} {
                 error "[dict get $options -source]: unknown block @$key@"
             }
             set output [concat $output [dict get $blocks $key]]
+            lappend placed $key
             continue
         }
         foreach key [regexp -all -inline {@[\w-]+@} $line] {
@@ -598,6 +663,14 @@ proc datasheet::main {arguments} {
             set line [string map [list $key [dict get $words $word]] $line]
         }
         lappend output $line
+    }
+
+    # Refuse a source that leaves a table out, such as the TURBO rows' noise
+    # plan, rather than write a datasheet without it
+    foreach key [dict keys $blocks] {
+        if {$key ni $placed} {
+            error "[dict get $options -source] has no block @$key@"
+        }
     }
 
     # Refuse a document that names a file by an absolute path

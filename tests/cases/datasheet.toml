@@ -60,3 +60,37 @@ reason = "slow transistors at -40 C with 1.32 V, where the operating point once 
 at = {fast = 1, ipp = 20e-6, vdd = 1.32}
 unit = "bits"
 about = "FAST, PRBS7 at 500 Mb/s, 20 uA p-p, bit errors, ss at -40 C and 1.32 V"
+
+[[spec]]
+name = "model_bw_turbo"
+figure = "model_fit.bw_error_pct"
+min = -10
+max = 10
+at = {fast = 1, turbo = 1}
+unit = "%"
+about = "TURBO bandwidth of the Verilog-A model against the transistors"
+
+[[spec]]
+name = "turbo_40u"
+figure = "prbs.errors"
+max = 0
+at = {fast = 1, turbo = 1, ipp = 40e-6}
+unit = "bits"
+about = "TURBO, PRBS7 at 1 Gb/s, 40 uA p-p, bit errors at every corner"
+
+[[spec]]
+name = "turbo_noise"
+figure = "noise.irn_na"
+max = 1000
+at = {fast = 1, turbo = 1}
+unit = "nA rms"
+about = "TURBO input-referred noise current integrated to 700 MHz, estimate from .noise"
+
+[[spec]]
+name = "threshold_turbo"
+figure = "levels.crossing_ua"
+min = 16
+max = 24
+at = {fast = 1, turbo = 1}
+unit = "uA"
+about = "TURBO input current at which the TIA output crosses the reference, 20 uA plus or minus 20 %, untrimmed"
