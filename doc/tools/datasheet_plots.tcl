@@ -8,7 +8,8 @@ source [file join $root tools loopgain.tcl]
 source [file join $root tools prbs7.tcl]
 source [file join $root tools provenance.tcl]
 
-set options [dict create -folder [file join $root build datasheet plots] -cores 2 -samples 20 -rerun 1 -allow-dirty 0]
+set options [dict create -folder [file join $root build datasheet plots] -output [file join $root doc] \
+    -cores 2 -samples 20 -rerun 1 -schematic 0 -allow-dirty 0]
 foreach {key value} $argv {
     if {![dict exists $options $key]} {
         puts stderr "datasheet_plots: unknown option '$key' (use [join [dict keys $options] {, }])"
@@ -16,12 +17,14 @@ foreach {key value} $argv {
     }
     dict set options $key $value
 }
-if {![string is boolean -strict [dict get $options -allow-dirty]]} {
-    puts stderr "datasheet_plots: -allow-dirty takes 0 or 1"
-    exit 2
+foreach key {-allow-dirty -schematic} {
+    if {![string is boolean -strict [dict get $options $key]]} {
+        puts stderr "datasheet_plots: $key takes 0 or 1"
+        exit 2
+    }
 }
 set folder [file normalize [dict get $options -folder]]
-set doc [file join $root doc]
+set doc [file normalize [dict get $options -output]]
 
 # Name the runs by the commit they are made at, and refuse a tree with
 # uncommitted changes, apart from this script's own outputs, unless told to;
@@ -39,7 +42,7 @@ if {[llength [dict get $state changes]] > 0} {
     append commit " with uncommitted changes"
     puts "datasheet_plots: the tree has uncommitted changes; every caption says so"
 }
-file mkdir $folder
+file mkdir $folder $doc
 
 # Run one bench at tt through signoff into its own folder. signoff sim exits
 # 1 here because --at also puts the rows of the other range at these points,
@@ -50,6 +53,9 @@ proc simulate {name bench arguments} {
     if {[dict get $options -rerun] || ![file isdirectory [file join $out spec $bench]]} {
         puts "datasheet_plots: signoff sim $bench [join $arguments]"
         set command [list signoff sim signoff/galia.toml $bench --corner tt -j [dict get $options -cores] --out $out {*}$arguments]
+        if {[dict get $options -schematic]} {
+            lappend command --schematic
+        }
         set here [pwd]
         cd $root
         catch {exec {*}$command > [file join $folder $name.log] 2>@1}
@@ -125,6 +131,18 @@ proc write_data {name lines} {
     close $channel
 }
 
+# Name a file by its path from a folder
+proc relative {path folder} {
+    set to [file split [file normalize $path]]
+    set from [file split [file normalize $folder]]
+    set common 0
+    while {$common < [llength $from] && $common < [llength $to] - 1
+            && [lindex $from $common] eq [lindex $to $common]} {
+        incr common
+    }
+    return [join [concat [lrepeat [expr {[llength $from] - $common}] ..] [lrange $to $common end]] /]
+}
+
 # Draw one plot with gnuplot, small enough for the repository
 proc draw {name script} {
     global folder doc
@@ -141,10 +159,11 @@ proc draw {name script} {
         error "gnuplot failed on $name: $message"
     }
     cd $here
-    set size [file size [file join $doc $name.png]]
-    puts "datasheet_plots: doc/$name.png, [expr {$size / 1024}] kB"
+    set path [file join $doc $name.png]
+    set size [file size $path]
+    puts "datasheet_plots: [provenance::display $path $root], [expr {$size / 1024}] kB"
     if {$size > 60 * 1024} {
-        error "doc/$name.png is $size bytes, above the 60 kB that the repository takes"
+        error "[provenance::display $path $root] is $size bytes, above the 60 kB that the repository takes"
     }
 }
 
@@ -154,77 +173,95 @@ if {[catch {exec gnuplot --version} version]} {
 }
 set captions {}
 
-# Eye and wake-up of FAST at 20 uA
-set runs [simulate prbs prbs {--samples 0 --at fast=1 --at ipp=2e-5 --at vdd=1.2}]
-lassign [point $runs tt_fast_1*_ipp_2e-05*] path core
-set figures [printed $path]
-set wake [figure $figures wake_ns $path]
-set plot [raw::plot [raw::read [file join $path prbs.raw]] "Transient*" $path]
-set times [raw::vector $plot time $path]
-set out [raw::vector $plot tia_out $path]
-set ref [raw::vector $plot tia_ref $path]
-set dout [raw::vector $plot v(dout) $path]
-set plan [prbs7::plan fast]
-set ui [dict get $plan ui_ns]
-set release [dict get $plan release_ns]
-set start [expr {$release + [dict get $plan window_ns]}]
+# Read the TIA output, its reference and DOUT of one PRBS run
+proc waveforms {path} {
+    set plot [raw::plot [raw::read [file join $path prbs.raw]] "Transient*" $path]
+    return [dict create times [raw::vector $plot time $path] out [raw::vector $plot tia_out $path] \
+        ref [raw::vector $plot tia_ref $path] dout [raw::vector $plot v(dout) $path]]
+}
 
-# Find the TIA output's crossings of the reference after the wake-up window
-set sines 0.0
-set cosines 0.0
-set pi [expr {acos(-1)}]
-foreach t1 [lrange $times 0 end-1] t2 [lrange $times 1 end] a1 [lrange $out 0 end-1] a2 [lrange $out 1 end] \
-        r1 [lrange $ref 0 end-1] r2 [lrange $ref 1 end] {
-    set t1 [expr {$t1 * 1e9}]
-    if {$t1 < $start} {
-        continue
-    }
-    set d1 [expr {$a1 - $r1}]
-    set d2 [expr {$a2 - $r2}]
-    if {($d1 < 0) != ($d2 < 0)} {
-        set t [expr {$t1 + ($t2 * 1e9 - $t1) * $d1 / ($d1 - $d2)}]
-        set angle [expr {2.0 * $pi * ($t - $release) / $ui}]
-        set sines [expr {$sines + sin($angle)}]
-        set cosines [expr {$cosines + cos($angle)}]
-    }
-}
-if {$sines == 0.0 && $cosines == 0.0} {
-    error "the TIA output never crosses its reference in $path"
-}
-set phase [expr {atan2($sines, $cosines) / (2.0 * $pi) * $ui}]
+# Fold a range's TIA output over two UI, with the crossings of its reference
+# at 0.5 and 1.5 UI, from the end of the wake-up window
+proc eye {name range waves path} {
+    set times [dict get $waves times]
+    set out [dict get $waves out]
+    set ref [dict get $waves ref]
+    set plan [prbs7::plan $range]
+    set ui [dict get $plan ui_ns]
+    set release [dict get $plan release_ns]
+    set start [expr {$release + [dict get $plan window_ns]}]
 
-# Fold the record over two UI with the crossings at 0.5 and 1.5 UI
-set lines {}
-set previous ""
-set reference_sum 0.0
-set count 0
-foreach t $times a $out r $ref {
-    set t [expr {$t * 1e9}]
-    if {$t < $start} {
-        continue
+    # Find the phase of the crossings
+    set sines 0.0
+    set cosines 0.0
+    set pi [expr {acos(-1)}]
+    foreach t1 [lrange $times 0 end-1] t2 [lrange $times 1 end] a1 [lrange $out 0 end-1] a2 [lrange $out 1 end] \
+            r1 [lrange $ref 0 end-1] r2 [lrange $ref 1 end] {
+        set t1 [expr {$t1 * 1e9}]
+        if {$t1 < $start} {
+            continue
+        }
+        set d1 [expr {$a1 - $r1}]
+        set d2 [expr {$a2 - $r2}]
+        if {($d1 < 0) != ($d2 < 0)} {
+            set t [expr {$t1 + ($t2 * 1e9 - $t1) * $d1 / ($d1 - $d2)}]
+            set angle [expr {2.0 * $pi * ($t - $release) / $ui}]
+            set sines [expr {$sines + sin($angle)}]
+            set cosines [expr {$cosines + cos($angle)}]
+        }
     }
-    set folded [expr {fmod($t - $release - $phase + 0.5 * $ui, 2.0 * $ui)}]
-    if {$previous ne "" && $folded < $previous} {
-        lappend lines ""
+    if {$sines == 0.0 && $cosines == 0.0} {
+        error "the TIA output never crosses its reference in $path"
     }
-    set previous $folded
-    lappend lines [format "%.4f %.2f" [expr {$folded / $ui}] [expr {$a * 1e3}]]
-    set reference_sum [expr {$reference_sum + $r}]
-    incr count
-}
-write_data eye.dat $lines
-set reference_mv [expr {$reference_sum / $count * 1e3}]
-draw datasheet_eye_fast [format {
-set xlabel "time (UI of 2 ns)"
+    set phase [expr {atan2($sines, $cosines) / (2.0 * $pi) * $ui}]
+
+    # Fold the record
+    set lines {}
+    set previous ""
+    set reference_sum 0.0
+    set count 0
+    foreach t $times a $out r $ref {
+        set t [expr {$t * 1e9}]
+        if {$t < $start} {
+            continue
+        }
+        set folded [expr {fmod($t - $release - $phase + 0.5 * $ui, 2.0 * $ui)}]
+        if {$previous ne "" && $folded < $previous} {
+            lappend lines ""
+        }
+        set previous $folded
+        lappend lines [format "%.4f %.2f" [expr {$folded / $ui}] [expr {$a * 1e3}]]
+        set reference_sum [expr {$reference_sum + $r}]
+        incr count
+    }
+    write_data $name.dat $lines
+    set reference_mv [expr {$reference_sum / $count * 1e3}]
+    draw $name [format {
+set xlabel "time (UI of %g ns)"
 set ylabel "TIA output (mV)"
 set xrange [0:2]
 set grid
 set bmargin 5
 set key below horizontal
-plot 'eye.dat' with lines lc rgb '#1f4e99' lw 0.6 title "TIA output", \
+plot '%s.dat' with lines lc rgb '#1f4e99' lw 0.6 title "TIA output", \
      %.2f with lines lc rgb '#c0392b' dt 2 lw 1.5 title "reference, mean"
-} $reference_mv]
+} $ui $name $reference_mv]
+}
+
+# Eye and wake-up of FAST at 20 uA
+set runs [simulate prbs prbs {--samples 0 --at fast=1 --at ipp=2e-5 --at vdd=1.2}]
+lassign [point $runs tt_fast_1*_ipp_2e-05*] path core
+set figures [printed $path]
+set wake [figure $figures wake_ns $path]
+set waves [waveforms $path]
+eye datasheet_eye_fast fast $waves $path
 set eye_caption "FAST eye of the TIA output against the replica reference at 20 uA p-p, folded over the PRBS7 period that follows the wake-up window. `signoff sim` of the prbs bench at tt, 1.2 V, 27 C, at commit $made, $core core, the other blocks schematics."
+set times [dict get $waves times]
+set out [dict get $waves out]
+set ref [dict get $waves ref]
+set dout [dict get $waves dout]
+set plan [prbs7::plan fast]
+set release [dict get $plan release_ns]
 
 # Wake-up from PD release
 set stop [expr {$release + max(60.0, 2.0 * $wake + 20.0)}]
@@ -257,6 +294,14 @@ plot 'wakeup.dat' using 1:2 with lines lc rgb '#1f4e99' lw 1 title "output", \
 unset multiplot
 } $stop $release $release [expr {$release + $wake}] [expr {$release + $wake}] $release [expr {$release + $wake}]]
 set wake_caption "FAST wake-up at 20 uA p-p from PD release (grey) to the start of the bits that stay correct (red, wake_ns = [format %g $wake] ns against the specification's 300 ns). The reference starts from VDD, where power-down leaves it. Same run as the eye: `signoff sim` of the prbs bench at tt, commit $made, $core core."
+
+# Eye of TURBO at 40 uA, from its own run; TURBO overrides RANGE, which
+# stays high as in the TURBO rows
+set runs [simulate prbs_turbo prbs {--samples 0 --at fast=1 --at turbo=1 --at ipp=4e-5 --at vdd=1.2}]
+lassign [point $runs tt_fast_1*_ipp_4e-05*_turbo_1*] path core
+set errors [figure [printed $path] errors $path]
+eye datasheet_eye_turbo turbo [waveforms $path] $path
+set turbo_caption "TURBO eye of the TIA output against the replica reference at 40 uA p-p and 1 Gb/s, folded over the PRBS7 period that follows the wake-up window, with [format %g $errors] bit errors on DOUT. `signoff sim` of the prbs bench at tt, 1.2 V, 27 C, with TURBO and RANGE high, at commit $made, $core core, the other blocks schematics."
 
 # TIA loop gain and phase, both ranges
 set runs [simulate loop tia_loop {--samples 0 --at fast=1,0 --at idc=0}]
@@ -370,17 +415,20 @@ set threshold_caption "Input current at which the TIA output crosses the referen
 lassign [dict get $summary 0] nominal low high
 append threshold_caption " SLOW: [format %.3g $nominal] uA, [format %.3g $low] to [format %.3g $high] uA. `signoff sim` of the levels bench at tt with --samples [dict get $options -samples], commit $made, $core core."
 
-# Write the captions that make datasheet reads
+# Write the captions that make datasheet reads; the layout picture is
+# named from the captions' folder, since make layout-plot keeps it in doc/
+set layout [file join $root doc galia_core_layout.png]
 set channel [open [file join $doc datasheet_plots.tsv] w]
 puts $channel "# generated by doc/tools/datasheet_plots.tcl (make datasheet-plots); file, title and caption, tab-separated"
 foreach {file title caption} [list \
         datasheet_eye_fast.png "FAST eye at 20 uA" $eye_caption \
+        datasheet_eye_turbo.png "TURBO eye at 40 uA" $turbo_caption \
         datasheet_wakeup.png "Wake-up" $wake_caption \
         datasheet_loop.png "TIA loop gain" $loop_caption \
         datasheet_noise.png "Input-referred noise" $noise_caption \
         datasheet_threshold.png "Threshold under mismatch" $threshold_caption \
-        galia_core_layout.png "Core layout" "The drawn core from `make layout-plot`: feedback sets at the bottom, then the metal5 buses, the resistor array, the inverter rows and PA1. KLayout's Python module draws the GDS that `make layout` writes."] {
+        [relative $layout $doc] "Core layout" "The drawn core from `make layout-plot`: feedback sets at the bottom, then the metal5 buses, the resistor array, the inverter rows and PA1. KLayout's Python module draws the GDS that `make layout` writes."] {
     puts $channel [join [list $file $title $caption] \t]
 }
 close $channel
-puts "datasheet_plots: captions in doc/datasheet_plots.tsv"
+puts "datasheet_plots: captions in [provenance::display [file join $doc datasheet_plots.tsv] $root]"
