@@ -46,7 +46,9 @@ file mkdir $folder $doc
 
 # Run one bench at tt through signoff into its own folder. signoff sim exits
 # 1 here because --at also puts the rows of the other range at these points,
-# so each run is judged by the files that it leaves instead.
+# so each run is judged by the files that it leaves instead. A parameter
+# left out takes every value that the bench's rows give it, so the FAST and
+# SLOW runs set turbo = 0.
 proc simulate {name bench arguments} {
     global folder options root
     set out [file join $folder $name]
@@ -249,8 +251,8 @@ plot '%s.dat' with lines lc rgb '#1f4e99' lw 0.6 title "TIA output", \
 }
 
 # Eye and wake-up of FAST at 20 uA
-set runs [simulate prbs prbs {--samples 0 --at fast=1 --at ipp=2e-5 --at vdd=1.2}]
-lassign [point $runs tt_fast_1*_ipp_2e-05*] path core
+set runs [simulate prbs prbs {--samples 0 --at fast=1 --at turbo=0 --at ipp=2e-5 --at vdd=1.2}]
+lassign [point $runs tt_fast_1*_ipp_2e-05*_turbo_0*] path core
 set figures [printed $path]
 set wake [figure $figures wake_ns $path]
 set waves [waveforms $path]
@@ -304,10 +306,10 @@ eye datasheet_eye_turbo turbo [waveforms $path] $path
 set turbo_caption "TURBO eye of the TIA output against the replica reference at 40 uA p-p and 1 Gb/s, folded over the PRBS7 period that follows the wake-up window, with [format %g $errors] bit errors on DOUT. `signoff sim` of the prbs bench at tt, 1.2 V, 27 C, with TURBO and RANGE high, at commit $made, $core core, the other blocks schematics."
 
 # TIA loop gain and phase, both ranges
-set runs [simulate loop tia_loop {--samples 0 --at fast=1,0 --at idc=0}]
+set runs [simulate loop tia_loop {--samples 0 --at fast=1,0 --at turbo=0 --at idc=0}]
 set margins {}
 foreach fast {1 0} {
-    lassign [point $runs tt_fast_${fast}*_idc_0*] path core
+    lassign [point $runs tt_fast_${fast}*_idc_0*_turbo_0*] path core
     set plot [raw::plot [raw::read [file join $path tian_v.raw]] "AC Analysis" $path]
     set frequencies {}
     foreach value [raw::vector $plot frequency $path] {
@@ -348,10 +350,10 @@ unset multiplot
 set loop_caption "TIA loop gain T from Tian's probe between IN and GATE at zero DC input: phase margin [dict get $margins 1 pm_deg] degrees at [format %.0f [dict get $margins 1 ugf_mhz]] MHz in FAST and [dict get $margins 0 pm_deg] degrees at [format %.0f [dict get $margins 0 ugf_mhz]] MHz in SLOW. `signoff sim` of the tia_loop bench at tt, commit $made, $core core."
 
 # Input-referred noise density, both ranges
-set runs [simulate noise noise {--samples 0 --at fast=1,0}]
+set runs [simulate noise noise {--samples 0 --at fast=1,0 --at turbo=0}]
 set totals {}
 foreach fast {1 0} {
-    lassign [point $runs "tt_fast_${fast}{,.0}"] path core
+    lassign [point $runs "tt_fast_${fast}{,.0}_turbo_0{,.0}"] path core
     dict set totals $fast [figure [printed $path] irn_na $path]
     set plot [raw::plot [raw::read [file join $path noise.raw]] "Noise Spectral Density*" $path]
     set lines {}
@@ -376,15 +378,15 @@ plot 'noise_1.dat' with lines lc rgb '#1f4e99' lw 1.2 title "FAST", \
 set noise_caption "Input-referred noise current density at the threshold current, from .noise to PA2's output (an estimate, because ngspice devices are silent in transient). Integrated to 350 MHz (FAST) and 70 MHz (SLOW), dotted, it gives [dict get $totals 1] nA and [dict get $totals 0] nA rms. `signoff sim` of the noise bench at tt, commit $made, $core core."
 
 # Threshold current over the mismatch samples
-set runs [simulate threshold levels [list --samples [dict get $options -samples] --at fast=1,0]]
+set runs [simulate threshold levels [list --samples [dict get $options -samples] --at fast=1,0 --at turbo=0]]
 set summary {}
 foreach fast {1 0} {
-    lassign [point $runs "tt_fast_${fast}{,.0}"] path core
+    lassign [point $runs "tt_fast_${fast}{,.0}_turbo_0{,.0}"] path core
     set nominal [figure [printed $path] crossing_ua $path]
     set lines {}
     set values {}
     for {set sample 1} {$sample <= [dict get $options -samples]} {incr sample} {
-        lassign [point $runs "tt_fast_${fast}{,.0}_sample_$sample"] path core
+        lassign [point $runs "tt_fast_${fast}{,.0}_turbo_0{,.0}_sample_$sample"] path core
         set value [figure [printed $path] crossing_ua $path]
         lappend values $value
         lappend lines "$sample $value"
