@@ -147,7 +147,7 @@ proc relative {path folder} {
 
 # Draw one plot with gnuplot, small enough for the repository
 proc draw {name script} {
-    global folder doc
+    global folder doc root
     set path [file join $folder $name.gp]
     set channel [open $path w]
     puts $channel "set terminal pngcairo size 560,340 font 'DejaVu Sans,8'"
