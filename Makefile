@@ -161,14 +161,14 @@ TRIM_ENDS := --corner ss_cold,ff_hot --at trim=0,15 --samples 0
 TRIM_JOBS ?= 2
 trim-ends: netlists model
 	@mkdir -p build/trim-ends
-	signoff sim signoff/galia.toml bias_start $(TRIM_ENDS) --at ramp_us=0,10 -j $(TRIM_JOBS) --out build/trim-ends/bias_start | tee build/trim-ends/bias_start.log
-	signoff sim signoff/galia.toml powerdown $(TRIM_ENDS) -j $(TRIM_JOBS) --out build/trim-ends/powerdown | tee build/trim-ends/powerdown.log
-	signoff sim signoff/galia.toml tia_loop $(TRIM_ENDS) --at fast=1,0 --at idc=0,200e-6 -j $(TRIM_JOBS) --out build/trim-ends/tia_loop | tee build/trim-ends/tia_loop.log
-	signoff sim signoff/galia.toml replica_loop $(TRIM_ENDS) --at fast=1,0 -j $(TRIM_JOBS) --out build/trim-ends/replica_loop | tee build/trim-ends/replica_loop.log
-	signoff sim signoff/galia.toml noise $(TRIM_ENDS) --at fast=1,0 -j $(TRIM_JOBS) --out build/trim-ends/noise | tee build/trim-ends/noise.log
-	signoff sim signoff/galia.toml model_fit $(TRIM_ENDS) --at fast=1 -j $(TRIM_JOBS) --out build/trim-ends/model_fit | tee build/trim-ends/model_fit.log
-	signoff sim signoff/galia.toml prbs $(TRIM_ENDS) --at fast=1 --at ipp=20e-6,200e-6,400e-6 -j $(TRIM_JOBS) --out build/trim-ends/prbs_fast | tee build/trim-ends/prbs_fast.log
-	signoff sim signoff/galia.toml prbs $(TRIM_ENDS) --at fast=0 --at ipp=4e-6 -j $(TRIM_JOBS) --out build/trim-ends/prbs_slow | tee build/trim-ends/prbs_slow.log
+	signoff sim signoff/galia.toml bias_start $(TRIM_ENDS) --at turbo=0 --at ramp_us=0,10 -j $(TRIM_JOBS) --out build/trim-ends/bias_start | tee build/trim-ends/bias_start.log
+	signoff sim signoff/galia.toml powerdown $(TRIM_ENDS) --at turbo=0 -j $(TRIM_JOBS) --out build/trim-ends/powerdown | tee build/trim-ends/powerdown.log
+	signoff sim signoff/galia.toml tia_loop $(TRIM_ENDS) --at turbo=0 --at fast=1,0 --at idc=0,200e-6 -j $(TRIM_JOBS) --out build/trim-ends/tia_loop | tee build/trim-ends/tia_loop.log
+	signoff sim signoff/galia.toml replica_loop $(TRIM_ENDS) --at turbo=0 --at fast=1,0 -j $(TRIM_JOBS) --out build/trim-ends/replica_loop | tee build/trim-ends/replica_loop.log
+	signoff sim signoff/galia.toml noise $(TRIM_ENDS) --at turbo=0 --at fast=1,0 -j $(TRIM_JOBS) --out build/trim-ends/noise | tee build/trim-ends/noise.log
+	signoff sim signoff/galia.toml model_fit $(TRIM_ENDS) --at turbo=0 --at fast=1 -j $(TRIM_JOBS) --out build/trim-ends/model_fit | tee build/trim-ends/model_fit.log
+	signoff sim signoff/galia.toml prbs $(TRIM_ENDS) --at turbo=0 --at fast=1 --at ipp=20e-6,200e-6,400e-6 -j $(TRIM_JOBS) --out build/trim-ends/prbs_fast | tee build/trim-ends/prbs_fast.log
+	signoff sim signoff/galia.toml prbs $(TRIM_ENDS) --at turbo=0 --at fast=0 --at ipp=4e-6 -j $(TRIM_JOBS) --out build/trim-ends/prbs_slow | tee build/trim-ends/prbs_slow.log
 
 clean:
 	rm -rf build
