@@ -161,7 +161,7 @@ TRIM_ENDS := --corner ss_cold,ff_hot --at trim=0,15 --samples 0
 TRIM_JOBS ?= 2
 trim-ends: netlists model
 	@mkdir -p build/trim-ends
-	signoff sim signoff/galia.toml bias_start $(TRIM_ENDS) --at turbo=0 --at ramp_us=0,10 -j $(TRIM_JOBS) --out build/trim-ends/bias_start | tee build/trim-ends/bias_start.log
+	signoff sim signoff/galia.toml bias_start $(TRIM_ENDS) --at ramp_us=0,10 -j $(TRIM_JOBS) --out build/trim-ends/bias_start | tee build/trim-ends/bias_start.log
 	signoff sim signoff/galia.toml powerdown $(TRIM_ENDS) --at turbo=0 -j $(TRIM_JOBS) --out build/trim-ends/powerdown | tee build/trim-ends/powerdown.log
 	signoff sim signoff/galia.toml tia_loop $(TRIM_ENDS) --at turbo=0 --at fast=1,0 --at idc=0,200e-6 -j $(TRIM_JOBS) --out build/trim-ends/tia_loop | tee build/trim-ends/tia_loop.log
 	signoff sim signoff/galia.toml replica_loop $(TRIM_ENDS) --at turbo=0 --at fast=1,0 -j $(TRIM_JOBS) --out build/trim-ends/replica_loop | tee build/trim-ends/replica_loop.log
