@@ -572,10 +572,10 @@ proc resistor_array {} {
         rS2 ja_r jb_r    tS2 ja_t jb_t
         dummy VSS VSS
     }
-    set length {dummy 17.6 S 16.3 F 17.6 T 3.0}
+    set length {dummy 17.6 S 15.6 F 17.6 T 3.0}
 
     # strip rows: SLOW and FAST from y 0, TURBO level with the SLOW tops
-    set slow_top [expr {16.3 + 0.67}]
+    set slow_top [expr {15.6 + 0.67}]
     set k 0
     foreach {name bottom top} $strips {
         set x [expr {$k * $pitch}]

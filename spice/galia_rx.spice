@@ -13,7 +13,7 @@ xvgen ibvg vgf vgs vgt pd_b VDD VSS galia_vgen
 * signal path
 xcore IN GATE RGATE RIN outp1 outn1 vgf vgs vgt ibpa1 ft ft_b slow slow_b turb turb_b pd_b VDD VSS galia_core
 xpa2 outp1 outn1 outp2 outn2 ibpa2 ft_b turb_b VDD VSS pa2_tail galia_pa
-xbuf outp2 outn2 DOUT dout_en ibbuf VDD VSS galia_buf
+xbuf outp2 outn2 DOUT dout_en turb ibbuf VDD VSS galia_buf
 
 * estimated wire loads, about 0.1 fF per um of route
 xwrin RIN VSS cparasitic c=15f

@@ -45,22 +45,22 @@ C {lab_pin.sym} 220 90 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 220 120 0 1 {name=l16 lab=VDD}
 T {pulls GATE to VDD in power-down, small to spare IN capacitance} 240 110 0 0 0.2 0.2 {}
 T {SLOW feedback set, its rppd stays connected in both ranges} 900 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 -240 0 0 {name=R1 w=0.5e-6 l=16.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 -240 0 0 {name=R1 w=0.5e-6 l=15.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -270 0 0 {name=lr1_0 lab=IN}
 C {lab_pin.sym} 900 -210 0 0 {name=lr1_1 lab=R1_1}
-C {sg13g2_pr/rppd.sym} 960 -240 0 0 {name=R1B w=0.5e-6 l=16.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 960 -240 0 0 {name=R1B w=0.5e-6 l=15.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 -270 0 0 {name=lr1_2 lab=R1_1}
 C {lab_pin.sym} 960 -210 0 0 {name=lr1_3 lab=R1_2}
-C {sg13g2_pr/rppd.sym} 1020 -240 0 0 {name=R1C w=0.5e-6 l=16.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1020 -240 0 0 {name=R1C w=0.5e-6 l=15.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1020 -270 0 0 {name=lr1_4 lab=R1_2}
 C {lab_pin.sym} 1020 -210 0 0 {name=lr1_5 lab=R1_3}
-C {sg13g2_pr/rppd.sym} 1080 -240 0 0 {name=R1D w=0.5e-6 l=16.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1080 -240 0 0 {name=R1D w=0.5e-6 l=15.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 -270 0 0 {name=lr1_6 lab=R1_3}
 C {lab_pin.sym} 1080 -210 0 0 {name=lr1_7 lab=R1_4}
-C {sg13g2_pr/rppd.sym} 1140 -240 0 0 {name=R1E w=0.5e-6 l=16.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1140 -240 0 0 {name=R1E w=0.5e-6 l=15.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1140 -270 0 0 {name=lr1_8 lab=R1_4}
 C {lab_pin.sym} 1140 -210 0 0 {name=lr1_9 lab=OUT}
-T {SLOW resistor, about 42 kOhm, carries the SLOW transfer to 6 uA; five strips in series, as drawn} 1170 -250 0 0 0.2 0.2 {}
+T {SLOW resistor, about 40 kOhm, carries the SLOW transfer to 6 uA; five strips of 15.6 um in series, as drawn, short enough for 70 MHz of SLOW bandwidth at ss_hot on the extracted core} 1170 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -120 0 0 {name=M5 l=2u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -90 0 1 {name=l19 lab=OUT}
 C {lab_pin.sym} 880 -120 0 0 {name=l20 lab=GS}

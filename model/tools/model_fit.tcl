@@ -168,7 +168,7 @@ proc modelfit::pa2_bench {folder range options levels} {
         "xwpa1p inp 0 cparasitic c=8f" \
         "xwpa1n inn 0 cparasitic c=8f" \
         "xpa2 inp inn outp2 outn2 ibpa2 ft_b turb_b vdd 0 pa2_tail galia_pa" \
-        "xbuf outp2 outn2 dout dout_en ibbuf vdd 0 galia_buf" \
+        "xbuf outp2 outn2 dout dout_en turb ibbuf vdd 0 galia_buf" \
         "xwbias2 ibpa2 0 cparasitic c=10f" \
         "xwbias3 ibbuf 0 cparasitic c=10f" \
         "xwpa2p outp2 0 cparasitic c=11f" \
