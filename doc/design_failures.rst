@@ -166,6 +166,24 @@ TURBO bandwidth with the FAST inverter
    current. The price is a trip point 28 mV lower at ss_cold, which takes
    PA1's tail node down with it (PA1 tail headroom, under Pending items).
 
+SLOW bandwidth of the redrawn core at ss_hot
+   The redrawn core with the TURBO set gave tia_bw_slow 69.7 MHz at ss_hot
+   and 2 uA DC against 70 MHz (76.2 MHz at 0 uA, 70.6 MHz at 4 uA; the CI
+   run of commit 25f432e). The SLOW transfer is set by the five rppd strips
+   and the inverter's gain; the triode PMOS only trims, and from 2 uA DC its
+   drain-source voltage takes it towards saturation, so lowering its gate
+   voltage moves little: the generator's VGS sink at 0.65u, 0.7u, 1.2u and
+   2u in place of 0.6u, and 2u with the VGS diode at a third of its width,
+   gave 69.86 MHz to 72.03 MHz at 2 uA and 70.51 MHz to 70.56 MHz at 4 uA
+   (tia_loop at ss_hot, extracted core of commit 25f432e). The strips are
+   now 15.6 um (were 16.3 um), about 40 kOhm, drawn in the same array; at
+   ss_hot that gives 79.5 MHz, 73.0 MHz and 72.8 MHz at 0, 2 and 4 uA, and
+   the worst at ss_cold is 74.7 MHz (`signoff sim signoff/galia.toml
+   tia_loop --corner ss_hot --at fast=0 --at turbo=0 --at idc=0,2e-6,4e-6`,
+   extracted core of commit 97f58ac). threshold_slow is 1.644 uA at ss_hot
+   and 2.335 uA at ff_cold (levels, same commit), and slow_4u at ss_hot has
+   no error.
+
 Post-amplifier and buffer
 -------------------------
 
@@ -197,6 +215,38 @@ Buffer footer on EN
 Buffer pulse-width distortion
    With a 1:1 NMOS mirror the buffer's output was 42 ps narrow at tt, because
    the falling edge passes one more mirror. M10 is now 1.12 times M9.
+
+Large ones stretched past half a UI
+   On the redrawn core fast_200u gave 56 errors at ss_hot and turbo_400u 81
+   at ss_cold and tt. The threshold sits at half the smallest swing, a
+   tenth of these, so the TIA output crosses it early when the light comes
+   on and late when it goes off, and PA1 adds a little: a lone one lasted
+   1.51 UI at DOUT at ss_hot in FAST (1.56 UI at 1.32 V) and 1.52 UI at tt in
+   TURBO, the TIA output's 1.43 UI and 1.35 UI. With the rising and the
+   falling edges half a UI apart the mean crossing phase that the bit
+   checker samples opposite, as a clock recovery would, falls between them.
+   The TIA attempts are under turbo_400u in Pending items and their
+   attempts. The buffer now takes a fixed time off every one: DOUT_B is the
+   NAND3 of Y, of YD (Y through an inverter, an rppd of about 6.5 kOhm into a
+   cap_cmim, and a second inverter) and of EN, so DOUT rises only once YD has
+   risen and falls with Y. A PMOS gated by TURB adds a second cap_cmim in
+   FAST and SLOW, because a FAST bit is twice as long: the delay is about
+   0.23 ns in TURBO and 0.45 ns in FAST at tt, 0.17 ns to 0.33 ns and
+   0.37 ns to 0.57 ns over the corners (a transient of the delay path and
+   NAND3 alone, from ideal edges; the deck is not in the project). A first
+   cut with 0.5 um inverters, a 16 um rppd and one 5 um cap_cmim for both
+   ranges took about 0.95 ns off at ss_cold at 1.08 V and 0.43 ns at ff, and
+   TURBO at 40 uA then lost 20 bits at ss_cold; an NMOS switch did not add
+   its capacitor, because it cuts off near VDD where YR starts to fall.
+
+   The eye widths (eye_width_ui) move from the large inputs to the small:
+   fast_200u at ss_hot 0.594 (was 0.513), turbo_400u 0.646 at ss_cold and
+   0.631 at tt (0.488 and 0.518), fast_20u at ss_cold 0.771 (0.940) and
+   turbo_40u at ss_cold 0.788 (0.901), each with no error; a lone one lasts
+   0.74 UI to 0.86 UI at 20 uA in FAST and 40 uA in TURBO, and a lone zero
+   0.55 UI to 0.72 UI at 200 uA and 400 uA (`signoff sim signoff/galia.toml
+   prbs --samples 0` at ss_hot, ss_cold, ff_hot, tt and ff_cold, extracted
+   core of commit 25f432e with this buffer).
 
 Benches
 -------
@@ -680,6 +730,10 @@ TURBO at 400 uA at ss_hot (turbo_400u)
    error at any corner, and the stretch is a large-signal effect of a
    DC-coupled threshold 20 times below the input, which a clamp on the TIA
    alone does not remove.
+   5. A fixed time off every one in the buffer, longer in FAST than in
+      TURBO (Large ones stretched past half a UI, under Post-amplifier and
+      buffer): 0 errors at ss_cold, tt and ff_cold with a lone zero of
+      0.61 UI to 0.72 UI, extracted core. Adopted; the row is met.
 
 Wiring budgets (wiring_budgets)
    The redrawn core (commit 9f086e7, `make layout extract`, then

@@ -145,7 +145,7 @@ Leaf cells are xschem schematics in `xschem/`, each device with the reason for i
 | galia_rcf | replica filter (rppd, cap_cmim, about 10 ns) and the 217 fF cap_cmim that loads the replica input | A Y RIN VSS |
 | galia_vgen | VGF, VGS and VGT generator, a quarter-size inverter replica with diode PMOS units of the feedback devices | IBVG VGF VGS VGT PD_B VDD VSS |
 | galia_pa | resistively loaded NMOS pair, tail mirrored from IBN, SLOW load switched in, TURBO load switched in parallel | INP INN OUTP OUTN IBN FT_B TURB_B VDD VSS TAIL |
-| galia_buf | differential to single-ended stage, NAND with EN, inverter | INP INN DOUT EN IBN VDD VSS |
+| galia_buf | differential to single-ended stage, NAND3 of its output, that output delayed and EN (every one shortened by about 0.45 ns in FAST and SLOW and 0.23 ns in TURBO at tt), inverter | INP INN DOUT EN TURB IBN VDD VSS |
 | galia_bias | beta multiplier on rsil with binary trim units, start-up and PD, range-switched PMOS outputs | PD PD_B FT FT_B TURB TURB_B TR3 TR2 TR1 TR0 IBVG IREP IBPA1 IBPA2 IBBUF VDD VSS |
 | galia_ctrl | decode of RANGE, TURBO, PD and TRIM, `rtl/galia_ctrl.sv` routed by the stock ORFS flow (25 kit cells) | PD RANGE TURBO TRIM3 TRIM2 TRIM1 TRIM0 PD_B FT FT_B SLOW SLOW_B TURB TURB_B DOUT_EN TR3 TR2 TR1 TR0 VDD VSS |
 | galia_core | TIA, replica TIA, galia_rcf, PA1, drawn in `layout/galia_core.tcl` | IN GATE RGATE RIN OUTP OUTN VGF VGS VGT IBPA1 FT FT_B SLOW SLOW_B TURB TURB_B PD_B VDD VSS |
@@ -157,6 +157,7 @@ The design's own decisions about the cells:
 - The VGF, VGS and VGT generator is its own leaf cell, galia_vgen, fed by IBVG from galia_bias. It replicates the TIA inverter and the feedback PMOS, so it is designed and sized with the TIA.
 - galia_core has no IREP port. The threshold current enters at RIN, which is already a port, and galia_rx_open joins IREP to RIN, so one net never carries two port names.
 - In power-down GATE and RGATE are pulled to VDD. OUT then follows IN to VDD through the SLOW rppd, no well of a feedback PMOS is forward-biased, and the footer alone cuts the inverter's path.
+- galia_buf has a TURB input, which the architecture's port list does not give it. The fixed threshold stretches a large one by about half a UI at DOUT, and the buffer takes a fixed time off every one, twice as long in FAST and SLOW as in TURBO; TURB switches the extra capacitor of that delay (GALIA design failures, Large ones stretched past half a UI). The cost is eye width at small inputs: a lone one of 20 uA in FAST or 40 uA in TURBO lasts about 0.75 UI to 0.86 UI at DOUT.
 - galia_tia has no PD port and galia_pa no FT port, since nothing inside used them. The TIA's power-down devices take PD_B, and the post-amplifier's load switches take FT_B and TURB_B. galia_pa brings its tail node out on TAIL, which only the level bench reads.
 - The TURBO set (a 3 um rppd, its series switch and a triode PMOS on VGT) works in parallel with the FAST set, which stays on in TURBO. The FAST set then carries part of the TURBO feedback and its diode clamps both ranges, so the TURBO set is small and loads IN little in FAST. The TIA inverter's NMOS is 20 um, which TURBO needs at ss_cold.
 - galia_ctrl has no FAST line. Every block that FAST would drive is on in TURBO too, so FT (FAST or TURBO) drives it, and TR[3:0] has no complements, because the trim switches are NMOS whose source and drain stay within 60 mV of VSS.
