@@ -218,35 +218,58 @@ Buffer pulse-width distortion
 
 Large ones stretched past half a UI
    On the redrawn core fast_200u gave 56 errors at ss_hot and turbo_400u 81
-   at ss_cold and tt. The threshold sits at half the smallest swing, a
-   tenth of these, so the TIA output crosses it early when the light comes
-   on and late when it goes off, and PA1 adds a little: a lone one lasted
-   1.51 UI at DOUT at ss_hot in FAST (1.56 UI at 1.32 V) and 1.52 UI at tt in
-   TURBO, the TIA output's 1.43 UI and 1.35 UI. With the rising and the
-   falling edges half a UI apart the mean crossing phase that the bit
-   checker samples opposite, as a clock recovery would, falls between them.
-   The TIA attempts are under turbo_400u in Pending items and their
-   attempts. The buffer now takes a fixed time off every one: DOUT_B is the
-   NAND3 of Y, of YD (Y through an inverter, an rppd of about 6.5 kOhm into a
-   cap_cmim, and a second inverter) and of EN, so DOUT rises only once YD has
-   risen and falls with Y. A PMOS gated by TURB adds a second cap_cmim in
-   FAST and SLOW, because a FAST bit is twice as long: the delay is about
-   0.23 ns in TURBO and 0.45 ns in FAST at tt, 0.17 ns to 0.33 ns and
-   0.37 ns to 0.57 ns over the corners (a transient of the delay path and
-   NAND3 alone, from ideal edges; the deck is not in the project). A first
-   cut with 0.5 um inverters, a 16 um rppd and one 5 um cap_cmim for both
-   ranges took about 0.95 ns off at ss_cold at 1.08 V and 0.43 ns at ff, and
-   TURBO at 40 uA then lost 20 bits at ss_cold; an NMOS switch did not add
-   its capacitor, because it cuts off near VDD where YR starts to fall.
+   at ss_cold and tt (the CI run of commit 25f432e). The threshold sits at
+   half the smallest swing, a tenth of these, so the TIA output crosses it
+   early when the light comes on and late when it goes off, and PA1 adds a
+   little: a lone one lasted 1.51 UI at DOUT at ss_hot in FAST (1.56 UI at
+   1.32 V) and 1.52 UI at tt in TURBO, against the TIA output's 1.43 UI and
+   1.35 UI. With the rising and the falling edges half a UI apart, the mean
+   crossing phase, opposite which the bit checker samples as a clock
+   recovery would, falls between them. The attempts on the TIA are under
+   turbo_400u in Pending items and their attempts.
 
-   The eye widths (eye_width_ui) move from the large inputs to the small:
-   fast_200u at ss_hot 0.594 (was 0.513), turbo_400u 0.646 at ss_cold and
-   0.631 at tt (0.488 and 0.518), fast_20u at ss_cold 0.771 (0.940) and
-   turbo_40u at ss_cold 0.788 (0.901), each with no error; a lone one lasts
-   0.74 UI to 0.86 UI at 20 uA in FAST and 40 uA in TURBO, and a lone zero
-   0.55 UI to 0.72 UI at 200 uA and 400 uA (`signoff sim signoff/galia.toml
-   prbs --samples 0` at ss_hot, ss_cold, ff_hot, tt and ff_cold, extracted
-   core of commit 25f432e with this buffer).
+   The buffer now takes a fixed time off every one. After the NAND of Y and
+   EN, a skewed stage pulls its output S up through an rppd into a
+   cap_cmim but down at once, a restoring inverter and the output inverter
+   follow, so DOUT rises late and falls on time, and a short zero comes out
+   longer by the same time. A transmission gate, driven from TURB and a
+   local inverter, adds a second cap_cmim in FAST and SLOW, and an NMOS
+   holds that capacitor at VSS in TURBO. The delay is about 0.22 ns in
+   TURBO and 0.46 ns in FAST at tt, 0.17 ns to 0.31 ns and 0.38 ns to
+   0.60 ns over the corners (a transient of the stage alone from ideal
+   edges; the deck is not in the project). Three cuts failed first:
+
+   1. A NAND3 of Y, of Y through an inverter, an RC and a second inverter,
+      and of EN, with 0.5 um inverters, a 16 um rppd and one 5 um cap_cmim
+      for both ranges: about 0.95 ns off at ss_cold at 1.08 V and 0.43 ns
+      at ff, and TURBO at 40 uA lost 20 bits at ss_cold.
+   2. The same NAND3 with strong inverters and a second capacitor switched
+      by one PMOS: no error at eight corner cases (the CI cases above and
+      TURBO at 40 uA), but in CI the noise bench's DC sweep at ss_cold and
+      the model fit's SLOW TIA bench failed to converge, because the PMOS
+      switch cut off whenever its node was low and left the capacitor
+      floating at DC. turbo_400u also lost 65 bits at ss_hot: a lone zero
+      of 0.24 UI at Y (0.50 UI at the TIA output) was narrower than the
+      delay, so the RC path filtered it out and the one after it was not
+      shortened. An NMOS switch in place of the PMOS added nothing, as it
+      cuts off near VDD where the delay node starts to fall.
+   3. A stronger NMOS mirror output (M10 2.0 um and 2.2 um against M9's
+      1.6 um, was 1.8 um) to speed Y's falling edge at ss_hot: no error
+      there, but the buffer's offset took trim_turbo to 22.02 uA and
+      23.34 uA at ff_hot against 22 uA (trim bench). Dropped; M10 stays
+      1.8 um.
+
+   With the skewed stage every case below has no error, with these eye
+   widths (eye_width_ui): fast_200u 0.731 at ss_hot and 0.681 at 1.32 V
+   there (was 0.513 with 56 errors); fast_20u 0.721 at ss_cold and 0.734
+   at ff_hot (0.940 at ss_cold); turbo_400u 0.522 at ss_hot, 0.598 at 1.32 V
+   there, 0.667 at ss_cold, 0.666 at tt, 0.689 at ff_cold and 0.596 at
+   ff_hot (0.488 and 0.518 at ss_cold and tt, with 81 errors); turbo_40u
+   0.758 at ss_cold and 0.729 at ff_hot (0.901 and 0.895); slow_4u 0.942 at
+   ss_hot. The noise bench and the model fit converge at ss_cold
+   (`signoff sim signoff/galia.toml prbs --samples 0` at each case, and the
+   noise and model_fit benches at ss_cold, extracted core of commit
+   97f58ac with this buffer).
 
 Benches
 -------
@@ -322,6 +345,24 @@ Solver of the PRBS runs
    errors, wake-up, eye width and height, latency and recovery to every
    printed digit and the same power to five digits (extracted core, commit
    a5220e5). KLU is kept out of the noise bench, whose .noise it breaks.
+
+CI past 30 minutes
+   With the TURBO rows CI took 1868 s of wall time on the 8-core machine
+   (commit 5603bc0 on a clean clone), against 1800 s. The 111 PRBS runs
+   took about 7700 s of the run folders' time, and the datasheet step ran
+   its 15 operating points one after another for about 210 s. Most time
+   steps of a PRBS run fall on edges, and the alternating bits before the
+   pattern, every one an edge, ran to 400 ns after release. They now end at
+   320 ns, 20 ns past the wake-up window, so a receiver still stuck at
+   either level there shows as errors before the pattern's opening ones:
+   TURBO at 40 uA at ss_cold took 75.6 s of CPU time against 88.9 s, the
+   two decks run side by side, with the same errors, wake-up, eye and
+   recovery figures at eight corner cases (extracted core). The operating
+   points run as many at once as the machine has cores (OPERATING_JOBS),
+   11 s in place of about 210 s. A maximum step of a tenth of a UI in place
+   of a twentieth saved nothing, because the error control sets the step
+   at the edges, and moved the eye widths by up to 0.06 UI, so it was not
+   taken.
 
 Model
 -----
@@ -732,8 +773,9 @@ TURBO at 400 uA at ss_hot (turbo_400u)
    alone does not remove.
    5. A fixed time off every one in the buffer, longer in FAST than in
       TURBO (Large ones stretched past half a UI, under Post-amplifier and
-      buffer): 0 errors at ss_cold, tt and ff_cold with a lone zero of
-      0.61 UI to 0.72 UI, extracted core. Adopted; the row is met.
+      buffer): 0 errors at every corner and at 1.32 V at ss_hot, with an
+      eye of 0.522 UI at ss_hot and 0.596 UI to 0.689 UI elsewhere,
+      extracted core. Adopted; the row is met.
 
 Wiring budgets (wiring_budgets)
    The redrawn core (commit 9f086e7, `make layout extract`, then

@@ -123,7 +123,7 @@ limits it includes.
      - serious
      - A PRBS7 pattern that starts with seven ones hides a receiver stuck at one
        until 370 ns, so a late wake-up passes.
-     - Alternating bits run from PD release to 400 ns, then one PRBS7 period.
+     - Alternating bits run from PD release to 320 ns, then one PRBS7 period.
        wake_ns is the start of the first correct zero after the last wrong
        bit, and every bit after 300 ns counts as an error when wrong.
      - wakeup_fast, wakeup_slow, tests/bitcheck.test.tcl (stuck-at-one cases)
@@ -333,9 +333,10 @@ redrawn core at commit a5220e5.
      - A TURBO load of 4.9 kOhm with a 5 um PMOS switch in parallel with the
        FAST load, about 1.9 kOhm in all, and a tail of 434 uA (31 uA
        mirrored 14 times).
-     - turbo_40u and turbo_400u at ss_cold and ss_hot (turbo_400u misses
-       there, see the pending list); PA1's tail in TURBO at ss_cold, 42 mV
-       at the threshold (levels, extracted)
+     - turbo_40u and turbo_400u at every corner (turbo_400u is met since
+       the buffer takes a fixed time off every one; GALIA design failures,
+       Large ones stretched past half a UI); PA1's tail in TURBO at
+       ss_cold, 42 mV at the threshold (levels, extracted)
    * - E3
      - serious
      - At ss_cold the inverter's output resistance cuts the loop gain to

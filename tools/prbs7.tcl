@@ -41,9 +41,11 @@ proc prbs7::pwl {channel name nodes points} {
 }
 
 # Return the stimulus plan of a range as a dict. Times are in ns from PD
-# release. Alternating bits run from release to well past the wake-up window,
-# so a receiver stuck at either level during wake-up shows as errors, and one
-# PRBS7 period follows.
+# release. Alternating bits run from release to 20 ns past the wake-up
+# window, so a receiver stuck at either level at the window's end shows as
+# errors before the PRBS7 period, which opens with seven ones, follows. The
+# alternating bits set most of a run's time steps, since every one of them
+# is an edge, so they end there and not later.
 proc prbs7::plan {range} {
     switch -- $range {
         turbo { set ui 1.0 }
@@ -52,7 +54,7 @@ proc prbs7::plan {range} {
         default { error "unknown range '$range' (turbo, fast or slow)" }
     }
     set window 300.0
-    set preamble [expr {int(round(400.0 / $ui))}]
+    set preamble [expr {int(round(320.0 / $ui))}]
     return [dict create range $range ui_ns $ui release_ns 5.0 window_ns $window \
         preamble_bits $preamble prbs_bits 127 edge_ui 0.125]
 }

@@ -95,20 +95,20 @@ C {lab_pin.sym} 20 -830 0 1 {name=l53 lab=VDD}
 C {lab_pin.sym} -20 -800 0 0 {name=l54 lab=Y}
 C {lab_pin.sym} 20 -770 0 1 {name=l55 lab=DOUT_B}
 C {lab_pin.sym} 20 -800 0 1 {name=l56 lab=VDD}
-T {NAND3 of Y, YD and EN} 60 -810 0 0 0.2 0.2 {}
+T {NAND of Y and EN} 60 -810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -800 0 0 {name=M13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -830 0 1 {name=l57 lab=VDD}
 C {lab_pin.sym} 980 -800 0 0 {name=l58 lab=EN}
 C {lab_pin.sym} 1020 -770 0 1 {name=l59 lab=DOUT_B}
 C {lab_pin.sym} 1020 -800 0 1 {name=l60 lab=VDD}
-T {NAND3 of Y, YD and EN} 1060 -810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -800 0 0 {name=M14 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NAND of Y and EN} 1060 -810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -800 0 0 {name=M14 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -830 0 1 {name=l61 lab=DOUT_B}
 C {lab_pin.sym} 1980 -800 0 0 {name=l62 lab=Y}
-C {lab_pin.sym} 2020 -770 0 1 {name=l63 lab=NS2}
+C {lab_pin.sym} 2020 -770 0 1 {name=l63 lab=NS}
 C {lab_pin.sym} 2020 -800 0 1 {name=l64 lab=VSS}
-T {NAND3 of Y, YD and EN: series pull-down, 2u of three in series for edges as fast as the NAND2 had} 2060 -810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -800 0 0 {name=M15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {series pull-down sized up for equal edges} 2060 -810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -800 0 0 {name=M15 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 -830 0 1 {name=l65 lab=NS}
 C {lab_pin.sym} 2980 -800 0 0 {name=l66 lab=EN}
 C {lab_pin.sym} 3020 -770 0 1 {name=l67 lab=VSS}
@@ -116,68 +116,80 @@ C {lab_pin.sym} 3020 -800 0 1 {name=l68 lab=VSS}
 T {series pull-down, off when EN is low} 3060 -810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1100 0 0 {name=M16 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -1130 0 1 {name=l69 lab=VDD}
-C {lab_pin.sym} -20 -1100 0 0 {name=l70 lab=DOUT_B}
+C {lab_pin.sym} -20 -1100 0 0 {name=l70 lab=SB}
 C {lab_pin.sym} 20 -1070 0 1 {name=l71 lab=DOUT}
 C {lab_pin.sym} 20 -1100 0 1 {name=l72 lab=VDD}
 T {edges of 25 to 55 ps into a buf_1 and 20 fF} 60 -1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -1100 0 0 {name=M17 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -1130 0 1 {name=l73 lab=DOUT}
-C {lab_pin.sym} 980 -1100 0 0 {name=l74 lab=DOUT_B}
+C {lab_pin.sym} 980 -1100 0 0 {name=l74 lab=SB}
 C {lab_pin.sym} 1020 -1070 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 1020 -1100 0 1 {name=l76 lab=VSS}
 T {half the PMOS width for equal edges} 1060 -1110 0 0 0.2 0.2 {}
-T {Pulse shortening: DOUT rises only when YD, Y delayed, has risen too, and falls with Y, so every one loses the delay. The fixed threshold stretches large ones, by about 0.5 UI at DOUT for 200 uA in FAST and 400 uA in TURBO; the delay is longer in FAST and SLOW, where TURB is low, because a FAST bit is twice as long} 0 -1700 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1400 0 0 {name=MD1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -1430 0 1 {name=l_MD1_top lab=VDD}
-C {lab_pin.sym} -20 -1400 0 0 {name=l_MD1_g lab=Y}
-C {lab_pin.sym} 20 -1370 0 1 {name=l_MD1_bot lab=YB}
-C {lab_pin.sym} 20 -1400 0 1 {name=l_MD1_b lab=VDD}
-T {delay inverter, strong so that the RC of RD and CD sets the delay rather than the kit's drive} 60 -1410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -1400 0 0 {name=MD2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 -1430 0 1 {name=l_MD2_top lab=YB}
-C {lab_pin.sym} 980 -1400 0 0 {name=l_MD2_g lab=Y}
-C {lab_pin.sym} 1020 -1370 0 1 {name=l_MD2_bot lab=VSS}
-C {lab_pin.sym} 1020 -1400 0 1 {name=l_MD2_b lab=VSS}
-T {half MD1, equal edges} 1060 -1410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 -1400 0 0 {name=RD w=0.5e-6 l=12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2000 -1430 0 0 {name=l_rd_1 lab=YB}
-C {lab_pin.sym} 2000 -1370 0 0 {name=l_rd_2 lab=YR}
-T {about 6.5 kOhm; rppd for its small temperature coefficient} 2060 -1410 0 0 0.2 0.2 {}
+T {Pulse shortening. The threshold sits at half the smallest swing, so a large one leaves DOUT_B about half a UI longer than a zero. The skewed stage MS1, RS, MS2 rises through RS into CD (and CF in FAST and SLOW) but falls at once, so every one starts a fixed time late and ends on time, and a short zero comes out longer by the same time instead of being filtered away. The delay is about twice as long in FAST and SLOW, where TURB is low, because a FAST bit is twice as long. Over the corners it is 0.17 ns to 0.31 ns in TURBO and 0.38 ns to 0.60 ns in FAST, from a transient of this stage alone with ideal edges (the deck is not in the project)} 0 -1900 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1400 0 0 {name=MS1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -1430 0 1 {name=l_MS1_top lab=VDD}
+C {lab_pin.sym} -20 -1400 0 0 {name=l_MS1_g lab=DOUT_B}
+C {lab_pin.sym} 20 -1370 0 1 {name=l_MS1_bot lab=SP}
+C {lab_pin.sym} 20 -1400 0 1 {name=l_MS1_b lab=VDD}
+T {pull-up of the skewed stage; RS rather than this device sets the rising time, so its drive matters little} 60 -1410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 -1400 0 0 {name=RS w=0.5e-6 l=14e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 -1430 0 0 {name=l_rs_1 lab=SP}
+C {lab_pin.sym} 1000 -1370 0 0 {name=l_rs_2 lab=S}
+T {about 7.5 kOhm, rppd for its small temperature coefficient; with CD 0.22 ns in TURBO at tt} 1060 -1410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -1400 0 0 {name=MS2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -1430 0 1 {name=l_MS2_top lab=S}
+C {lab_pin.sym} 1980 -1400 0 0 {name=l_MS2_g lab=DOUT_B}
+C {lab_pin.sym} 2020 -1370 0 1 {name=l_MS2_bot lab=VSS}
+C {lab_pin.sym} 2020 -1400 0 1 {name=l_MS2_b lab=VSS}
+T {fast pull-down straight onto S, so a one ends without the delay} 2060 -1410 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3000 -1400 0 0 {name=CD model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3000 -1430 0 0 {name=l_cd_1 lab=YR}
-C {lab_pin.sym} 3000 -1370 0 0 {name=l_cd_2 lab=VSS}
-T {TURBO delay, 0.23 ns at tt, 0.17 to 0.33 ns over the corners (delay bench)} 3060 -1410 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3000 -1430 0 0 {name=l_CD_1 lab=S}
+C {lab_pin.sym} 3000 -1370 0 0 {name=l_CD_2 lab=VSS}
+T {13 fF, the TURBO delay with RS} 3060 -1410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -1400 0 0 {name=MSW l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4020 -1430 0 1 {name=l_MSW_top lab=YR}
+C {lab_pin.sym} 4020 -1430 0 1 {name=l_MSW_top lab=SF}
 C {lab_pin.sym} 3980 -1400 0 0 {name=l_MSW_g lab=TURB}
-C {lab_pin.sym} 4020 -1370 0 1 {name=l_MSW_bot lab=YF}
+C {lab_pin.sym} 4020 -1370 0 1 {name=l_MSW_bot lab=S}
 C {lab_pin.sym} 4020 -1400 0 1 {name=l_MSW_b lab=VDD}
-T {PMOS switch, on when TURB is low; a PMOS passes the high levels at which YR starts to fall, where an NMOS would cut off} 4060 -1410 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 5000 -1400 0 0 {name=CF model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 5000 -1430 0 0 {name=l_cf_1 lab=YF}
-C {lab_pin.sym} 5000 -1370 0 0 {name=l_cf_2 lab=VSS}
-T {added in FAST and SLOW: 0.45 ns at tt, 0.37 to 0.57 ns over the corners (delay bench)} 5060 -1410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1600 0 0 {name=MD3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -1630 0 1 {name=l_MD3_top lab=VDD}
-C {lab_pin.sym} -20 -1600 0 0 {name=l_MD3_g lab=YR}
-C {lab_pin.sym} 20 -1570 0 1 {name=l_MD3_bot lab=YD}
-C {lab_pin.sym} 20 -1600 0 1 {name=l_MD3_b lab=VDD}
-T {restores YD, switching near VDD/2 so the RC sets the delay} 60 -1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -1600 0 0 {name=MD4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 -1630 0 1 {name=l_MD4_top lab=YD}
-C {lab_pin.sym} 980 -1600 0 0 {name=l_MD4_g lab=YR}
-C {lab_pin.sym} 1020 -1570 0 1 {name=l_MD4_bot lab=VSS}
-C {lab_pin.sym} 1020 -1600 0 1 {name=l_MD4_b lab=VSS}
-T {half MD3, equal edges} 1060 -1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -1600 0 0 {name=MD5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 -1630 0 1 {name=l_MD5_top lab=VDD}
-C {lab_pin.sym} 1980 -1600 0 0 {name=l_MD5_g lab=YD}
-C {lab_pin.sym} 2020 -1570 0 1 {name=l_MD5_bot lab=DOUT_B}
-C {lab_pin.sym} 2020 -1600 0 1 {name=l_MD5_b lab=VDD}
-T {NAND3 of Y, YD and EN, as M12} 2060 -1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -1600 0 0 {name=MD6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 -1630 0 1 {name=l_MD6_top lab=NS2}
-C {lab_pin.sym} 2980 -1600 0 0 {name=l_MD6_g lab=YD}
-C {lab_pin.sym} 3020 -1570 0 1 {name=l_MD6_bot lab=NS}
-C {lab_pin.sym} 3020 -1600 0 1 {name=l_MD6_b lab=VSS}
-T {NAND3 series pull-down, as M14} 3060 -1610 0 0 0.2 0.2 {}
+T {transmission gate that adds CF while TURB is low: the PMOS half passes the high levels} 4060 -1410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 -1400 0 0 {name=MSN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5020 -1430 0 1 {name=l_MSN_top lab=SF}
+C {lab_pin.sym} 4980 -1400 0 0 {name=l_MSN_g lab=TURBN}
+C {lab_pin.sym} 5020 -1370 0 1 {name=l_MSN_bot lab=S}
+C {lab_pin.sym} 5020 -1400 0 1 {name=l_MSN_b lab=VSS}
+T {the NMOS half passes the low levels, so SF never floats in FAST or SLOW} 5060 -1410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6000 -1400 0 0 {name=MCL l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6020 -1430 0 1 {name=l_MCL_top lab=SF}
+C {lab_pin.sym} 5980 -1400 0 0 {name=l_MCL_g lab=TURB}
+C {lab_pin.sym} 6020 -1370 0 1 {name=l_MCL_bot lab=VSS}
+C {lab_pin.sym} 6020 -1400 0 1 {name=l_MCL_b lab=VSS}
+T {holds SF at VSS in TURBO, where the gate is off, so no node floats at DC} 6060 -1410 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 7000 -1400 0 0 {name=CF model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 7000 -1430 0 0 {name=l_CF_1 lab=SF}
+C {lab_pin.sym} 7000 -1370 0 0 {name=l_CF_2 lab=VSS}
+T {37 fF added in FAST and SLOW, for 0.46 ns at tt} 7060 -1410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1700 0 0 {name=MT1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -1730 0 1 {name=l_MT1_top lab=VDD}
+C {lab_pin.sym} -20 -1700 0 0 {name=l_MT1_g lab=TURB}
+C {lab_pin.sym} 20 -1670 0 1 {name=l_MT1_bot lab=TURBN}
+C {lab_pin.sym} 20 -1700 0 1 {name=l_MT1_b lab=VDD}
+T {local inverter for the NMOS half of the gate, so the block needs TURB alone} 60 -1710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -1700 0 0 {name=MT2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -1730 0 1 {name=l_MT2_top lab=TURBN}
+C {lab_pin.sym} 980 -1700 0 0 {name=l_MT2_g lab=TURB}
+C {lab_pin.sym} 1020 -1670 0 1 {name=l_MT2_bot lab=VSS}
+C {lab_pin.sym} 1020 -1700 0 1 {name=l_MT2_b lab=VSS}
+T {local inverter, minimum size, static} 1060 -1710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -1700 0 0 {name=MR1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -1730 0 1 {name=l_MR1_top lab=VDD}
+C {lab_pin.sym} 1980 -1700 0 0 {name=l_MR1_g lab=S}
+C {lab_pin.sym} 2020 -1670 0 1 {name=l_MR1_bot lab=SB}
+C {lab_pin.sym} 2020 -1700 0 1 {name=l_MR1_b lab=VDD}
+T {restores the slow rising edge of S, switching near VDD/2 so RS and CD set the delay} 2060 -1710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -1700 0 0 {name=MR2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 -1730 0 1 {name=l_MR2_top lab=SB}
+C {lab_pin.sym} 2980 -1700 0 0 {name=l_MR2_g lab=S}
+C {lab_pin.sym} 3020 -1670 0 1 {name=l_MR2_bot lab=VSS}
+C {lab_pin.sym} 3020 -1700 0 1 {name=l_MR2_b lab=VSS}
+T {half MR1, equal edges} 3060 -1710 0 0 0.2 0.2 {}

@@ -2,7 +2,7 @@
 
 GALIA is an optical receiver front end for IHP SG13G2. It reads an on-chip photodiode and hands NRZ bits to the digital core of a duty-cycled sensor chip. It has three ranges: SLOW receives 100 Mb/s from 4 uA p-p upwards, FAST 500 Mb/s from 20 uA p-p upwards, and TURBO 1 Gb/s from 40 uA p-p upwards, for short links with more light. It runs from 1.08 V to 1.32 V on sg13_lv devices, over -40 C to 85 C, and gives correct bits within 300 ns of power-down release.
 
-The front end is an inverter transimpedance amplifier (TIA) with active feedback: a triode PMOS gated from the bias and an rppd set the small-signal gain, and a diode-connected NMOS compresses large inputs. The slicing threshold comes from a replica TIA, built from the same cell and fed half the range's minimum swing (2 uA SLOW, 10 uA FAST, 20 uA TURBO) from the bias. Its filtered output is the reference of the post-amplifier, so the threshold sits mid-eye and follows process, supply and temperature. A four-bit trim of the bias current, found once at test, takes out most of the corner spread that remains. Nothing is AC coupled, so no offset loop has to settle after power-down.
+The front end is an inverter transimpedance amplifier (TIA) with active feedback: a triode PMOS gated from the bias and an rppd set the small-signal gain, and a diode-connected NMOS compresses large inputs. The slicing threshold comes from a replica TIA, built from the same cell and fed half the range's minimum swing (2 uA SLOW, 10 uA FAST, 20 uA TURBO) from the bias. Its filtered output is the reference of the post-amplifier, so the threshold sits mid-eye and follows process, supply and temperature. A threshold at half the smallest swing stretches a large one by about half a UI, so the output buffer takes a fixed time off every one, about 0.46 ns in FAST and SLOW and 0.22 ns in TURBO at tt. A four-bit trim of the bias current, found once at test, takes out most of the corner spread that remains. Nothing is AC coupled, so no offset loop has to settle after power-down.
 
 ```
             VDD (photodiode cathode)
@@ -145,7 +145,7 @@ Leaf cells are xschem schematics in `xschem/`, each device with the reason for i
 | galia_rcf | replica filter (rppd, cap_cmim, about 10 ns) and the 217 fF cap_cmim that loads the replica input | A Y RIN VSS |
 | galia_vgen | VGF, VGS and VGT generator, a quarter-size inverter replica with diode PMOS units of the feedback devices | IBVG VGF VGS VGT PD_B VDD VSS |
 | galia_pa | resistively loaded NMOS pair, tail mirrored from IBN, SLOW load switched in, TURBO load switched in parallel | INP INN OUTP OUTN IBN FT_B TURB_B VDD VSS TAIL |
-| galia_buf | differential to single-ended stage, NAND3 of its output, that output delayed and EN (every one shortened by about 0.45 ns in FAST and SLOW and 0.23 ns in TURBO at tt), inverter | INP INN DOUT EN TURB IBN VDD VSS |
+| galia_buf | differential to single-ended stage, NAND with EN, skewed stage that delays the start of every one (about 0.46 ns in FAST and SLOW and 0.22 ns in TURBO at tt), restoring and output inverters | INP INN DOUT EN TURB IBN VDD VSS |
 | galia_bias | beta multiplier on rsil with binary trim units, start-up and PD, range-switched PMOS outputs | PD PD_B FT FT_B TURB TURB_B TR3 TR2 TR1 TR0 IBVG IREP IBPA1 IBPA2 IBBUF VDD VSS |
 | galia_ctrl | decode of RANGE, TURBO, PD and TRIM, `rtl/galia_ctrl.sv` routed by the stock ORFS flow (25 kit cells) | PD RANGE TURBO TRIM3 TRIM2 TRIM1 TRIM0 PD_B FT FT_B SLOW SLOW_B TURB TURB_B DOUT_EN TR3 TR2 TR1 TR0 VDD VSS |
 | galia_core | TIA, replica TIA, galia_rcf, PA1, drawn in `layout/galia_core.tcl` | IN GATE RGATE RIN OUTP OUTN VGF VGS VGT IBPA1 FT FT_B SLOW SLOW_B TURB TURB_B PD_B VDD VSS |
@@ -157,7 +157,7 @@ The design's own decisions about the cells:
 - The VGF, VGS and VGT generator is its own leaf cell, galia_vgen, fed by IBVG from galia_bias. It replicates the TIA inverter and the feedback PMOS, so it is designed and sized with the TIA.
 - galia_core has no IREP port. The threshold current enters at RIN, which is already a port, and galia_rx_open joins IREP to RIN, so one net never carries two port names.
 - In power-down GATE and RGATE are pulled to VDD. OUT then follows IN to VDD through the SLOW rppd, no well of a feedback PMOS is forward-biased, and the footer alone cuts the inverter's path.
-- galia_buf has a TURB input, which the architecture's port list does not give it. The fixed threshold stretches a large one by about half a UI at DOUT, and the buffer takes a fixed time off every one, twice as long in FAST and SLOW as in TURBO; TURB switches the extra capacitor of that delay (GALIA design failures, Large ones stretched past half a UI). The cost is eye width at small inputs: a lone one of 20 uA in FAST or 40 uA in TURBO lasts about 0.75 UI to 0.86 UI at DOUT.
+- galia_buf has a TURB input, which the architecture's port list does not give it. The fixed threshold stretches a large one by about half a UI at DOUT, and the buffer takes a fixed time off every one, twice as long in FAST and SLOW as in TURBO; TURB switches the extra capacitor of that delay (GALIA design failures, Large ones stretched past half a UI). The cost is eye width at small inputs: DOUT's eye at 20 uA in FAST and 40 uA in TURBO is 0.72 UI to 0.76 UI wide at the slow and fast corners, against about 0.90 UI without the delay.
 - galia_tia has no PD port and galia_pa no FT port, since nothing inside used them. The TIA's power-down devices take PD_B, and the post-amplifier's load switches take FT_B and TURB_B. galia_pa brings its tail node out on TAIL, which only the level bench reads.
 - The TURBO set (a 3 um rppd, its series switch and a triode PMOS on VGT) works in parallel with the FAST set, which stays on in TURBO. The FAST set then carries part of the TURBO feedback and its diode clamps both ranges, so the TURBO set is small and loads IN little in FAST. The TIA inverter's NMOS is 20 um, which TURBO needs at ss_cold.
 - galia_ctrl has no FAST line. Every block that FAST would drive is on in TURBO too, so FT (FAST or TURBO) drives it, and TR[3:0] has no complements, because the trim switches are NMOS whose source and drain stay within 60 mV of VSS.
@@ -332,7 +332,7 @@ Benches are plain ngspice decks in `bench/`. Each instantiates the whole receive
 
 | Bench | Does | Prints |
 |---|---|---|
-| prbs | releases PD, sends alternating bits to 400 ns after release and then one PRBS7 period, and checks DOUT with `tools/bitcheck.tcl` | errors (every bit after 300 ns), wake_ns, eye_width_ui, eye_height_mv, power_mw, recovery_ui, onset_ui |
+| prbs | releases PD, sends alternating bits to 320 ns after release and then one PRBS7 period, and checks DOUT with `tools/bitcheck.tcl` | errors (every bit after 300 ns), wake_ns, eye_width_ui, eye_height_mv, power_mw, recovery_ui, onset_ui |
 | noise | finds the input current that puts the TIA output on the reference, then runs .noise to PA2's output and integrates it with `tools/noise.tcl` | irn_na, ztia_kohm |
 | tia_loop, replica_loop | opens one loop at its inverter input with Tian's probe, runs two AC analyses and computes the loop gain with `tools/loopgain.tcl` | pm_deg, ugf_mhz, t0_db, bw_mhz, zt_kohm |
 | levels | sweeps the DC input from 0 to 200 uA | TIA, replica and reference levels, PA1's tail node, crossing_ua |

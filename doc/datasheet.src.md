@@ -2,7 +2,7 @@
 
 GALIA is an optical receiver front end for IHP SG13G2. It reads an on-chip photodiode and gives you NRZ bits for a digital core. In FAST it receives 500 Mb/s from 20 uA p-p of photocurrent upwards, and in SLOW it receives 100 Mb/s from 4 uA p-p upwards with higher sensitivity. In TURBO it receives 1 Gb/s from 40 uA p-p upwards, for short links with more light. The slicing threshold comes from a replica of the transimpedance amplifier (TIA), fed half the range's minimum swing, so it sits mid-eye and follows process, supply and temperature. A four-bit trim of the bias current, set once at test, takes out most of what remains of the corner spread. Nothing is AC coupled, and DOUT carries correct bits within 300 ns of power-down release.
 
-The signal path is an inverter TIA with active feedback, a two-stage resistively loaded differential post-amplifier (PA1 and PA2), and a CMOS output buffer. A beta-multiplier bias with start-up feeds every block and the replica's threshold current (10 uA FAST, 2 uA SLOW, 20 uA TURBO). Each range has its own feedback set in the TIA and in the replica, and its own post-amplifier setting.
+The signal path is an inverter TIA with active feedback, a two-stage resistively loaded differential post-amplifier (PA1 and PA2), and a CMOS output buffer. A beta-multiplier bias with start-up feeds every block and the replica's threshold current (10 uA FAST, 2 uA SLOW, 20 uA TURBO). Each range has its own feedback set in the TIA and in the replica, and its own post-amplifier setting. Because the threshold sits at half the smallest swing, a large input stretches each one; the output buffer delays the start of every one by a fixed time (about 0.46 ns in FAST and SLOW and 0.22 ns in TURBO at 27 C and 1.2 V), so inputs up to ten times the minimum keep an open eye, at the cost of a somewhat narrower eye at the smallest inputs.
 
 ## Pins
 
