@@ -346,6 +346,20 @@ Solver of the PRBS runs
    printed digit and the same power to five digits (extracted core, commit
    a5220e5). KLU is kept out of the noise bench, whose .noise it breaks.
 
+Operating point at the threshold in the model fit
+   With the buffer's skewed stage the model fit's TIA bench, which solves
+   the operating point at the threshold current, where the buffer stands at
+   its trip point, failed to converge at ss_cold on the receiver with the
+   planted fault irep_fast_fingers (CI run of commit da8a260): the default
+   solver's gmin and source stepping and the transient operating point all
+   gave up, and the same netlist with its lines in another order converged.
+   More iterations, more gmin or source steps, a longer transient operating
+   point or a smaller gmin did not help; KLU converged, with the same
+   figures on the unfaulted receiver at every corner (model_fit, FAST). The
+   transistor decks of the model fit now use KLU, except the .noise deck of
+   the model PRBS bench, which KLU breaks. With the fault the fit at ss_cold
+   then refuses the DC transfer (see irep_fast_fingers on the pending list).
+
 CI past 30 minutes
    With the TURBO rows CI took 1868 s of wall time on the 8-core machine
    (commit 5603bc0 on a clean clone), against 1800 s. The 111 PRBS runs

@@ -148,9 +148,9 @@ C {lab_pin.sym} 3000 -1430 0 0 {name=l_CD_1 lab=S}
 C {lab_pin.sym} 3000 -1370 0 0 {name=l_CD_2 lab=VSS}
 T {13 fF, the TURBO delay with RS} 3060 -1410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -1400 0 0 {name=MSW l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4020 -1430 0 1 {name=l_MSW_top lab=SF}
+C {lab_pin.sym} 4020 -1430 0 1 {name=l_MSW_top lab=S}
 C {lab_pin.sym} 3980 -1400 0 0 {name=l_MSW_g lab=TURB}
-C {lab_pin.sym} 4020 -1370 0 1 {name=l_MSW_bot lab=S}
+C {lab_pin.sym} 4020 -1370 0 1 {name=l_MSW_bot lab=SF}
 C {lab_pin.sym} 4020 -1400 0 1 {name=l_MSW_b lab=VDD}
 T {transmission gate that adds CF while TURB is low: the PMOS half passes the high levels} 4060 -1410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5000 -1400 0 0 {name=MSN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -75,13 +75,21 @@ proc modelfit::receiver {} {
     return $lines
 }
 
-# Common head of the transistor decks
-proc modelfit::head {title options} {
+# Common head of the transistor decks. With klu 1 KLU solves the deck: with
+# the default solver the operating point at the threshold, where the buffer
+# stands at its trip point, failed to converge at ss_cold for one netlist
+# order and passed for another (GALIA design failures, Benches). A deck with
+# .noise keeps the default, because KLU breaks .noise.
+proc modelfit::head {title options {klu 1}} {
     variable root
-    return [list "* $title" \
+    set lines [list "* $title" \
         ".include [dict get $options -header]" \
         ".include [dict get $options -netlist]" \
         ".include [file join $root spice photodiode.spice]"]
+    if {$klu} {
+        lappend lines ".options klu"
+    }
+    return $lines
 }
 
 # Supplies, range inputs and trim code, powered up; TURBO overrides RANGE,

@@ -18,7 +18,7 @@ namespace eval modelprbs {
 
 # .noise of the whole receiver at the threshold current, to PA2's output
 proc modelprbs::noise_bench {folder range options threshold} {
-    set lines [modelfit::head "GALIA model PRBS, receiver noise, $range" $options]
+    set lines [modelfit::head "GALIA model PRBS, receiver noise, $range" $options 0]
     lappend lines {*}[modelfit::supplies $range] {*}[modelfit::fixture 0]
     lappend lines "iinput vdd in dc [format %.6e $threshold] ac 1"
     lappend lines {*}[split {

@@ -357,7 +357,7 @@ CPU time, user plus system, of one whole-receiver PRBS run on the extracted core
 
 The schematic core took about 31 s and 21 s before the trim. The sign-off run makes about 100 such runs, most of them for the three mismatch rows of 20 samples each, and the trim adds 25 short runs of the trim bench (five corners and 20 samples) and five of trim_prbs. The whole of `.ci/run` on a fresh clone of commit 3b51ee1, with the control flow, the model benches and five planted faults, took 1175 s of wall time on the 8-core machine, against 1244 s for commit 924268e before the trim and the merge; its galia.toml run took 928 s for the rows and 119 s for the faults. The CI run of commit 0260b5e, which only gives the model PRBS bench the row's trim code, passed again in 1067 s with SIGNOFF PASS on both configurations; the results tables keep the runs of 3b51ee1, whose schematic column comes from the same commit. Its 249 simulation runs, faults included, add up to 119 minutes of run time with eight running at once (from the times of their run folders), so on 2 cores CI should take about an hour, within the 120 minutes that CI allows. That is an estimate; CI was not run on 2 cores.
 
-The planted faults are `tests/faults/irep_on_tia_input.patch`, which wires the threshold current to the TIA input and must fail rx_typical, and `tests/faults/out_beside_gate.patch`, which takes GATE up to its port on metal4 one minimum space beside OUT over the TIA's last SLOW strip, for about 28 um, instead of on metal5 over the first SLOW strip. It passes DRC and LVS, raises the IN-and-GATE-to-OUT coupling from 2.20 fF to 8.98 fF, and lowers tia_bw_fast at ss_cold from 377.3 MHz to 345.9 MHz (extracted, `signoff sim signoff/galia.toml tia_loop --corner ss_cold --at fast=1 --at idc=0 --samples 0` on a patched copy of commit 9f086e7), so the row fails. The third, `tests/faults/irep_fast_fingers.patch`, draws the FAST fingers of the threshold current mirror in galia_bias as 16 instead of 8 and must fail model_prbs (see Model on long patterns). The fourth, `tests/faults/trim_bit_order.patch`, reverses TRIM's bit order in the decode of `rtl/galia_ctrl.sv`, so the code is no longer monotonic in the bias current and the search settles on code 14 at both ss corners, where the FAST threshold falls to 7.89 uA and trim_fast fails (`signoff sim signoff/galia.toml trim` at every corner on a patched copy of commit 0579878; tt 9.45 uA, ff_cold 9.90 uA and ff_hot 9.49 uA stay within the row).
+The planted faults are `tests/faults/irep_on_tia_input.patch`, which wires the threshold current to the TIA input and must fail rx_typical, and `tests/faults/out_beside_gate.patch`, which takes GATE up to its port on metal4 one minimum space beside OUT over the TIA's last SLOW strip, for about 28 um, instead of on metal5 over the first SLOW strip. It passes DRC and LVS, raises the IN-and-GATE-to-OUT coupling from 2.20 fF to 8.98 fF, and lowers tia_bw_fast at ss_cold from 377.3 MHz to 345.9 MHz (extracted, `signoff sim signoff/galia.toml tia_loop --corner ss_cold --at fast=1 --at idc=0 --samples 0` on a patched copy of commit 9f086e7), so the row fails. The third, `tests/faults/irep_fast_fingers.patch`, draws the FAST fingers of the threshold current mirror in galia_bias as 16 instead of 8 and must fail model_prbs (see Model on long patterns). It gives 64 and 33 errors at ff_cold and ff_hot, but at ss_cold the model fit refuses the faulted receiver's DC transfer, so that run is an error and the fault is on `signoff/pending`. The fourth, `tests/faults/trim_bit_order.patch`, reverses TRIM's bit order in the decode of `rtl/galia_ctrl.sv`, so the code is no longer monotonic in the bias current and the search settles on code 14 at both ss corners, where the FAST threshold falls to 7.89 uA and trim_fast fails (`signoff sim signoff/galia.toml trim` at every corner on a patched copy of commit 0579878; tt 9.45 uA, ff_cold 9.90 uA and ff_hot 9.49 uA stay within the row).
 
 `doc/crossings.rst` records one run of the receiver, the TIA loop and the bias outside CI at crossings of the ranges that the corners do not pair (slow and cold at 1.32 V, fast and hot at 1.08 V, passives against transistors, and the kit's sf and fs corners).
 
