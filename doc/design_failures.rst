@@ -360,6 +360,21 @@ Operating point at the threshold in the model fit
    the model PRBS bench, which KLU breaks. With the fault the fit at ss_cold
    then refuses the DC transfer (see irep_fast_fingers on the pending list).
 
+Operating point on the schematic core at ss_cold
+   After CI passed on commit 62a5529, `make signoff-schematic` at the same
+   commit lost turbo_40u, turbo_400u, wakeup_turbo and trim_prbs at ss_cold:
+   the operating point with PD asserted did not converge on the schematic
+   core (gmin and source stepping and the transient operating point all
+   failed, with singular-matrix warnings on the TIA's SLOW rppd chain). On
+   the TURBO deck at 40 uA, alone as an operating point: the buffer before
+   the skewed stage converges; leaving out the transmission gate, the
+   capacitors or the rppd's model does not help; the skewed stage hanging
+   beside an output inverter driven from DOUT_B converges; and an output
+   NOR of DOUT_B and SB in place of the output inverter, which keeps one
+   stage from DOUT_B to DOUT as before, converges. The NOR form is not yet
+   validated on PRBS or in CI, so the item is on the pending list
+   (schematic_core_op); the extracted core converges at every corner.
+
 CI past 30 minutes
    With the TURBO rows CI took 1868 s of wall time on the 8-core machine
    (commit 5603bc0 on a clean clone), against 1800 s. The 111 PRBS runs

@@ -2,9 +2,9 @@
 
 # GALIA datasheet
 
-GALIA is a two-rate optical receiver front end for IHP SG13G2. It reads an on-chip photodiode and gives you NRZ bits for a digital core. In FAST it receives 500 Mb/s from 20 uA p-p of photocurrent upwards, and in SLOW it receives 100 Mb/s from 4 uA p-p upwards with higher sensitivity. The slicing threshold comes from a replica of the transimpedance amplifier (TIA), fed half the range's minimum swing, so it sits mid-eye and follows process, supply and temperature. A four-bit trim of the bias current, set once at test, takes out most of what remains of the corner spread. Nothing is AC coupled, and DOUT carries correct bits within 300 ns of power-down release.
+GALIA is an optical receiver front end for IHP SG13G2. It reads an on-chip photodiode and gives you NRZ bits for a digital core. In FAST it receives 500 Mb/s from 20 uA p-p of photocurrent upwards, and in SLOW it receives 100 Mb/s from 4 uA p-p upwards with higher sensitivity. In TURBO it receives 1 Gb/s from 40 uA p-p upwards, for short links with more light. The slicing threshold comes from a replica of the transimpedance amplifier (TIA), fed half the range's minimum swing, so it sits mid-eye and follows process, supply and temperature. A four-bit trim of the bias current, set once at test, takes out most of what remains of the corner spread. Nothing is AC coupled, and DOUT carries correct bits within 300 ns of power-down release.
 
-The signal path is an inverter TIA with active feedback, a two-stage resistively loaded differential post-amplifier (PA1 and PA2), and a CMOS output buffer. A beta-multiplier bias with start-up feeds every block and the replica's threshold current (10 uA FAST, 2 uA SLOW).
+The signal path is an inverter TIA with active feedback, a two-stage resistively loaded differential post-amplifier (PA1 and PA2), and a CMOS output buffer. A beta-multiplier bias with start-up feeds every block and the replica's threshold current (10 uA FAST, 2 uA SLOW, 20 uA TURBO). Each range has its own feedback set in the TIA and in the replica, and its own post-amplifier setting. Because the threshold sits at half the smallest swing, a large input stretches each one; the output buffer delays the start of every one by a fixed time (about 0.46 ns in FAST and SLOW and 0.22 ns in TURBO at 27 C and 1.2 V), so inputs up to ten times the minimum keep an open eye, at the cost of a somewhat narrower eye at the smallest inputs.
 
 ## Pins
 
@@ -13,11 +13,12 @@ The signal path is an inverter TIA with active feedback, a two-stage resistively
 | IN | analog input | photodiode anode; the photocurrent flows into the pin |
 | DOUT | output | NRZ data, high for light, low while PD is asserted |
 | RANGE | input | 1 selects FAST (500 Mb/s), 0 selects SLOW (100 Mb/s) |
+| TURBO | input | 1 selects TURBO (1 Gb/s) whatever RANGE is |
 | PD | input | 1 powers the receiver down |
 | TRIM[3:0] | input | bias trim code, binary, 8 nominal, static while the receiver runs |
 | VDD, VSS | supply | 1.08 V to 1.32 V |
 
-Connect the photodiode's cathode to a positive supply and its anode to IN. DOUT is meant to drive a standard cell input (the benches load it with an sg13g2_buf_1 and 20 fF). RANGE, PD and TRIM are CMOS levels from standard cells.
+Connect the photodiode's cathode to a positive supply and its anode to IN. DOUT is meant to drive a standard cell input (the benches load it with an sg13g2_buf_1 and 20 fF). RANGE, TURBO, PD and TRIM are CMOS levels from standard cells.
 
 ## Operating conditions
 
@@ -29,30 +30,41 @@ Connect the photodiode's cathode to a positive supply and its anode to IN. DOUT 
 | Photodiode dark current | | 1 | | nA |
 | Input, FAST | 20 | | 200 | uA p-p |
 | Input, SLOW | 4 | | | uA p-p |
+| Input, TURBO | 40 | | 400 | uA p-p |
 
-The figures assume the photodiode of the benches: a unipolar signal current with 1 nA of dark current, 217 fF of junction capacitance, 1 GOhm in parallel and 50 Ohm in series, with edges of 0.1 UI from 10 % to 90 %. FAST inputs up to 400 uA p-p are a stretch row of the specification. A larger junction lowers the FAST bandwidth, which has little margin at the slow corner. Only sg13_lv devices are used.
+The figures assume the photodiode of the benches: a unipolar signal current with 1 nA of dark current, 217 fF of junction capacitance, 1 GOhm in parallel and 50 Ohm in series, with edges of 0.1 UI from 10 % to 90 %. FAST inputs up to 400 uA p-p are a stretch row of the specification. TURBO and its limits are the project's own, beyond the specification. A larger junction lowers the FAST and TURBO bandwidths, which have little margin at the slow corner. Only sg13_lv devices are used.
 
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 85 C), with the kit's resistor and capacitor corners following the MOS corner. Mismatch samples are drawn at tt with fixed seeds.
 
 ## Using it
 
-Hold PD high until the supply is up, then release it. The wake-up budget gives the bias 150 ns to settle, the replica filter the next 100 ns and the signal path 50 ns, so bits on DOUT are correct from 300 ns after release at the latest. A change of RANGE with the receiver on is shown only on the receiver model (the control bench, correct bits 300 ns after the change); no transistor bench shows it yet, so assert PD while you change the range. DOUT is held low whenever PD is high, and the receiver then draws at most 2 uA.
+Hold PD high until the supply is up, then release it. The wake-up budget gives the bias 150 ns to settle, the replica filter the next 100 ns and the signal path 50 ns, so bits on DOUT are correct from 300 ns after release at the latest. DOUT is held low whenever PD is high, and the receiver then draws at most 2 uA.
 
-Choose SLOW if your signal can be as small as 4 uA p-p and 100 Mb/s is fast enough, and FAST otherwise.
+Assert PD while you change RANGE or TURBO. A change with the receiver on is shown only on the receiver model: the control bench runs the control logic around the Verilog-A model of the signal path and finds correct bits within 300 ns of every transition of PD, RANGE and TURBO (row ctrl_bench, a model figure). No transistor bench changes the range while the receiver is on.
+
+### Choosing a range
+
+| RANGE | TURBO | Range |
+|---|---|---|
+| 0 | 0 | SLOW |
+| 1 | 0 | FAST |
+| either | 1 | TURBO |
+
+Choose SLOW if your signal can be as small as 4 uA p-p and 100 Mb/s is fast enough. Choose FAST for 500 Mb/s from 20 uA p-p upwards. Choose TURBO for 1 Gb/s on short links that deliver at least 40 uA p-p. TURBO buys its bandwidth with a lower transimpedance, about a fifth of the FAST one at DC (R_F in the inputs of the hand noise model below). Its noise is also integrated over twice the FAST band, and it therefore needs twice the FAST signal.
 
 ### Trimming the threshold
 
 Every bias current, and with it the replica's threshold current, follows TRIM. Code 8 is the nominal one, and every row of the specification is met with it untrimmed. A step is 3.57 % of the bias resistance at code 8. Because the current goes as the inverse of the resistance, the FAST threshold moves by 2.8 % a step at the low codes and by 4.8 % at the high ones, and spans -23 % (code 0) to +35 % (code 15) of its value at code 8 (levels bench at tt over every code, extracted core, commit ffaf53c). In power-down TRIM has no effect, so it may be unknown then.
 
-To trim a part at test, hold it at 27 C and 1.2 V in FAST with PD low and a DC photocurrent of 10.2 uA into IN, which is 10 uA raised by half a step. Then search the code from the most significant bit down: set the bit under test, keep it if DOUT reads high, and clear it otherwise. After four steps the code is the one whose FAST threshold lies nearest 10 uA. Store it in your digital core and drive TRIM with it whenever the receiver is on. The same code serves SLOW. The trim bench does exactly this at the corner's process and each mismatch sample, then measures the thresholds at the corner's own temperature and supply (rows trim_fast, trim_slow and their mismatch rows, and trim_prbs).
+To trim a part at test, hold it at 27 C and 1.2 V in FAST with PD low and a DC photocurrent of 10.2 uA into IN, which is 10 uA raised by half a step. Then search the code from the most significant bit down: set the bit under test, keep it if DOUT reads high, and clear it otherwise. After four steps the code is the one whose FAST threshold lies nearest 10 uA. Store it in your digital core and drive TRIM with it whenever the receiver is on. The same code serves SLOW and TURBO, because every threshold current is mirrored from the one bias current that the trim sets. You need no search in TURBO. The trim bench does exactly this at the corner's process and each mismatch sample, then measures the thresholds at the corner's own temperature and supply (rows trim_fast, trim_slow, trim_turbo, the mismatch rows of FAST and SLOW, and trim_prbs).
 
 ## Results
 
-Every figure below is the worst, typical and best value that a sign-off run found over its corners and at-points, in the unit of the row and against the specification's limit. Typical is the value at tt, or the range of values at tt where a row holds at several DC inputs or mismatch samples there. A row that has no figure yet is printed as not run, with its reason from the pending list. Figures marked extracted come from the drawn core, extracted with its wiring capacitance, inside the whole receiver. Figures marked schematic come from the core's schematic. The noise figures are estimates from .noise, because ngspice devices are silent in transient.
+Every figure below is the worst, typical and best value that a sign-off run found over its corners and at-points, in the unit of the row and against its limit. The limits are the specification's, except those of the trim and TURBO rows, which are the project's own. Typical is the value at tt, or the range of values at tt where a row holds at several DC inputs or mismatch samples there. A row at TURBO = 1 is a TURBO row whatever RANGE is. A row that has no figure yet is printed as not run, with its reason from the pending list. Figures marked extracted come from the drawn core, extracted with its wiring capacitance, inside the whole receiver. Figures marked schematic come from the core's schematic. The noise figures are estimates from .noise, because ngspice devices are silent in transient.
 
 ### Extracted core
 
-From the CI run of commit 3b51ee1 on a clean clone (verdict PASS), with the core extracted and every other block a schematic.
+From CI run of commit 62a5529 on a clean clone (verdict OPEN), with the core extracted and every other block a schematic.
 
 | Row | Range | Min | Typical (tt) | Max | Unit | Limit | Figure |
 |---|---|---|---|---|---|---|---|
@@ -63,102 +75,89 @@ From the CI run of commit 3b51ee1 on a clean clone (verdict PASS), with the core
 | `fast_200u_mismatch` FAST, PRBS7 at 500 Mb/s, 200 uA p-p, bit errors under mismatch | FAST | 0 | 0 | 0 | bits | at most 0 | extracted |
 | `slow_4u` SLOW, PRBS7 at 100 Mb/s, 4 uA p-p, bit errors at every corner | SLOW | 0 | 0 | 0 | bits | at most 0 | extracted |
 | `slow_4u_mismatch` SLOW, PRBS7 at 100 Mb/s, 4 uA p-p, bit errors under mismatch | SLOW | 0 | 0 | 0 | bits | at most 0 | extracted |
-| `fast_noise` FAST input-referred noise current integrated to 350 MHz, estimate from .noise | FAST | 42.05 | 46.45 | 54.08 | nA rms | at most 500 | estimate from .noise, extracted |
-| `wakeup_fast` FAST, PD release to the first of all following correct bits | FAST | 18 | 18 | 30 | ns | at most 300 | extracted |
+| `fast_noise` FAST input-referred noise current integrated to 350 MHz, estimate from .noise | FAST | 40.46 | 44.89 | 53.09 | nA rms | at most 500 | estimate from .noise, extracted |
+| `wakeup_fast` FAST, PD release to the first of all following correct bits | FAST | 18 | 18 | 34 | ns | at most 300 | extracted |
 | `wakeup_slow` SLOW, PD release to the first of all following correct bits | SLOW | 10 | 10 | 30 | ns | at most 300 | extracted |
-| `tia_pm` TIA loop phase margin at 0 and 200 uA DC input, both ranges | FAST | 58.39 | 67.03 to 77.57 | 109.7 | degrees | at least 50 | extracted |
-| `tia_pm` TIA loop phase margin at 0 and 200 uA DC input, both ranges | SLOW | 78.55 | 89.39 to 89.95 | 180 | degrees | at least 50 | extracted |
-| `replica_pm` replica TIA loop phase margin with its threshold current, both ranges | FAST | 71.93 | 80.35 | 87.06 | degrees | at least 50 | extracted |
-| `replica_pm` replica TIA loop phase margin with its threshold current, both ranges | SLOW | 94.58 | 98.82 | 101.1 | degrees | at least 50 | extracted |
-| `bias_startup` bias reference within 5% of its final value after PD release (ramp_us 0) or after a supply ramp (ramp_us 10) |  | 0 | 0 to 64.88 | 77.21 | ns | at most 150 | extracted |
-| `power_fast` supply power, FAST, receiving PRBS7 | FAST | 1.925 | 1.925 | 1.925 | mW | at most 6 | extracted |
-| `pd_current` supply current with PD asserted |  | 1.063 | not at tt | 1.063 | uA | at most 2 | extracted |
-| `slow_noise` SLOW input-referred noise current integrated to 70 MHz, estimate from .noise | SLOW | 7.302 | 9.101 | 10.93 | nA rms | at most 200 (stretch) | estimate from .noise, extracted |
+| `tia_pm` TIA loop phase margin at 0 and 200 uA DC input, both ranges | FAST | 64.1 | 72.99 to 88.02 | 180 | degrees | at least 50 | extracted |
+| `tia_pm` TIA loop phase margin at 0 and 200 uA DC input, both ranges | SLOW | 86.44 | 91.24 to 110.6 | 180 | degrees | at least 50 | extracted |
+| `replica_pm` replica TIA loop phase margin with its threshold current, both ranges | FAST | 73.24 | 81.13 | 86.3 | degrees | at least 50 | extracted |
+| `replica_pm` replica TIA loop phase margin with its threshold current, both ranges | SLOW | 92.34 | 94.85 | 96.16 | degrees | at least 50 | extracted |
+| `bias_startup` bias reference within 5% of its final value after PD release (ramp_us 0) or after a supply ramp (ramp_us 10) |  | 0 | 0 to 65.54 | 77.95 | ns | at most 150 | extracted |
+| `power_fast` supply power, FAST, receiving PRBS7 | FAST | 2.302 | 2.302 | 2.302 | mW | at most 6 | extracted |
+| `pd_current` supply current with PD asserted |  | 1.244 | not at tt | 1.244 | uA | at most 2 | extracted |
+| `slow_noise` SLOW input-referred noise current integrated to 70 MHz, estimate from .noise | SLOW | 7.148 | 9.136 | 11.05 | nA rms | at most 200 (stretch) | estimate from .noise, extracted |
 | `fast_400u` FAST, PRBS7 at 500 Mb/s, 400 uA p-p, bit errors at every corner | FAST | 0 | 0 | 0 | bits | at most 0 (stretch) | extracted |
-| `tia_pm_sweep` TIA loop phase margin over the DC input, both ranges | FAST | 58.25 | 62.21 to 77.57 | 109.7 | degrees | at least 50 | extracted |
-| `tia_pm_sweep` TIA loop phase margin over the DC input, both ranges | SLOW | 66.91 | 68.43 to 93.79 | 180 | degrees | at least 50 | extracted |
-| `tia_bw_fast` FAST closed-loop -3 dB bandwidth of the TIA with the photodiode, 0 to 20 uA DC input | FAST | 360.1 | 463.5 to 470.8 | 542 | MHz | at least 350 | extracted |
-| `tia_bw_slow` SLOW closed-loop -3 dB bandwidth of the TIA with the photodiode, 0 to 4 uA DC input | SLOW | 82.36 | 83.41 to 96.86 | 104.9 | MHz | at least 70 | extracted |
-| `threshold_fast` FAST input current at which the TIA output crosses the reference, 10 uA plus or minus 20 % | FAST | 8.22 | 9.745 | 11.68 | uA | 8 to 12 | extracted |
-| `threshold_slow` SLOW input current at which the TIA output crosses the reference, 2 uA plus or minus 20 % | SLOW | 1.64 | 1.947 | 2.33 | uA | 1.6 to 2.4 | extracted |
+| `tia_pm_sweep` TIA loop phase margin over the DC input, both ranges | FAST | 63.28 | 69.18 to 88.02 | 180 | degrees | at least 50 | extracted |
+| `tia_pm_sweep` TIA loop phase margin over the DC input, both ranges | SLOW | 78.42 | 78.9 to 110.6 | 180 | degrees | at least 50 | extracted |
+| `tia_bw_fast` FAST closed-loop -3 dB bandwidth of the TIA with the photodiode, 0 to 20 uA DC input | FAST | 379.1 | 439.7 to 450 | 498.1 | MHz | at least 350 | extracted |
+| `tia_bw_slow` SLOW closed-loop -3 dB bandwidth of the TIA with the photodiode, 0 to 4 uA DC input | SLOW | 72.76 | 75.03 to 86.91 | 95.8 | MHz | at least 70 | extracted |
+| `threshold_fast` FAST input current at which the TIA output crosses the reference, 10 uA plus or minus 20 % | FAST | 8.235 | 9.764 | 11.7 | uA | 8 to 12 | extracted |
+| `threshold_slow` SLOW input current at which the TIA output crosses the reference, 2 uA plus or minus 20 % | SLOW | 1.644 | 1.951 | 2.335 | uA | 1.6 to 2.4 | extracted |
 | `extracted_core_prbs` FAST, PRBS7 at 500 Mb/s, 20 uA p-p, bit errors at every corner, with the extracted core | FAST | 0 | 0 | 0 | bits | at most 0 | extracted |
 | `fast_20u_ss_cold_high` FAST, PRBS7 at 500 Mb/s, 20 uA p-p, bit errors, ss at -40 C and 1.32 V | FAST | 0 | not at tt | 0 | bits | at most 0 | extracted |
-| `trim_fast` FAST threshold with the code that the trim search finds, 10 uA plus or minus 10 % |  | 9.63 | 10.17 | 10.23 | uA | 9 to 11 | extracted |
-| `trim_fast_mismatch` FAST threshold with the searched code under mismatch, 10 uA plus or minus 10 % |  | 9.849 | 9.849 to 10.19 | 10.19 | uA | 9 to 11 | extracted |
-| `trim_slow` SLOW threshold with the code searched in FAST, 2 uA plus or minus 10 % |  | 1.93 | 2.026 | 2.035 | uA | 1.8 to 2.2 | extracted |
-| `trim_slow_mismatch` SLOW threshold with the code searched in FAST under mismatch, 2 uA plus or minus 10 % |  | 1.91 | 1.91 to 2.058 | 2.058 | uA | 1.8 to 2.2 | extracted |
+| `trim_fast` FAST threshold with the code that the trim search finds, 10 uA plus or minus 10 % |  | 9.65 | 9.85 | 10.27 | uA | 9 to 11 | extracted |
+| `trim_fast_mismatch` FAST threshold with the searched code under mismatch, 10 uA plus or minus 10 % |  | 9.85 | 9.85 to 10.19 | 10.19 | uA | 9 to 11 | extracted |
+| `trim_slow` SLOW threshold with the code searched in FAST, 2 uA plus or minus 10 % |  | 1.93 | 1.958 | 2.042 | uA | 1.8 to 2.2 | extracted |
+| `trim_slow_mismatch` SLOW threshold with the code searched in FAST under mismatch, 2 uA plus or minus 10 % |  | 1.918 | 1.918 to 2.054 | 2.054 | uA | 1.8 to 2.2 | extracted |
 | `trim_prbs` FAST, PRBS7 at 500 Mb/s, 20 uA p-p, bit errors with the searched trim code | FAST | 0 | 0 | 0 | bits | at most 0 | extracted |
+| `turbo_40u` TURBO, PRBS7 at 1 Gb/s, 40 uA p-p, bit errors at every corner | TURBO | 0 | 0 | 0 | bits | at most 0 | extracted |
+| `turbo_40u_mismatch` TURBO, PRBS7 at 1 Gb/s, 40 uA p-p, bit errors under mismatch | TURBO | 0 | 0 | 0 | bits | at most 0 | extracted |
+| `turbo_400u` TURBO, PRBS7 at 1 Gb/s, 400 uA p-p, bit errors at every corner | TURBO | 0 | 0 | 0 | bits | at most 0 | extracted |
+| `wakeup_turbo` TURBO, PD release to the first of all following correct bits | TURBO | 17 | 25 | 41 | ns | at most 300 | extracted |
+| `power_turbo` supply power, TURBO, receiving PRBS7 | TURBO | 2.643 | 2.643 | 2.643 | mW | at most 6 | extracted |
+| `tia_pm_turbo` TURBO TIA loop phase margin at 0, 20, 40 and 400 uA DC input | TURBO | 58.33 | 59.23 to 83.42 | 108.2 | degrees | at least 50 | extracted |
+| `replica_pm_turbo` TURBO replica TIA loop phase margin with its threshold current | TURBO | 62.86 | 63.03 | 65.31 | degrees | at least 50 | extracted |
+| `tia_bw_turbo` TURBO closed-loop -3 dB bandwidth of the TIA with the photodiode, 0 to 40 uA DC input | TURBO | 865.8 | 1278 to 1307 | 1721 | MHz | at least 700 | extracted |
+| `turbo_noise` TURBO input-referred noise current integrated to 700 MHz, estimate from .noise | TURBO | 153.4 | 170.3 | 202.5 | nA rms | at most 1000 | estimate from .noise, extracted |
+| `threshold_turbo` TURBO input current at which the TIA output crosses the reference, 20 uA plus or minus 20 %, untrimmed | TURBO | 16.47 | 19.53 | 23.41 | uA | 16 to 24 | extracted |
+| `trim_turbo` TURBO threshold with the code searched in FAST, 20 uA plus or minus 10 % |  | 19.14 | 20.06 | 21.14 | uA | 18 to 22 | extracted |
 
 ### Schematic core
 
-From make signoff-schematic at commit 3b51ee1 (verdict PARTIAL), with the core schematic and every other block a schematic.
-
-| Row | Range | Min | Typical (tt) | Max | Unit | Limit | Figure |
-|---|---|---|---|---|---|---|---|
-| `rx_typical` FAST, PRBS7 at 500 Mb/s, 20 uA p-p, bit errors | FAST | 0 | 0 | 0 | bits | at most 0 | schematic |
-| `fast_20u` FAST, PRBS7 at 500 Mb/s, 20 uA p-p, bit errors at every corner | FAST | 0 | 0 | 0 | bits | at most 0 | schematic |
-| `fast_20u_mismatch` FAST, PRBS7 at 500 Mb/s, 20 uA p-p, bit errors under mismatch | FAST | 0 | 0 | 0 | bits | at most 0 | schematic |
-| `fast_200u` FAST, PRBS7 at 500 Mb/s, 200 uA p-p, bit errors at every corner | FAST | 0 | 0 | 0 | bits | at most 0 | schematic |
-| `fast_200u_mismatch` FAST, PRBS7 at 500 Mb/s, 200 uA p-p, bit errors under mismatch | FAST | 0 | 0 | 0 | bits | at most 0 | schematic |
-| `slow_4u` SLOW, PRBS7 at 100 Mb/s, 4 uA p-p, bit errors at every corner | SLOW | 0 | 0 | 0 | bits | at most 0 | schematic |
-| `slow_4u_mismatch` SLOW, PRBS7 at 100 Mb/s, 4 uA p-p, bit errors under mismatch | SLOW | 0 | 0 | 0 | bits | at most 0 | schematic |
-| `fast_noise` FAST input-referred noise current integrated to 350 MHz, estimate from .noise | FAST | 40.38 | 45.1 | 52.88 | nA rms | at most 500 | estimate from .noise, schematic |
-| `wakeup_fast` FAST, PD release to the first of all following correct bits | FAST | 10 | 14 | 30 | ns | at most 300 | schematic |
-| `wakeup_slow` SLOW, PD release to the first of all following correct bits | SLOW | 10 | 10 | 30 | ns | at most 300 | schematic |
-| `tia_pm` TIA loop phase margin at 0 and 200 uA DC input, both ranges | FAST | 57.21 | 65.31 to 75.92 | 111.8 | degrees | at least 50 | schematic |
-| `tia_pm` TIA loop phase margin at 0 and 200 uA DC input, both ranges | SLOW | 78.14 | 88.2 to 90.48 | 180 | degrees | at least 50 | schematic |
-| `replica_pm` replica TIA loop phase margin with its threshold current, both ranges | FAST | 69.04 | 75.55 | 80.96 | degrees | at least 50 | schematic |
-| `replica_pm` replica TIA loop phase margin with its threshold current, both ranges | SLOW | 90.36 | 93.66 | 95.6 | degrees | at least 50 | schematic |
-| `bias_startup` bias reference within 5% of its final value after PD release (ramp_us 0) or after a supply ramp (ramp_us 10) |  | 0 | 0 to 64.88 | 77.21 | ns | at most 150 | schematic |
-| `power_fast` supply power, FAST, receiving PRBS7 | FAST | 1.925 | 1.925 | 1.925 | mW | at most 6 | schematic |
-| `pd_current` supply current with PD asserted |  | 1.063 | not at tt | 1.063 | uA | at most 2 | schematic |
-| `slow_noise` SLOW input-referred noise current integrated to 70 MHz, estimate from .noise | SLOW | 7.255 | 9.07 | 10.9 | nA rms | at most 200 (stretch) | estimate from .noise, schematic |
-| `fast_400u` FAST, PRBS7 at 500 Mb/s, 400 uA p-p, bit errors at every corner | FAST | 0 | 0 | 0 | bits | at most 0 (stretch) | schematic |
-| `tia_pm_sweep` TIA loop phase margin over the DC input, both ranges | FAST | 56.99 | 61.55 to 75.92 | 111.8 | degrees | at least 50 | schematic |
-| `tia_pm_sweep` TIA loop phase margin over the DC input, both ranges | SLOW | 65.36 | 68.67 to 92.58 | 180 | degrees | at least 50 | schematic |
-| `tia_bw_fast` FAST closed-loop -3 dB bandwidth of the TIA with the photodiode, 0 to 20 uA DC input | FAST | 455.1 | 594.5 to 615 | 713.4 | MHz | at least 350 | schematic |
-| `tia_bw_slow` SLOW closed-loop -3 dB bandwidth of the TIA with the photodiode, 0 to 4 uA DC input | SLOW | 110.7 | 110.7 to 129.4 | 138.6 | MHz | at least 70 | schematic |
-| `threshold_fast` FAST input current at which the TIA output crosses the reference, 10 uA plus or minus 20 % | FAST | 8.22 | 9.745 | 11.68 | uA | 8 to 12 | schematic |
-| `threshold_slow` SLOW input current at which the TIA output crosses the reference, 2 uA plus or minus 20 % | SLOW | 1.64 | 1.947 | 2.33 | uA | 1.6 to 2.4 | schematic |
-| `extracted_core_prbs` FAST, PRBS7 at 500 Mb/s, 20 uA p-p, bit errors at every corner, with the extracted core | FAST | 0 | 0 | 0 | bits | at most 0 | schematic |
-| `fast_20u_ss_cold_high` FAST, PRBS7 at 500 Mb/s, 20 uA p-p, bit errors, ss at -40 C and 1.32 V | FAST | 0 | not at tt | 0 | bits | at most 0 | schematic |
-| `trim_fast` FAST threshold with the code that the trim search finds, 10 uA plus or minus 10 % |  | 9.63 | 10.17 | 10.23 | uA | 9 to 11 | schematic |
-| `trim_fast_mismatch` FAST threshold with the searched code under mismatch, 10 uA plus or minus 10 % |  | 9.809 | 9.809 to 10.19 | 10.19 | uA | 9 to 11 | schematic |
-| `trim_slow` SLOW threshold with the code searched in FAST, 2 uA plus or minus 10 % |  | 1.93 | 2.026 | 2.038 | uA | 1.8 to 2.2 | schematic |
-| `trim_slow_mismatch` SLOW threshold with the code searched in FAST under mismatch, 2 uA plus or minus 10 % |  | 1.914 | 1.914 to 2.102 | 2.102 | uA | 1.8 to 2.2 | schematic |
-| `trim_prbs` FAST, PRBS7 at 500 Mb/s, 20 uA p-p, bit errors with the searched trim code | FAST | 0 | 0 | 0 | bits | at most 0 | schematic |
+Not run: build/signoff/galia-schematic holds no spec/values.csv, so no run with the schematic core was given; it is not part of CI, to keep CI within 30 minutes on 8 cores, and `make signoff-schematic` makes one in build/signoff/galia-schematic.
 
 ### Model
 
-The Verilog-A model of the signal path is judged on its bandwidth against the transistors and on PRBS7 with the .noise spectrum injected.
+The Verilog-A model of the signal path is judged on its FAST and TURBO bandwidths against the transistors and on PRBS7 with the .noise spectrum injected. These are model figures.
 
-From the CI run of commit 3b51ee1 on a clean clone.
+From CI run of commit 62a5529 on a clean clone, with the core extracted.
 
 | Row | Range | Min | Typical (tt) | Max | Unit | Limit | Figure |
 |---|---|---|---|---|---|---|---|
-| `model_bw` FAST bandwidth of the Verilog-A model against the transistors (extracted core once drawn) | FAST | -3.097 | -0.309 | 4.466 | % | -10 to 10 | model |
+| `model_bw` FAST bandwidth of the Verilog-A model against the transistors (extracted core once drawn) | FAST | -4.231 | -2.79 | 2.546 | % | -10 to 10 | model |
 | `model_prbs` FAST, PRBS7 errors of the receiver model at 20 uA p-p with the .noise spectrum injected | FAST | 0 | 0 | 0 | bits | at most 0 | model |
 | `model_prbs_slow` SLOW, PRBS7 errors of the receiver model at 4 uA p-p with the .noise spectrum injected | SLOW | 0 | 0 | 0 | bits | at most 0 | model |
+| `model_bw_turbo` TURBO bandwidth of the Verilog-A model against the transistors | TURBO | -2.387 | -0.381 | 3.918 | % | -10 to 10 | model |
 
 ### Control logic
 
-From the CI run of commit 3b51ee1 on a clean clone.
+The control bench runs the control logic around the receiver model, so its figures are model figures.
+
+From CI run of commit 62a5529 on a clean clone, with the core extracted.
 
 | Row | Range | Min | Typical (tt) | Max | Unit | Limit | Figure |
 |---|---|---|---|---|---|---|---|
 | `ctrl_bench` self-checking bench of the control logic around the receiver model |  | 0 | 0 | 0 | checks | at most 0 | logic |
 | `ctrl_reset` Icarus reset test, outputs unknown while PD is asserted |  | 0 | 0 | 0 | outputs | at most 0 | logic |
-| `ctrl_setup_slack` worst setup slack of the routed control block, slow and fast corners |  | 0.3242 | 0.3242 | 0.3242 | ns | at least 0 | logic |
-| `ctrl_hold_slack` worst hold slack of the routed control block, slow and fast corners |  | 0.9603 | 0.9603 | 0.9603 | ns | at least 0 | logic |
+| `ctrl_setup_slack` worst setup slack of the routed control block, slow and fast corners |  | 0.3703 | 0.3703 | 0.3703 | ns | at least 0 | logic |
+| `ctrl_hold_slack` worst hold slack of the routed control block, slow and fast corners |  | 0.9199 | 0.9199 | 0.9199 | ns | at least 0 | logic |
 | `ctrl_routed` routing and DRC violations of the routed control block |  | 0 | 0 | 0 | violations | at most 0 | logic |
 
 ## Sensitivity
 
-The sensitivity is taken as the peak-to-peak photocurrent at which NRZ reaches a bit error ratio of 1e-12 with Gaussian noise of equal rms on both levels, 2 Q i_n with Q = 7.04. From .noise, i_n is the noise bench's irn_na, the input-referred current integrated from 1 kHz to 350 MHz (FAST) or 70 MHz (SLOW) at the threshold current, through PA2. From the hand model it is the Personick sum
+The sensitivity is taken as the peak-to-peak photocurrent at which NRZ reaches a bit error ratio of 1e-12 with Gaussian noise of equal rms on both levels, 2 Q i_n with Q = 7.04. From .noise, i_n is the noise bench's irn_na, the input-referred current at the threshold current, through PA2, integrated from 1 kHz to the range's noise band. From the hand model it is the Personick sum
 
 i_n^2 = 4kT gamma / g_m (2 pi C_T)^2 I3 B^3 + 4kT / R_F I2 B + 2 q I_dark I2 B
 
-with I2 = 0.56, I3 = 0.087 and B the bit rate. The three terms are the channel noise of the TIA inverter, the feedback resistance and the dark current. The hand model leaves out the post-amplifier, the feedback PMOS and diode as separate sources, and the bias, so a ratio above 1 is expected.
+with I2 = 0.56, I3 = 0.087 and B the range's bit rate. The three terms are the channel noise of the TIA inverter, the feedback resistance and the dark current. The hand model leaves out the post-amplifier, the feedback PMOS and diode as separate sources, and the bias, so a ratio above 1 is expected.
+
+Each range has its own bit rate, noise band and minimum input:
+
+| Range | Bit rate | Noise band | Minimum input |
+|---|---|---|---|
+| FAST | 500 Mb/s | 350 MHz | 20 uA p-p |
+| SLOW | 100 Mb/s | 70 MHz | 4 uA p-p |
+| TURBO | 1000 Mb/s | 700 MHz | 40 uA p-p |
 
 The inputs of the hand model are estimates taken as follows:
 
@@ -166,64 +165,78 @@ The inputs of the hand model are estimates taken as follows:
 |---|---|
 | g_m | the sum of the inverter NMOS and PMOS transconductances at the threshold current, operating point of the schematic (`bench/tia_op.spice`) |
 | C_gg | the inverter's gate capacitance from the same operating point |
-| C_T | 217 fF of photodiode, C_gg, 26.89 fF of extracted wiring on IN and GATE (`build/magic/galia_core.spice`) and 12 fF of the feedback PMOS n-well, which the schematic estimates |
+| C_T | 217 fF of photodiode, C_gg, 20.02 fF of extracted wiring on IN and GATE (`build/magic/galia_core.spice`), and 12 fF of the feedback PMOS n-well, which the schematic estimates |
 | R_F | the small-signal drop across the feedback set for 1 uA about the threshold current, same operating point |
 | I_dark | 1 nA, the photodiode model |
-| B | 500 Mb/s (FAST), 100 Mb/s (SLOW) |
+| B | the range's bit rate |
 | gamma | 1, a value usual for short-channel devices, not fitted to the kit |
 | T | the corner's temperature |
 
-The operating points are from doc/tools/operating.tcl at commit 3b51ee1, on the schematic core. The .noise column is from the CI run of commit 3b51ee1 on a clean clone, on the extracted core.
+The operating points are from doc/tools/operating.tcl at commit 62a5529, on the schematic core. The .noise column is from CI run of commit 62a5529 on a clean clone, with the core extracted.
 
 | Corner | Range | g_m | C_gg | C_T | R_F | B | T |
 |---|---|---|---|---|---|---|---|
-| tt | FAST | 5.016 mS | 67.28 fF | 323.2 fF | 7.529 kOhm | 500 Mb/s | 300.1 K |
-| tt | SLOW | 5.028 mS | 67.3 fF | 323.2 fF | 39.23 kOhm | 100 Mb/s | 300.1 K |
-| ss_cold | FAST | 2.552 mS | 57.64 fF | 313.5 fF | 8.246 kOhm | 500 Mb/s | 233.1 K |
-| ss_cold | SLOW | 2.568 mS | 57.77 fF | 313.7 fF | 44.39 kOhm | 100 Mb/s | 233.1 K |
-| ss_hot | FAST | 2.732 mS | 59.15 fF | 315 fF | 8.445 kOhm | 500 Mb/s | 358.1 K |
-| ss_hot | SLOW | 2.746 mS | 59.23 fF | 315.1 fF | 44.28 kOhm | 100 Mb/s | 358.1 K |
-| ff_cold | FAST | 8.706 mS | 74.48 fF | 330.4 fF | 6.688 kOhm | 500 Mb/s | 233.1 K |
-| ff_cold | SLOW | 8.717 mS | 74.48 fF | 330.4 fF | 34.64 kOhm | 100 Mb/s | 233.1 K |
-| ff_hot | FAST | 6.794 mS | 72.79 fF | 328.7 fF | 6.786 kOhm | 500 Mb/s | 358.1 K |
-| ff_hot | SLOW | 6.806 mS | 72.8 fF | 328.7 fF | 34.13 kOhm | 100 Mb/s | 358.1 K |
+| tt | FAST | 7.297 mS | 93.14 fF | 342.2 fF | 7.471 kOhm | 500 Mb/s | 300.1 K |
+| tt | SLOW | 7.297 mS | 93.12 fF | 342.1 fF | 38.34 kOhm | 100 Mb/s | 300.1 K |
+| tt | TURBO | 7.305 mS | 93.04 fF | 342.1 fF | 1.542 kOhm | 1000 Mb/s | 300.1 K |
+| ss_cold | FAST | 3.84 mS | 80.57 fF | 329.6 fF | 8.198 kOhm | 500 Mb/s | 233.1 K |
+| ss_cold | SLOW | 3.838 mS | 80.52 fF | 329.5 fF | 43.34 kOhm | 100 Mb/s | 233.1 K |
+| ss_cold | TURBO | 3.849 mS | 80.55 fF | 329.6 fF | 1.801 kOhm | 1000 Mb/s | 233.1 K |
+| ss_hot | FAST | 4.041 mS | 82.52 fF | 331.5 fF | 8.372 kOhm | 500 Mb/s | 358.1 K |
+| ss_hot | SLOW | 4.044 mS | 82.5 fF | 331.5 fF | 43.27 kOhm | 100 Mb/s | 358.1 K |
+| ss_hot | TURBO | 4.044 mS | 82.45 fF | 331.5 fF | 1.847 kOhm | 1000 Mb/s | 358.1 K |
+| ff_cold | FAST | 12.59 mS | 102.9 fF | 351.9 fF | 6.646 kOhm | 500 Mb/s | 233.1 K |
+| ff_cold | SLOW | 12.59 mS | 102.9 fF | 351.9 fF | 33.78 kOhm | 100 Mb/s | 233.1 K |
+| ff_cold | TURBO | 12.61 mS | 102.8 fF | 351.8 fF | 1.325 kOhm | 1000 Mb/s | 233.1 K |
+| ff_hot | FAST | 9.774 mS | 101.1 fF | 350.1 fF | 6.719 kOhm | 500 Mb/s | 358.1 K |
+| ff_hot | SLOW | 9.779 mS | 101.1 fF | 350.1 fF | 33.34 kOhm | 100 Mb/s | 358.1 K |
+| ff_hot | TURBO | 9.793 mS | 100.9 fF | 349.9 fF | 1.397 kOhm | 1000 Mb/s | 358.1 K |
 
-Every figure in the next table is an estimate. Currents are in nA rms, and the sensitivities and the specification's minimum input in uA p-p. The ratio is .noise over the hand total.
+Every figure in the next table is an estimate. Currents are in nA rms, and the sensitivities and the range's minimum input in uA p-p. The ratio is .noise over the hand total.
 
 | Corner | Range | Channel | Feedback | Dark | Hand total | .noise | Ratio | Sensitivity, hand | Sensitivity, .noise | Minimum input |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | FAST | 12.17 | 24.83 | 0.2995 | 27.65 | 46.45 | 1.68 | 0.3894 | 0.654 | 20 |
-| tt | SLOW | 1.088 | 4.864 | 0.134 | 4.986 | 9.101 | 1.825 | 0.0702 | 0.1281 | 4 |
-| ss_cold | FAST | 14.59 | 20.91 | 0.2995 | 25.5 | 42.05 | 1.649 | 0.359 | 0.5921 | 20 |
-| ss_cold | SLOW | 1.302 | 4.03 | 0.134 | 4.237 | 7.302 | 1.723 | 0.05966 | 0.1028 | 4 |
-| ss_hot | FAST | 17.57 | 25.61 | 0.2995 | 31.06 | 51.6 | 1.662 | 0.4373 | 0.7266 | 20 |
-| ss_hot | SLOW | 1.567 | 5.002 | 0.134 | 5.243 | 8.947 | 1.706 | 0.07382 | 0.126 | 4 |
-| ff_cold | FAST | 8.325 | 23.22 | 0.2995 | 24.67 | 44.2 | 1.792 | 0.3473 | 0.6224 | 20 |
-| ff_cold | SLOW | 0.7441 | 4.562 | 0.134 | 4.624 | 9.301 | 2.011 | 0.06511 | 0.131 | 4 |
-| ff_hot | FAST | 11.62 | 28.57 | 0.2995 | 30.84 | 54.08 | 1.754 | 0.4342 | 0.7615 | 20 |
-| ff_hot | SLOW | 1.038 | 5.697 | 0.134 | 5.792 | 10.93 | 1.886 | 0.08155 | 0.1538 | 4 |
+| tt | FAST | 10.69 | 24.92 | 0.2995 | 27.12 | 44.89 | 1.655 | 0.3819 | 0.632 | 20 |
+| tt | SLOW | 0.9557 | 4.92 | 0.134 | 5.014 | 9.136 | 1.822 | 0.0706 | 0.1286 | 4 |
+| tt | TURBO | 30.2 | 77.59 | 0.4236 | 83.26 | 170.3 | 2.046 | 1.172 | 2.398 | 40 |
+| ss_cold | FAST | 12.51 | 20.97 | 0.2995 | 24.42 | 40.46 | 1.657 | 0.3438 | 0.5697 | 20 |
+| ss_cold | SLOW | 1.119 | 4.079 | 0.134 | 4.232 | 7.148 | 1.689 | 0.05958 | 0.1006 | 4 |
+| ss_cold | TURBO | 35.33 | 63.28 | 0.4236 | 72.47 | 153.4 | 2.117 | 1.02 | 2.16 | 40 |
+| ss_hot | FAST | 15.2 | 25.72 | 0.2995 | 29.88 | 49.5 | 1.657 | 0.4207 | 0.6969 | 20 |
+| ss_hot | SLOW | 1.359 | 5.059 | 0.134 | 5.24 | 8.871 | 1.693 | 0.07378 | 0.1249 | 4 |
+| ss_hot | TURBO | 42.96 | 77.45 | 0.4236 | 88.57 | 191.7 | 2.165 | 1.247 | 2.699 | 40 |
+| ff_cold | FAST | 7.373 | 23.29 | 0.2995 | 24.43 | 42.88 | 1.755 | 0.344 | 0.6037 | 20 |
+| ff_cold | SLOW | 0.6594 | 4.62 | 0.134 | 4.669 | 9.405 | 2.015 | 0.06573 | 0.1324 | 4 |
+| ff_cold | TURBO | 20.83 | 73.77 | 0.4236 | 76.66 | 159.7 | 2.083 | 1.079 | 2.248 | 40 |
+| ff_hot | FAST | 10.32 | 28.71 | 0.2995 | 30.51 | 53.09 | 1.74 | 0.4296 | 0.7476 | 20 |
+| ff_hot | SLOW | 0.9228 | 5.764 | 0.134 | 5.839 | 11.05 | 1.893 | 0.08221 | 0.1556 | 4 |
+| ff_hot | TURBO | 29.14 | 89.03 | 0.4236 | 93.68 | 202.5 | 2.162 | 1.319 | 2.851 | 40 |
 
 ## Plots
 
 ![FAST eye at 20 uA](datasheet_eye_fast.png)
 
-FAST eye of the TIA output against the replica reference at 20 uA p-p, folded over the PRBS7 period that follows the wake-up window. `signoff sim` of the prbs bench at tt, 1.2 V, 27 C, at commit 3b51ee1, extracted core, the other blocks schematics.
+FAST eye of the TIA output against the replica reference at 20 uA p-p, folded over the PRBS7 period that follows the wake-up window. `signoff sim` of the prbs bench at tt, 1.2 V, 27 C, at commit 62a5529, extracted core, the other blocks schematics.
+
+![TURBO eye at 40 uA](datasheet_eye_turbo.png)
+
+TURBO eye of the TIA output against the replica reference at 40 uA p-p and 1 Gb/s, folded over the PRBS7 period that follows the wake-up window, with 0 bit errors on DOUT. `signoff sim` of the prbs bench at tt, 1.2 V, 27 C, with TURBO and RANGE high, at commit 62a5529, extracted core, the other blocks schematics.
 
 ![Wake-up](datasheet_wakeup.png)
 
-FAST wake-up at 20 uA p-p from PD release (grey) to the start of the bits that stay correct (red, wake_ns = 18 ns against the specification's 300 ns). The reference starts from VDD, where power-down leaves it. Same run as the eye: `signoff sim` of the prbs bench at tt, commit 3b51ee1, extracted core.
+FAST wake-up at 20 uA p-p from PD release (grey) to the start of the bits that stay correct (red, wake_ns = 18 ns against the specification's 300 ns). The reference starts from VDD, where power-down leaves it. Same run as the eye: `signoff sim` of the prbs bench at tt, commit 62a5529, extracted core.
 
 ![TIA loop gain](datasheet_loop.png)
 
-TIA loop gain T from Tian's probe between IN and GATE at zero DC input: phase margin 67.03 degrees at 325 MHz in FAST and 89.95 degrees at 94 MHz in SLOW. `signoff sim` of the tia_loop bench at tt, commit 3b51ee1, extracted core.
+TIA loop gain T from Tian's probe between IN and GATE at zero DC input: phase margin 72.99 degrees at 325 MHz in FAST and 91.24 degrees at 84 MHz in SLOW. `signoff sim` of the tia_loop bench at tt, commit 62a5529, extracted core.
 
 ![Input-referred noise](datasheet_noise.png)
 
-Input-referred noise current density at the threshold current, from .noise to PA2's output (an estimate, because ngspice devices are silent in transient). Integrated to 350 MHz (FAST) and 70 MHz (SLOW), dotted, it gives 46.450 nA and 9.101 nA rms. `signoff sim` of the noise bench at tt, commit 3b51ee1, extracted core.
+Input-referred noise current density at the threshold current, from .noise to PA2's output (an estimate, because ngspice devices are silent in transient). Integrated to 350 MHz (FAST) and 70 MHz (SLOW), dotted, it gives 44.888 nA and 9.136 nA rms. `signoff sim` of the noise bench at tt, commit 62a5529, extracted core.
 
 ![Threshold under mismatch](datasheet_threshold.png)
 
-Input current at which the TIA output crosses the reference, over 20 mismatch samples (fixed seeds 1 to 20), with the nominal 10 uA and 2 uA (grey) and the project's limits of plus or minus 20 % (red). FAST: 9.75 uA without mismatch, 9.22 to 10.1 uA over the samples. SLOW: 1.95 uA, 1.85 to 2.03 uA. `signoff sim` of the levels bench at tt with --samples 20, commit 3b51ee1, extracted core.
+Input current at which the TIA output crosses the reference, over 20 mismatch samples (fixed seeds 1 to 20), with the nominal 10 uA and 2 uA (grey) and the project's limits of plus or minus 20 % (red). FAST: 9.76 uA without mismatch, 9 to 10.1 uA over the samples. SLOW: 1.95 uA, 1.79 to 2.03 uA. `signoff sim` of the levels bench at tt with --samples 20, commit 62a5529, extracted core.
 
 ![Core layout](galia_core_layout.png)
 
