@@ -51,7 +51,9 @@ proc start {root folder point} {
     puts "operating: signoff sim tia_op at $name, $range"
     set here [pwd]
     cd $root
-    set channel [open "|signoff sim signoff/galia.toml tia_op --corner $name $at --schematic --samples 0 -j 1 --out [file join $folder $name-$range] 2>@1" r]
+    set command [list signoff sim signoff/galia.toml tia_op --corner $name {*}$at \
+        --schematic --samples 0 -j 1 --out [file join $folder $name-$range]]
+    set channel [open |[concat $command [list 2>@1]] r]
     cd $here
     return $channel
 }
