@@ -122,7 +122,7 @@ Wiring capacitance of Magic's extraction (`build/magic/galia_core.spice`), each 
 
 ## Datasheet
 
-The user guide with pins, operating conditions, the results of each source (extracted, schematic, model) and the sensitivity is `doc/datasheet.md`. `make datasheet` rewrites it from `doc/datasheet.src.md` and the latest runs in `build/signoff/` (the whole receiver in `build/signoff/galia`, the schematic core in `build/signoff/galia-schematic` if you made one). Name the run that it reads with `DATASHEET_RUN="CI run of commit X"`, or the generator names it from the commit recorded beside the run (see Using it). It sets an extracted and a schematic run side by side only when both come from one commit, and it names every file by its path inside the project, never by an absolute path. It also runs the TIA's operating point at every corner for the hand noise model (`make datasheet-operating`, `signoff sim` of the tia_op bench on the schematic core, a few seconds each). `make datasheet-plots` makes the plots in `doc/` from their own runs at tt on the extracted core, names the commit of the tree in every caption, refuses a tree whose changes are not all committed, and needs gnuplot (Debian package gnuplot-nox). CI runs `make datasheet` on its own run, to check the generator, but not the plots.
+The user guide with pins, operating conditions, the results of each source (extracted, schematic, model) and the noise-limited sensitivity is `doc/datasheet.md`. `make datasheet` rewrites it from `doc/datasheet.src.md` and the latest runs in `build/signoff/` (the whole receiver in `build/signoff/galia`, the schematic core in `build/signoff/galia-schematic` if you made one). Name the run that it reads with `DATASHEET_RUN="CI run of commit X"`, or the generator names it from the commit recorded beside the run (see Using it). It sets an extracted and a schematic run side by side only when both come from one commit, and it names every file by its path inside the project, never by an absolute path. It also runs the TIA's operating point at every corner for the hand noise model (`make datasheet-operating`, `signoff sim` of the tia_op bench on the schematic core, a few seconds each). `make datasheet-plots` makes the plots in `doc/` from their own runs at tt on the extracted core, names the commit of the tree in every caption, refuses a tree whose changes are not all committed, and needs gnuplot (Debian package gnuplot-nox). CI runs `make datasheet` on its own run, to check the generator, but not the plots.
 
 ## Using it
 

@@ -143,9 +143,9 @@ From CI run of commit 62a5529 on a clean clone, with the core extracted.
 | `ctrl_hold_slack` worst hold slack of the routed control block, slow and fast corners |  | 0.9199 | 0.9199 | 0.9199 | ns | at least 0 | logic |
 | `ctrl_routed` routing and DRC violations of the routed control block |  | 0 | 0 | 0 | violations | at most 0 | logic |
 
-## Sensitivity
+## Noise-limited sensitivity
 
-The sensitivity is taken as the peak-to-peak photocurrent at which NRZ reaches a bit error ratio of 1e-12 with Gaussian noise of equal rms on both levels, 2 Q i_n with Q = 7.04. From .noise, i_n is the noise bench's irn_na, the input-referred current at the threshold current, through PA2, integrated from 1 kHz to the range's noise band. From the hand model it is the Personick sum
+The sensitivity is taken as the peak-to-peak photocurrent at which NRZ reaches a bit error ratio of 1e-12 with Gaussian noise of equal rms on both levels, 2 Q i_n with Q = 7.04. This is the noise limit alone, not the smallest input that the receiver takes. The slicing threshold is fixed at half the range's minimum input, so the threshold and its spread over corners set the smallest input, and the receiver is specified from the minimum input in the last column of the table below. At the noise-limited figure DOUT never rises, and every one is lost. From .noise, i_n is the noise bench's irn_na, the input-referred current at the threshold current, through PA2, integrated from 1 kHz to the range's noise band. From the hand model it is the Personick sum
 
 i_n^2 = 4kT gamma / g_m (2 pi C_T)^2 I3 B^3 + 4kT / R_F I2 B + 2 q I_dark I2 B
 

@@ -80,9 +80,9 @@ The control bench runs the control logic around the receiver model, so its figur
 
 @results-logic@
 
-## Sensitivity
+## Noise-limited sensitivity
 
-The sensitivity is taken as the peak-to-peak photocurrent at which NRZ reaches a bit error ratio of 1e-12 with Gaussian noise of equal rms on both levels, 2 Q i_n with Q = @q@. From .noise, i_n is the noise bench's irn_na, the input-referred current at the threshold current, through PA2, integrated from 1 kHz to the range's noise band. From the hand model it is the Personick sum
+The sensitivity is taken as the peak-to-peak photocurrent at which NRZ reaches a bit error ratio of 1e-12 with Gaussian noise of equal rms on both levels, 2 Q i_n with Q = @q@. This is the noise limit alone, not the smallest input that the receiver takes. The slicing threshold is fixed at half the range's minimum input, so the threshold and its spread over corners set the smallest input, and the receiver is specified from the minimum input in the last column of the table below. At the noise-limited figure DOUT never rises, and every one is lost. From .noise, i_n is the noise bench's irn_na, the input-referred current at the threshold current, through PA2, integrated from 1 kHz to the range's noise band. From the hand model it is the Personick sum
 
 i_n^2 = 4kT gamma / g_m (2 pi C_T)^2 I3 B^3 + 4kT / R_F I2 B + 2 q I_dark I2 B
 
